@@ -1,0 +1,36 @@
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from vcomash import combine  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Mean combined code of the adc bench against its input, run in the bench's folder.")
+    parser.add_argument("vin", nargs="?", type=float,
+                        help="input in full-scale units; without it, the number in vin.txt "
+                             "(the deck writes it: .csparam vin_fs={vin} and echo $&vin_fs > vin.txt)")
+    parser.add_argument("--codes", default="codes.txt", help="code log of the logic (default codes.txt)")
+    args = parser.parse_args(argv)
+
+    try:
+        vin = args.vin if args.vin is not None else combine.read_vin("vin.txt")
+        rows = combine.read_codes(args.codes)
+        result = combine.code_error(rows, vin)
+    except combine.CodesError as error:
+        print(f"adc_post: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code_error_pct = {result.error_pct:.4f}")
+    print(f"dsar_min = {result.dsar_range[0]}")
+    print(f"dsar_max = {result.dsar_range[1]}")
+    print(f"dvco_min = {result.dvco_range[0]}")
+    print(f"dvco_max = {result.dvco_range[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from vcomash import design, readout  # noqa: E402
+
+IDLE_START = 60e-9       # idle frequency and counter state after the rings have started
+
+
+def main(folder):
+    wave = readout.read_columns(os.path.join(folder, "vco_wave.txt"))
+    schedule = readout.read_schedule(os.path.join(folder, "vco_schedule.txt"))
+    time = wave["time"]
+    vint = wave["v(intp)"] - wave["v(intn)"]
+
+    # TUNING CURVE
+    points, difference, centre = [], [], []
+    for step in range(int(schedule["points"])):
+        start = schedule["t_enable"] + step * schedule["t_step"] + schedule["t_settle"]
+        stop = schedule["t_enable"] + (step + 1) * schedule["t_step"]
+        f_p = readout.frequency(time, wave["v(cp)"], start, stop)
+        f_n = readout.frequency(time, wave["v(cn)"], start, stop)
+        inside = (time >= start) & (time <= stop)
+        points.append(np.mean(vint[inside]))
+        difference.append(f_p - f_n)
+        centre.append(0.5 * (f_p + f_n))
+        print(f"vint_mv = {1e3 * points[-1]:.3f}  f_p_mhz = {f_p / 1e6:.4f}  f_n_mhz = {f_n / 1e6:.4f}")
+
+    slope, _ = readout.line_fit(points, difference)
+    print(f"nonlinearity_pct = {readout.nonlinearity_pct(points, difference):.4f}")
+    print(f"K = {readout.gain_levels_per_volt(slope, design.T_WINDOW):.2f}")
+    print(f"f_centre_mhz = {np.interp(0.0, points, centre) / 1e6:.3f}")
+
+    # IDLE
+    for ring in "pn":
+        clock = wave[f"v(c{ring})"]
+        f_idle = readout.frequency(time, clock, IDLE_START, schedule["t_enable"] - schedule["t_lead"],
+                                   min_periods=3)
+        print(f"f_idle_{ring}_mhz = {f_idle / 1e6:.3f}")
+
+    # COUNTERS
+    errors = 0
+    for ring in "pn":
+        errors += readout.counter_errors(time, wave[f"v(c{ring})"], wave[f"v(q1{ring})"], wave[f"v(q0{ring})"],
+                                         wave[f"v(r1{ring})"], wave[f"v(r0{ring})"], IDLE_START, time[-1])
+    print(f"counter_errors = {errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except (OSError, readout.ReadoutError) as error:
+        print(f"vco_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below was shown with a failing case; the plan was fixed and no requirement was eased.
+A second review of the plan added R2-1 and R2-2. The last column names the test or run that covers
+each finding, or the part of the work that will cover it where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Complementary switching moves tp - tn by a whole 75 mV unit, so the SAR residue is one-sided
+       (0 to 75 mV); Vint reaches 12.8 mV, d_vco wraps and SNDR falls to 43.6 dB.
+     - serious
+     - The P-side termination unit follows smp (btp drops when smp falls), a fixed half-unit shift
+       that centres the residue to +/-37.5 mV.
+     - adc bench (dsar and dvco ranges); tests/rtl/tb_phases.sv checks that bt follows smp; the
+       model's sndr row once the model is built.
+   * - DR2
+     - The top-plate parasitic attenuates DAC steps but not the input: 15 fF gives 1.17 % FS at
+       +0.5 FS at ff_hot, over the 1 % transfer row.
+     - serious
+     - alpha = Cdac/(Cdac + Cp_top) from the netlist capacitances is a design constant of the
+       reconstruction; Cp_top is held to 13 fF a side.
+     - transfer and transfer_typical rows; the ntf bench prints alpha from a one-unit DAC step.
+   * - DR3
+     - A PMOS pair wired intp to ring p gives K < 0; the calibration returns only the magnitude and
+       SNDR falls to 45 dB while the transfer rows still pass.
+     - serious
+     - gm pair cross-coupled (intn drives ring p); K is taken with its sign from the vco bench.
+     - vco bench prints K with its sign; the swapped-output fault comes with the model (pending).
+   * - DR4
+     - At zero input d_sar is a period-2 cycle, so the readout error is deterministic and the gain
+       estimate errs by -3.2 to +8.5 %.
+     - serious
+     - ph_clk on an LFSR-chosen idle cycle whitens the readout; the known readout variance is removed
+       in the calibration.
+     - tests/rtl/tb_slots.sv (slot use over a whole LFSR period); the gain_estimate row and a model
+       test over ring-phase draws come with the model (pending).
+   * - DR5
+     - The tuning gain of a 100 MHz ring with gm/Id 5 reaches only K = 375/V; the quantization line of
+       the budget was half its two-ring value.
+     - serious
+     - Ring centre near 200 MHz in the window, lvt pair near gm/Id 8, K_nom = 500.
+     - vco_nonlinearity row; the vco bench prints K from interpolated crossings over 20 periods.
+   * - DR6
+     - A mod-10 phase difference holds only +/-5 levels; readout and offsets exceed it and the VCO
+       stage alone limits SNDR to 52.7 dB.
+     - serious
+     - A 2-bit cycle count per ring (40 states, +/-20 levels), unwrapped around a running mean.
+     - tests/rtl/tb_decode.sv (all 40 states); adc bench dvco range; model sndr with offsets (pending).
+   * - DR7
+     - Above 0.975 FS the SAR saturates, Vint climbs and d_vco wraps: non-monotonic codes.
+     - serious
+     - The count absorbs the residue just past the SAR range; y is clamped and flagged (ovr) at
+       over-range; the datasheet states the linear input range.
+     - tests/rtl/tb_mean.sv (over-range flag); model DC sweep to +/-1.05 FS (pending).
+   * - DR8
+     - C1 and C2 near 0 V at power-up make the integration pair's gain 12-22 and the loop unstable for
+       the first conversions.
+     - serious
+     - C1 reset to vcm each conversion, C2 reset to vcm while rst_n is low, valid low for two
+       conversions.
+     - adc bench starts from rst_n with no .ic; tests/rtl/tb_reset.sv.
+   * - DR9
+     - pfet_01v8 has |Vt| of 0.95 to 1.1 V, so a regular PMOS pair at 0.6 V common mode needs 1.9 to
+       2.2 V.
+     - serious
+     - pfet_01v8_lvt input pairs (L >= 0.35 um); each block states its stack at ss_cold.
+     - comparator_delay and vco_nonlinearity rows at ss_cold.
+   * - DR10
+     - kT/C at cap-low, p away from its design value and DAC mismatch over seeds leave 1.7 dB of
+       margin at ff_hot, not 4.4 dB.
+     - serious
+     - Budget at cap low; p landed within 0.005 and estimated in the calibration; DAC line as the
+       90th percentile; the model's seed fixed before its first result.
+     - ntf_zero row (8 mismatch samples a corner); sndr at ff_hot once the model is built.
+   * - DR11
+     - The CPU estimate counted only the adc runs; the whole run is 157 core-minutes.
+     - minor
+     - A budget for each bench; faults aimed at short benches.
+     - CI time recorded in the README.
+   * - R2-1
+     - One cycle count per ring changes one flip-flop delay after tap 0's edge; a ring sampled in that
+       delay reads 10 levels off, and about 1.1 % of samples per ring add 1.0e-7 V^2 in band.
+     - serious
+     - Each ring_counter also retimes its count on tap 0's falling edge; the decoder reads the copy
+       that is half a cycle away from changing (4 more samplers, 18 in all).
+     - tests/rtl/tb_decode.sv (stale counts at states 0 and 5, single bubbles).
+   * - R2-2
+     - After a full-scale input the running mean follows a wrapped d_vco and locks 40 levels off,
+       leaving every later code 8 % FS low until reset.
+     - serious
+     - The mean is frozen while dsar sits at an end code and clamped to +/-8 levels; the over-range
+       flag holds until dsar leaves the end code.
+     - tests/rtl/tb_mean.sv (over-range at +1.3 V, slow return, clamp in both directions).

@@ -1,0 +1,65 @@
+// Reset: every output known from the first clock edge in reset on, with unknown inputs.
+`timescale 1ps/1ps
+
+module tb_reset;
+  `include "bench.svh"
+
+  logic [30:0] outputs;
+  assign outputs = {smp, c1rst, c2rst, ns0, ns1, cmp_clk, vco_en, ph_clk, bt, d, dsar, dvco, valid, ovr};
+
+  bit watching = 0;
+  int first_valid = -1;
+
+  always @(posedge clk or negedge clk) begin
+    #1;
+    if (watching) check(!$isunknown(outputs), $sformatf("outputs known: %b", outputs));
+  end
+
+  always @(negedge clk)
+    if (valid === 1'b1 && first_valid < 0) first_valid = conversion;
+
+  task automatic reset_levels(input string when);
+    check(c2rst === 1'b1, {"c2rst high ", when});
+    check({smp, c1rst, ns0, ns1, cmp_clk, vco_en, ph_clk, bt} === 8'b0, {"control outputs low ", when});
+    check(d === 5'b01111, {"MSB trial on the DAC ", when});
+    check({dsar, dvco, valid, ovr} === '0, {"results cleared ", when});
+  endtask
+
+  initial begin
+    // Inputs unknown while reset is held.
+    rst_n = 1'b0;
+    force cmp = 1'bx;
+    force php = 5'bx;
+    force phn = 5'bx;
+    force cntp = 4'bx;
+    force cntn = 4'bx;
+    @(posedge clk);
+    watching = 1;
+    repeat (3) @(posedge clk);
+    #1 reset_levels("in reset");
+
+    #2000;
+    release cmp;
+    release php;
+    release phn;
+    release cntp;
+    release cntn;
+    vin = 0.4;
+    phase_p = 17;
+    phase_n = 3;
+    rst_n = 1'b1;
+    wait (conversion == 6);
+    check(first_valid == 3, $sformatf("first valid in conversion %0d", first_valid));
+
+    // Reset in the middle of a conversion acts at once.
+    wait (k == 5);
+    #3000 rst_n = 1'b0;
+    #1 reset_levels("after a reset in cycle 5");
+    first_valid = -1;
+    repeat (5) @(posedge clk);
+    #2000 rst_n = 1'b1;
+    wait (conversion == 6);
+    check(first_valid == 3, $sformatf("first valid in conversion %0d after the second reset", first_valid));
+    finish("tb_reset");
+  end
+endmodule

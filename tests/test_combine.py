@@ -1,0 +1,117 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from vcomash import combine  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+POST = ROOT / "benches" / "adc_post.py"
+
+# Known answers, worked by hand with alpha 0.98, LSB 75 mV, p 0.8 and G 80 levels/V.
+# Constant: dsar 20, dvco 12:  0.98 * 0.075 * 4.5 + (12 - 9.6) / 80 = 0.33075 + 0.03 V.
+CONSTANT_VOLTS = 0.36075
+# Ramp: dsar 19, 20, ...; dvco[n] = n - 5. Over n = 4..11 the SAR part is 0.98 * 0.075 * 4
+# and dvco[n] - 0.8 dvco[n-1] = 0.2 n - 0.2 averages 1.3 levels: 0.294 + 0.01625 V.
+RAMP_VOLTS = 0.31025
+
+
+def test_constant_known_answer():
+    rows = combine.read_codes(CASES / "codes_constant.txt")
+    result = combine.code_error(rows, CONSTANT_VOLTS / 1.2)
+    assert result.mean_volts == pytest.approx(CONSTANT_VOLTS, abs=1e-12)
+    assert result.error_pct < 1e-9
+    assert result.dsar_range == (20, 20)
+    assert result.dvco_range == (12, 12)
+
+
+def test_error_in_percent_of_full_scale():
+    rows = combine.read_codes(CASES / "codes_constant.txt")
+    # 0.36075 V lies 0.75 mV above 0.3 FS (0.36 V) and 1.65 mV below 0.302 FS (0.3624 V).
+    assert combine.code_error(rows, 0.3).error_pct == pytest.approx(0.0625, abs=1e-9)
+    assert combine.code_error(rows, 0.302).error_pct == pytest.approx(0.1375, abs=1e-9)
+
+
+def test_ramp_known_answer():
+    rows = combine.read_codes(CASES / "codes_ramp.txt")
+    result = combine.code_error(rows, RAMP_VOLTS / 1.2)
+    assert result.mean_volts == pytest.approx(RAMP_VOLTS, abs=1e-12)
+    assert result.dsar_range == (19, 20)
+    assert result.dvco_range == (-5, 6)
+
+
+@pytest.mark.parametrize("wrong_volts", [
+    0.33075 + 0.06,       # dvco term doubled
+    0.33075 - 0.03,       # dvco sign swapped
+    0.33075 + 0.27,       # p sign swapped: (12 + 9.6) / 80
+    2 * 0.33075 + 0.03,   # SAR term doubled
+])
+def test_constant_catches_slips(wrong_volts):
+    rows = combine.read_codes(CASES / "codes_constant.txt")
+    assert combine.code_error(rows, wrong_volts / 1.2).error_pct > 1.0
+
+
+def test_ramp_catches_index_slips():
+    rows = combine.read_codes(CASES / "codes_ramp.txt")
+    # dvco[n+1] - p dvco[n] gives 0.01875 V; settling of 3 instead of 4 gives 0.01375 V.
+    for wrong_volts in (0.294 + 0.01875, 0.294 + 0.01375):
+        assert combine.code_error(rows, wrong_volts / 1.2).error_pct > 0.1
+
+
+def test_ranges_in_both_orders():
+    rising = combine.read_codes(CASES / "codes_ramp.txt")
+    falling = [combine.Row(row.n, 31 - row.dsar, -row.dvco, 0) for row in rising]
+    assert combine.code_error(falling, 0.0).dsar_range == (11, 12)
+    assert combine.code_error(falling, 0.0).dvco_range == (-6, 5)
+
+
+@pytest.mark.parametrize("name", ["codes_short.txt", "codes_garbled.txt", "codes_gap.txt", "missing.txt"])
+def test_bad_logs_fail(name):
+    with pytest.raises(combine.CodesError):
+        combine.code_error(combine.read_codes(CASES / name), 0.0)
+
+
+def run_post(folder, *arguments):
+    return subprocess.run([sys.executable, str(POST), *arguments], cwd=folder,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_post_prints_figures(tmp_path):
+    shutil.copy(CASES / "codes_ramp.txt", tmp_path / "codes.txt")
+    (tmp_path / "vin.txt").write_text(f"{RAMP_VOLTS / 1.2 + 0.01}\n")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["code_error_pct"]) == pytest.approx(1.0, abs=1e-3)
+    assert figures["dsar_min"] == "19" and figures["dsar_max"] == "20"
+    assert figures["dvco_min"] == "-5" and figures["dvco_max"] == "6"
+
+
+def test_post_argument_overrides_file(tmp_path):
+    shutil.copy(CASES / "codes_constant.txt", tmp_path / "codes.txt")
+    result = run_post(tmp_path, str(CONSTANT_VOLTS / 1.2))
+    assert result.returncode == 0, result.stderr
+    assert "code_error_pct = 0.0000" in result.stdout
+
+
+@pytest.mark.parametrize("codes, vin", [
+    (None, "0.3"),                      # no code log
+    ("codes_short.txt", "0.3"),
+    ("codes_garbled.txt", "0.3"),
+    ("codes_constant.txt", None),       # no input given
+    ("codes_constant.txt", "0.3 0.4"),  # two inputs
+    ("codes_constant.txt", "nan"),
+])
+def test_post_fails_on_bad_input(tmp_path, codes, vin):
+    if codes:
+        shutil.copy(CASES / codes, tmp_path / "codes.txt")
+    if vin is not None:
+        (tmp_path / "vin.txt").write_text(vin + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "code_error_pct" not in result.stdout

@@ -1,0 +1,36 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix. Figures are from schematic runs at the corner
+named.
+
+## Comparator
+
+- **Integration too short, noise too high.** The first cut integrated for 0.13 ns and its .noise estimate
+  was 2.4 mV rms at tt and 3.5 mV at ff_hot. Cause: the tail switch dumped 250-380 uA into about 20 fF
+  of drain capacitance. Fix: a 40 fF MIM capacitor on each integrating node and a wider pair.
+- **Integration-pair gain low.** Five equal units gave g = 4.5-4.75. Cause: the clock edge kicks the
+  integration gates about five times harder than the main gates (same 0.8 pF source, five times the
+  Cgs), so that pair runs at less overdrive. Fix: integration units 7 % wider (3.2 um against 3.0 um),
+  giving g = 4.78-5.10.
+- **Slow regeneration at ss_cold.** Over 2 ns after the integrating nodes had tripped. Cause: a
+  regular-threshold NMOS cross pair with Vt near 0.7 V. Fix: lvt NMOS and PMOS cross pair, W 2 um.
+- **Bench: unequal kickback.** Gain copies shared input nodes. Fix: each input pin has its own source
+  resistance and capacitance, and the integration inputs float behind 100 kOhm as C2 does.
+
+## Logic
+
+- **Count selection misread a bubble.** Reading the retimed count in tap states 0-4 and the direct count
+  in 5-9 misread a one-tap bubble at tap 0 in states 0 and 5 by a whole ring cycle (9-10 levels). Fix:
+  the retimed count is read in states 8-2 and the direct count in 3-7, each away from its own step.
+- **Clock-gate latches kept their state through reset.** An asynchronous reset during a cmp_clk high
+  phase let the pulse run on to the falling edge. Fix: reset clears the latches.
+- **Unwrap and mean update too slow.** In a first rough synthesis, unwrapping and a 16-bit mean update
+  in one cycle took 27.6 ns against 12.5 ns at the slow corner. Fix: one step a cycle over cycles 10-2,
+  a 6-bit fraction in the mean, registered cycle decodes for the falling-edge flops.
+
+## Integrator bench
+
+- **Timestep collapse at the sampling edge.** The ntf bench stopped with "timestep too small" when smp
+  fell in the second conversion while C2 was preset by .ic and the control driver was a weak stand-in.
+  Fix: Vint is now set by a 150 mV input in the first conversion with C2 reset before it, so the bench
+  has no .ic; with the real control driver the run is clean.

@@ -68,19 +68,20 @@ adac [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0]
 
 * RUN
 * reset, two conversions before the first valid code, four settling and eight measured (conversions 6-13)
-.tran 50p 3.25u
+.tran 200p 3.25u
 .save v(vinp) v(vinn) v(xcore.tp) v(xcore.tn) v(xcore.c2p) v(xcore.c2n) i(vdd) i(vrefsrc)
 
 * POWER
 * from vdd and vref over the eight measured conversions
-.meas tran pvdd avg par('-i(vdd)*vdd') from=1.43u to=3.03u
-.meas tran pvref avg par('-i(vrefsrc)*vref') from=1.43u to=3.03u
-.meas tran power_w param='pvdd+pvref'
-.meas tran vin_fs param='vin'
+.csparam vdd_v={vdd}
+.csparam vref_v={vref}
+.csparam vin_fs={vin}
 
 .control
 run
-let power_uw = power_w*1e6
+meas tran ivdd avg i(vdd) from=1.43u to=3.03u
+meas tran ivref avg i(vrefsrc) from=1.43u to=3.03u
+let power_uw = -(ivdd * vdd_v + ivref * vref_v) * 1e6
 echo "power_uw = $&power_uw"
 echo "$&vin_fs" > vin.txt
 .endc

@@ -15,10 +15,11 @@ Rinp vinp_src vinp 100
 Rinn vinn_src vinn 100
 
 * CONTROL
-* the logic's timing at 80 MHz, 200 ns a conversion; 100 ps edges through the control drivers
-Vsmp smp_src 0 pulse(0 {vdd} 0 100p 100p 31.15n 200n)
-Vc1r c1rst_src 0 pulse(0 {vdd} 0 100p 100p 37.4n 200n)
-Vcmp cmp_clk_src 0 pwl(0 0 37.5n 0 37.6n {vdd} 43.65n {vdd} 43.75n 0 50n 0 50.1n {vdd} 56.15n {vdd} 
+* the logic's timing at 80 MHz, 200 ns a conversion; 100 ps edges and 50 Ohm sources into the
+* control drivers, as from the logic's output cells
+Vsmp smp_src_gen 0 pulse(0 {vdd} 0 100p 100p 31.15n 200n)
+Vc1r c1rst_src_gen 0 pulse(0 {vdd} 0 100p 100p 37.4n 200n)
+Vcmp cmp_clk_src_gen 0 pwl(0 0 37.5n 0 37.6n {vdd} 43.65n {vdd} 43.75n 0 50n 0 50.1n {vdd} 56.15n {vdd} 
 + 56.25n 0 62.5n 0 62.6n {vdd} 68.65n {vdd} 68.75n 0 75n 0 75.1n {vdd} 81.15n {vdd} 81.25n 0 87.5n 0 
 + 87.6n {vdd} 93.65n {vdd} 93.75n 0 237.5n 0 237.6n {vdd} 243.65n {vdd} 243.75n 0 250n 0 250.1n 
 + {vdd} 256.15n {vdd} 256.25n 0 262.5n 0 262.6n {vdd} 268.65n {vdd} 268.75n 0 275n 0 275.1n {vdd} 
@@ -33,17 +34,30 @@ Vcmp cmp_clk_src 0 pwl(0 0 37.5n 0 37.6n {vdd} 43.65n {vdd} 43.75n 0 50n 0 50.1n
 + 1043.65n {vdd} 1043.75n 0 1050n 0 1050.1n {vdd} 1056.15n {vdd} 1056.25n 0 1062.5n 0 1062.6n {vdd} 
 + 1068.65n {vdd} 1068.75n 0 1075n 0 1075.1n {vdd} 1081.15n {vdd} 1081.25n 0 1087.5n 0 1087.6n {vdd} 
 + 1093.65n {vdd} 1093.75n 0)
-Vns0 ns0_src 0 pulse(0 {vdd} 100n 100p 100p 6.15n 200n)
-Vns1 ns1_src 0 pulse(0 {vdd} 112.5n 100p 100p 6.15n 200n)
-Ven vco_en_src 0 pulse(0 {vdd} 125n 100p 100p 74.9n 200n)
-Vc2r c2rst_src 0 pwl(0 {vdd} 90n {vdd} 90.1n 0)
-Vbt bt 0 {vdd}
+Vns0 ns0_src_gen 0 pulse(0 {vdd} 100n 100p 100p 6.15n 200n)
+Vns1 ns1_src_gen 0 pulse(0 {vdd} 112.5n 100p 100p 6.15n 200n)
+Ven vco_en_src_gen 0 pulse(0 {vdd} 125n 100p 100p 74.9n 200n)
+Vc2r c2rst_src_gen 0 pwl(0 {vdd} 90n {vdd} 90.1n 0)
+Vbt bt_gen 0 {vdd}
 * SAR bits held at mid code; d0 steps once in the last conversion to read alpha
-Vd4 d4 0 0
-Vd3 d3 0 {vdd}
-Vd2 d2 0 {vdd}
-Vd1 d1 0 {vdd}
-Vd0 d0 0 pwl(0 {vdd} 1068.75n {vdd} 1068.85n 0)
+Vd4 d4_gen 0 0
+Vd3 d3_gen 0 {vdd}
+Vd2 d2_gen 0 {vdd}
+Vd1 d1_gen 0 {vdd}
+Vd0 d0_gen 0 pwl(0 {vdd} 1068.75n {vdd} 1068.85n 0)
+Rsmp smp_src_gen smp_src 50
+Rc1r c1rst_src_gen c1rst_src 50
+Rcmp cmp_clk_src_gen cmp_clk_src 50
+Rns0 ns0_src_gen ns0_src 50
+Rns1 ns1_src_gen ns1_src 50
+Ren vco_en_src_gen vco_en_src 50
+Rc2r c2rst_src_gen c2rst_src 50
+Rbt bt_gen bt 50
+Rd4 d4_gen d4 50
+Rd3 d3_gen d3 50
+Rd2 d2_gen d2 50
+Rd1 d1_gen d1 50
+Rd0 d0_gen d0 50
 Xdsmp smp_src smp vdd vss ctrl_driver
 Xdc1r c1rst_src c1rst vdd vss ctrl_driver
 Xdcmp cmp_clk_src cmp_clk vdd vss ctrl_driver
@@ -76,11 +90,14 @@ Cwc1n c1n 0 3f
 Cwc2p c2p 0 5f
 Cwc2n c2n 0 5f
 
+* charge sharing is judged to 0.1 mV on 0.6 V nodes: tight tolerances
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
 .tran 20p 1.2u
 .save v(tp) v(tn) v(c2p) v(c2n)
 
 * VINT AFTER EACH NS1
-* zero from three ratios, conversions 1 to 4
+* Vint[n] = p Vint[n-1] + e: switch charge and kickback add a constant e under mismatch, so the zero
+* comes from differences, p^2 = (V4 - V3) / (V2 - V1), conversions 1 to 4
 * ALPHA FROM ONE UNIT
 * d0 falls in the low half of cycle 5 of the last conversion: tp - tn moves by -alpha x 75 mV; read in
 * reset halves of the comparator
@@ -89,6 +106,10 @@ Cwc2n c2n 0 5f
 run
 meas tran c2p1 find v(c2p) at=322n
 meas tran c2n1 find v(c2n) at=322n
+meas tran c2p2 find v(c2p) at=522n
+meas tran c2n2 find v(c2n) at=522n
+meas tran c2p3 find v(c2p) at=722n
+meas tran c2n3 find v(c2n) at=722n
 meas tran c2p4 find v(c2p) at=922n
 meas tran c2n4 find v(c2n) at=922n
 meas tran tp0 find v(tp) at=1062.4n
@@ -96,11 +117,16 @@ meas tran tn0 find v(tn) at=1062.4n
 meas tran tp1 find v(tp) at=1074.9n
 meas tran tn1 find v(tn) at=1074.9n
 let vint1 = c2p1 - c2n1
-let zero = ((c2p4 - c2n4) / vint1)^(1/3)
+let vint2 = c2p2 - c2n2
+let vint3 = c2p3 - c2n3
+let vint4 = c2p4 - c2n4
+let zero = sqrt((vint4 - vint3) / (vint2 - vint1))
+let offset_mv = (vint2 - zero * vint1) * 1e3
 let alpha = ((tp0 - tn0) - (tp1 - tn1)) / 0.075
 let vint1_mv = vint1 * 1e3
 echo "zero = $&zero"
 echo "alpha = $&alpha"
 echo "vint1_mv = $&vint1_mv"
+echo "offset_mv = $&offset_mv"
 .endc
 .end

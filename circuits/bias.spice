@@ -44,14 +44,17 @@ Xd5 vcm d5 vss sky130_fd_pr__res_high_po_0p35 l=100
 Xd6 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=100
 Xd7 d6 d7 vss sky130_fd_pr__res_high_po_0p35 l=100
 Xd8 d7 vss vss sky130_fd_pr__res_high_po_0p35 l=100
-* power-up charge: while c2rst is high a 2 x 11 kOhm divider (55 uA) takes vcm and both C2 (1.5 pF)
-* from 0 V to vref/2 in the reset (tau 30 ns); the string alone needs 2 us
-XFP vref rstb f1 vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xf1 f1 vcm vss sky130_fd_pr__res_high_po_0p35 l=10
-Xf2 vcm f2 vss sky130_fd_pr__res_high_po_0p35 l=10
-XFN f2 c2rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* POWER-UP CHARGE
+* while c2rst is high a 2 x 22 kOhm divider (27 uA) takes vcm and both C2 (1.5 pF) from 0 V to vref/2
+* within the reset (tau 40 ns); the string alone needs 2 us. The lower leg is 1 um longer to match the
+* upper switch's extra 1 kOhm, so vcm leaves the reset within a few mV of vref/2
+XFP vref rstb f1 vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xf1 f1 vcm vss sky130_fd_pr__res_high_po_0p35 l=20
+Xf2 vcm f2 vss sky130_fd_pr__res_high_po_0p35 l=21
+XFN f2 c2rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRI rstb c2rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRP rstb c2rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * 1.8 pF MIM: a C1 reset (2 x 192 fF, differential) moves vcm well under 1 mV
 Xcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

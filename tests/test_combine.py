@@ -8,17 +8,24 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vcomash import combine  # noqa: E402
+from vcomash import combine, design  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 POST = ROOT / "benches" / "adc_post.py"
 
-# Known answers, worked by hand with alpha 0.98, LSB 75 mV, p 0.8 and G 80 levels/V.
-# Constant: dsar 20, dvco 12:  0.98 * 0.075 * 4.5 + (12 - 9.6) / 80 = 0.33075 + 0.03 V.
-CONSTANT_VOLTS = 0.36075
-# Ramp: dsar 19, 20, ...; dvco[n] = n - 5. Over n = 4..11 the SAR part is 0.98 * 0.075 * 4
-# and dvco[n] - 0.8 dvco[n-1] = 0.2 n - 0.2 averages 1.3 levels: 0.294 + 0.01625 V.
-RAMP_VOLTS = 0.31025
+# Known answers, worked by hand with LSB 75 mV, p 0.8, G 80 levels/V and the design's alpha.
+# Constant: dsar 20, dvco 12:  alpha * 0.075 * 4.5 + (12 - 9.6) / 80 = SAR + 0.03 V.
+CONSTANT_SAR = design.ALPHA * 0.075 * 4.5
+CONSTANT_VOLTS = CONSTANT_SAR + 0.03
+# Ramp: dsar 19, 20, ...; dvco[n] = n - 5. Over n = 4..11 the SAR part is alpha * 0.075 * 4
+# and dvco[n] - 0.8 dvco[n-1] = 0.2 n - 0.2 averages 1.3 levels: SAR + 0.01625 V.
+RAMP_SAR = design.ALPHA * 0.075 * 4
+RAMP_VOLTS = RAMP_SAR + 0.01625
+
+
+def test_constants_assumed():
+    assert (design.LSB, design.P, design.G_NOM) == (0.075, 0.8, pytest.approx(80))
+    assert 0.95 < design.ALPHA <= 1
 
 
 def test_constant_known_answer():
@@ -32,9 +39,11 @@ def test_constant_known_answer():
 
 def test_error_in_percent_of_full_scale():
     rows = combine.read_codes(CASES / "codes_constant.txt")
-    # 0.36075 V lies 0.75 mV above 0.3 FS (0.36 V) and 1.65 mV below 0.302 FS (0.3624 V).
-    assert combine.code_error(rows, 0.3).error_pct == pytest.approx(0.0625, abs=1e-9)
-    assert combine.code_error(rows, 0.302).error_pct == pytest.approx(0.1375, abs=1e-9)
+    # against 0.3 FS (0.36 V) and 0.302 FS (0.3624 V), in % of 1.2 V
+    assert combine.code_error(rows, 0.3).error_pct == pytest.approx(
+        abs(CONSTANT_VOLTS - 0.36) / 1.2 * 100, abs=1e-9)
+    assert combine.code_error(rows, 0.302).error_pct == pytest.approx(
+        abs(CONSTANT_VOLTS - 0.3624) / 1.2 * 100, abs=1e-9)
 
 
 def test_ramp_known_answer():
@@ -46,10 +55,10 @@ def test_ramp_known_answer():
 
 
 @pytest.mark.parametrize("wrong_volts", [
-    0.33075 + 0.06,       # dvco term doubled
-    0.33075 - 0.03,       # dvco sign swapped
-    0.33075 + 0.27,       # p sign swapped: (12 + 9.6) / 80
-    2 * 0.33075 + 0.03,   # SAR term doubled
+    CONSTANT_SAR + 0.06,       # dvco term doubled
+    CONSTANT_SAR - 0.03,       # dvco sign swapped
+    CONSTANT_SAR + 0.27,       # p sign swapped: (12 + 9.6) / 80
+    2 * CONSTANT_SAR + 0.03,   # SAR term doubled
 ])
 def test_constant_catches_slips(wrong_volts):
     rows = combine.read_codes(CASES / "codes_constant.txt")
@@ -59,7 +68,7 @@ def test_constant_catches_slips(wrong_volts):
 def test_ramp_catches_index_slips():
     rows = combine.read_codes(CASES / "codes_ramp.txt")
     # dvco[n+1] - p dvco[n] gives 0.01875 V; settling of 3 instead of 4 gives 0.01375 V.
-    for wrong_volts in (0.294 + 0.01875, 0.294 + 0.01375):
+    for wrong_volts in (RAMP_SAR + 0.01875, RAMP_SAR + 0.01375):
         assert combine.code_error(rows, wrong_volts / 1.2).error_pct > 0.1
 
 

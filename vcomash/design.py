@@ -16,7 +16,7 @@ LSB = 2 * VREF / UNITS        # 75 mV differential a unit
 # PASSIVE INTEGRATOR
 S = 0.8                       # Cdac / (Cdac + C1)
 P = 0.8                       # C2 / (C1 + C2), the NTF zero
-ALPHA = 0.98                  # Cdac / (Cdac + Cp_top), from the netlist capacitances
+ALPHA = 0.987                 # Cdac / (Cdac + Cp_top): one-unit step of the ntf bench, schematic at tt
 
 # VCO QUANTIZER
 LEVELS_PER_CYCLE = 10

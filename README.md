@@ -47,3 +47,15 @@ is listed in signoff/pending, which CI prints.
 | signoff/ | the locked limits, the configuration, and the pending list |
 | tests/ | pytest and Icarus tests; self-written inputs in tests/cases/ |
 | doc/ | design review table, design failures |
+
+## Changes to the plan's ports
+
+The blocks keep the plan's ports except where a later finding or a simulation asked otherwise:
+
+| block | change | reason |
+|---|---|---|
+| ring_counter | ports `in q0 q1 r0 r1`: the count is also retimed on tap 0's falling edge | a count sampled within one flip-flop delay of tap 0's edge read 10 levels off; the decoder reads the copy half a cycle from its step (review case R2-1) |
+| core, logic | 18 phase samplers; `cntp[3:0]`, `cntn[3:0]` | the retimed count bits |
+| bias | port `c2rst` | while C2 is reset a 2 x 11 kOhm divider charges vcm and both C2 from 0 V in the reset; the 0.9 MOhm string alone needs about 2 us |
+| bootstrap_switch | no `smpb` port | the complement is made inside, beside the switch that uses it |
+| phase_sampler | `inb` tied to vcm | every decision sees at least 0.6 V, so one small pair serves |

@@ -28,9 +28,23 @@ named.
   in one cycle took 27.6 ns against 12.5 ns at the slow corner. Fix: one step a cycle over cycles 10-2,
   a 6-bit fraction in the mean, registered cycle decodes for the falling-edge flops.
 
+## Bias and power-up
+
+- **C2 far below vcm after reset.** In the first whole-converter run C2 sat at 0.04-0.47 V when the
+  first conversion started, and the integration pair decided wrongly (a top plate swung to -0.65 V).
+  Cause: vcm comes from a 0.9 MOhm string with 1.8 pF, which needs about 2 us to charge both C2 from
+  0 V. Fix: a 2 x 22 kOhm divider that the bias switches in only while c2rst is high.
+- **vcm left the reset at 0.53 V.** Cause: the booster's lvt PMOS switch (4 kOhm) against its NMOS
+  switch (0.5 kOhm) unbalanced the divider. Fix: a wider PMOS switch and a lower leg 1 um longer.
+
 ## Integrator bench
 
 - **Timestep collapse at the sampling edge.** The ntf bench stopped with "timestep too small" when smp
   fell in the second conversion while C2 was preset by .ic and the control driver was a weak stand-in.
   Fix: Vint is now set by a 150 mV input in the first conversion with C2 reset before it, so the bench
   has no .ic; with the real control driver the run is clean.
+- **NTF zero scattered from 0.76 to 0.86 under mismatch at ss_cold.** The ratios of successive Vint
+  changed by +/-0.02 from one conversion to the next, with or without the VCO window. Cause: numerical,
+  not the circuit: reltol = 1e-3 lets each node voltage err by about 0.6 mV, against Vint steps of
+  3 mV. Fix: the deck sets reltol = 1e-5 and vntol = 0.1 uV; the nominal zero is then 0.8005 at tt
+  with no residual offset, and identical with the window held off.

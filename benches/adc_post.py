@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -13,12 +14,14 @@ def main(argv=None):
     parser.add_argument("vin", nargs="?", type=float,
                         help="input in full-scale units; without it, the number in vin.txt "
                              "(the deck writes it: .csparam vin_fs={vin} and echo $&vin_fs > vin.txt)")
-    parser.add_argument("--codes", default="codes.txt", help="code log of the logic (default codes.txt)")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="the run's folder, holding codes.txt and vin.txt (default $SIGNOFF_DIR, else here)")
     args = parser.parse_args(argv)
+    folder = Path(args.folder)
 
     try:
-        vin = args.vin if args.vin is not None else combine.read_vin("vin.txt")
-        rows = combine.read_codes(args.codes)
+        vin = args.vin if args.vin is not None else combine.read_vin(folder / "vin.txt")
+        rows = combine.read_codes(folder / "codes.txt")
         result = combine.code_error(rows, vin)
     except combine.CodesError as error:
         print(f"adc_post: {error}", file=sys.stderr)

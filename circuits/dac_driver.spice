@@ -9,7 +9,11 @@ XI3 d3 d3b vdd vss dac_input_inverter
 XI2 d2 d2b vdd vss dac_input_inverter
 XI1 d1 d1b vdd vss dac_input_inverter
 XI0 d0 d0b vdd vss dac_input_inverter
-XIT bt btb vdd vss dac_input_inverter
+* the termination unit steps only after the sampling switches are off: two long-channel stages hold
+* btp back by about 0.4 ns, or part of the half-unit shift leaks into the input source
+XDT1 bt btd1 vdd vss dac_delay_inverter
+XDT2 btd1 btd2 vdd vss dac_delay_inverter
+XIT btd2 btb vdd vss dac_input_inverter
 
 * P SIDE FOLLOWS d
 * tau <= 0.8 ns on each bit's share of the array settles 0.1 LSB in 4 ns; 16 units need 1.8 kOhm at ss_cold
@@ -44,6 +48,8 @@ Cw2n b2n vss 2f
 Cw1n b1n vss 2f
 Cw0n b0n vss 2f
 Cwtn btn vss 2f
+Cwd1 btd1 vss 1f
+Cwd2 btd2 vss 1f
 .ends dac_driver
 
 .subckt dac_input_inverter in out vdd vss
@@ -52,6 +58,12 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Cwo out vss 1f
 .ends dac_input_inverter
+
+.subckt dac_delay_inverter in out vdd vss
+* L 1: about 0.2 ns a stage at tt into the next stage's gate
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends dac_delay_inverter
 
 .subckt dac_output_stage in out vref vss wn=0.42 wp=1
 * pull-up lvt, L 0.35: |Vt| 0.49-0.65 V leaves 0.55 V of overdrive from vref at ss_cold (pfet_01v8_lvt table)

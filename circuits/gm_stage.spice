@@ -27,8 +27,9 @@ Mdn csn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1
 * Cross-coupled so that f_p rises with Vint
 Mpn rp intn csn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Mpp rn intp csp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* degeneration: gm ~90 uS to ~40 uS a side (R ~26 kOhm); carries no DC, and narrows the spread of K
-Xrdeg csp csn vss sky130_fd_pr__res_high_po_0p35 l=22
+* degeneration: gm ~90 uS to ~48 uS a side (R ~19 kOhm, for K = 500 with the phase buffers' load); carries
+* no DC, and narrows the spread of K
+Xrdeg csp csn vss sky130_fd_pr__res_high_po_0p35 l=16
 
 * WIRES
 Cw_enb enb vss 1f $ wire estimate

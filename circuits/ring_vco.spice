@@ -4,8 +4,9 @@
 .subckt ring_vco sup vbpi ph0 ph1 ph2 ph3 ph4 vdd vss
 
 * IDLE TAIL
-* long L for output resistance; twice the bias diode (W 0.5 L 8): I_B ~ 1 uA, 26 MHz at tt
-Mtail sup vbpi vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* long L for output resistance; four times the bias diode (W 0.5 L 8): I_B ~ 2 uA. With 1 uA the idle
+* ring swung only to 0.47 V at ff_hot, under the phase buffers' trip point
+Mtail sup vbpi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STAGES
 * lvt on both sides keeps sup low (0.93 V at tt, 0.84 V at ff_hot in the window), so the gm pair

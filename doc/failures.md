@@ -37,6 +37,24 @@ named.
 - **vcm left the reset at 0.53 V.** Cause: the booster's lvt PMOS switch (4 kOhm) against its NMOS
   switch (0.5 kOhm) unbalanced the divider. Fix: a wider PMOS switch and a lower leg 1 um longer.
 
+## Termination unit timing
+
+- **Combined code 5.6 mV high at zero input (0.29-0.57 % FS at tt).** The VCO part of y averaged
+  +5.6 mV where the residue averages zero. Cause: btp fell with smp, through drivers as fast as the
+  bootstrap switches' turn-off, so part of the half-unit shift drained into the input source while
+  the switches still conducted. Fix: two long-channel inverters hold btp back by about 0.4 ns; the
+  code error at tt fell to 0.01-0.28 % FS.
+
+## VCO readout at ff_hot (open)
+
+- **Taps lost in idle at ff_hot.** At ff_hot the combined code erred by up to 1.96 % FS and dvco took
+  only whole multiples of 10 levels (-10 to 20). Cause: with 1 uA of idle current the rings swing only
+  0-0.49 V at 125 C, under the phase buffers' trip point, so the buffered taps stay low through the
+  idle phase and every tap sample reads 0; only the counts move. The VCO bench did not show it
+  because its figures come from the window. Fix: not made yet; more idle current or a lower buffer
+  trip point, checked on the buffer outputs in idle at ff_hot. The transfer row stays pending at
+  ff_hot.
+
 ## Integrator bench
 
 - **Timestep collapse at the sampling edge.** The ntf bench stopped with "timestep too small" when smp

@@ -45,15 +45,16 @@ named.
   the switches still conducted. Fix: two long-channel inverters hold btp back by about 0.4 ns; the
   code error at tt fell to 0.01-0.28 % FS.
 
-## VCO readout at ff_hot (open)
+## VCO readout at ff_hot
 
 - **Taps lost in idle at ff_hot.** At ff_hot the combined code erred by up to 1.96 % FS and dvco took
-  only whole multiples of 10 levels (-10 to 20). Cause: with 1 uA of idle current the rings swing only
-  0-0.49 V at 125 C, under the phase buffers' trip point, so the buffered taps stay low through the
-  idle phase and every tap sample reads 0; only the counts move. The VCO bench did not show it
-  because its figures come from the window. Fix: not made yet; more idle current or a lower buffer
-  trip point, checked on the buffer outputs in idle at ff_hot. The transfer row stays pending at
-  ff_hot.
+  only whole multiples of 10 levels (-10 to 20). Cause: with 1 uA of idle current the rings swung only
+  0-0.49 V at 125 C, under the phase buffers' trip point (0.51 V), so the buffered taps stayed low
+  through the idle phase and every tap sample read 0; only the counts moved. The VCO bench did not
+  show it because its figures come from the window. Fix: twice the idle current (the idle ring now
+  reaches 0.53 V) and a wider lvt input in the buffer (trip point 0.42 V at ff_hot); the heavier taps
+  lowered K to 428 at tt, so the gm degeneration went from 26 to 19 kOhm (K = 492 at tt). The worst
+  code error at ff_hot is now 0.25 % FS.
 
 ## Integrator bench
 

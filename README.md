@@ -19,7 +19,41 @@ vinp/vinn -> bootstrap switches -> tp/tn (DAC top plates, 32 units a side) -----
 y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone, 2026-12-20), on the
+schematic: every block is transistors from the kit with estimated wire loads, nothing is drawn or
+extracted yet. Nothing here comes from a model, because the model is not built yet.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| transfer_typical: combined-code error at -0.5, 0, +0.5 FS, before trim | <= 1 % FS | 0.067 % | | | met |
+| transfer: the same at every corner | <= 1 % FS | 0.067 % | 0.113 % | 0.250 % | met |
+| power from vdd and vref (tt, 1.8 V, 27 C) | <= 500 uW | 160.4 uW | | | met (also the 300 uW stretch) |
+| comparator_delay at 1 mV, worst polarity | <= 4 ns | 1.22 ns | 2.36 ns | 0.89 ns | met |
+| vco_nonlinearity over +/-30 mV | <= 1 % | 0.108 % | 0.121 % | 0.078 % | met |
+| ntf_zero, 8 fixed-seed mismatch samples a corner | 0.78-0.82 | 0.8001-0.8013 | 0.7999-0.8007 | 0.7994-0.8021 | met |
+| review_stale_count, review_mean_lock (the project's own rows, logic in Icarus) | 0 failed checks | 0, 0 | | | met |
+| sndr, gain_estimate, gain_agreement | model rows | | | | pending: the model is not built |
+| logic_bench, logic_reset, flow_* | logic rows | | | | pending: bench, reset row and flow not built |
+
+For the record (the same CI run unless said): the whole converter at tt uses dsar 7-8, 15-16 and
+23-24 and dvco from 0 to 7 levels at the three inputs; power is 104.9-111.8 uW at ss_cold and
+395-401 uW at ff_hot (where only the specification's tt figure is judged). From signoff sim runs of
+the same benches on 2026-12-20 (schematic): integration-pair gain g = 5.04 at tt; K = +492 levels/V at
+tt, +499 at ss_cold and +378 at ff_hot, window centre 189 MHz and idle 33 MHz at tt; alpha = 0.987
+from the ntf bench's one-unit step at tt, the value the reconstruction uses. The comparator noise
+is an estimate from .noise (1.6 mV rms at tt, 2.35 mV at ff_hot), not a transient figure.
+
+Checks that were reduced, with their reason:
+
+- The vco bench loads the 18 sampled nets with 2 fF each in place of the phase samplers, to keep it
+  near one core-minute a corner. A run with the real samplers (clock held low) on an earlier ring
+  gave the same K and nonlinearity to four digits; it was not repeated on the final ring. The adc
+  bench has the real samplers.
+- The whole-converter bench is the longest run: 7 to 17 core-minutes a point depending on the load
+  of the machine, nine points in all. The CPU budget of the plan (about 5 core-minutes a point,
+  90 core-minutes for CI) is exceeded; the signoff run of CI took about 20 minutes on 8 cores.
 
 ## Commands
 

@@ -22,7 +22,8 @@ each finding, or the part of the work that will cover it where that part is not 
      - The P-side termination unit follows smp (btp drops when smp falls), a fixed half-unit shift
        that centres the residue to +/-37.5 mV.
      - adc bench (dsar and dvco ranges); tests/rtl/tb_phases.sv checks that bt follows smp; the
-       model's sndr row once the model is built.
+       model's sndr row once the model is built. The transistor runs also showed that btp must step
+       after the sampling switches open (Design failures, "Termination unit timing").
    * - DR2
      - The top-plate parasitic attenuates DAC steps but not the input: 15 fF gives 1.17 % FS at
        +0.5 FS at ff_hot, over the 1 % transfer row.
@@ -93,11 +94,13 @@ each finding, or the part of the work that will cover it where that part is not 
      - serious
      - Each ring_counter also retimes its count on tap 0's falling edge; the decoder reads the copy
        that is half a cycle away from changing (4 more samplers, 18 in all).
-     - tests/rtl/tb_decode.sv (stale counts at states 0 and 5, single bubbles).
+     - the project's row review_stale_count (tests/rtl/tb_decode.sv: all 40 states, stale counts at
+       states 0 and 5, single bubbles), run by signoff.
    * - R2-2
      - After a full-scale input the running mean follows a wrapped d_vco and locks 40 levels off,
        leaving every later code 8 % FS low until reset.
      - serious
      - The mean is frozen while dsar sits at an end code and clamped to +/-8 levels; the over-range
        flag holds until dsar leaves the end code.
-     - tests/rtl/tb_mean.sv (over-range at +1.3 V, slow return, clamp in both directions).
+     - the project's row review_mean_lock (tests/rtl/tb_mean.sv: over-range at +1.3 V, slow return,
+       clamp in both directions), run by signoff. No transistor row applies more than 0.5 FS yet.

@@ -53,7 +53,8 @@ Checks that were reduced, with their reason:
   bench has the real samplers.
 - The whole-converter bench is the longest run: 7 to 17 core-minutes a point depending on the load
   of the machine, nine points in all. The CPU budget of the plan (about 5 core-minutes a point,
-  90 core-minutes for CI) is exceeded; the signoff run of CI took about 20 minutes on 8 cores.
+  90 core-minutes for CI) is exceeded. `.ci/run` took 1286 s on 8 cores (2026-12-20), 1260 s of it in
+  the signoff spec check; a 2-core machine needs roughly two and a half times as long.
 
 ## Commands
 

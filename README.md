@@ -41,9 +41,11 @@ For the record (the same CI run unless said): the whole converter at tt uses dsa
 23-24 and dvco from 0 to 7 levels at the three inputs; power is 104.9-111.8 uW at ss_cold and
 395-401 uW at ff_hot (where only the specification's tt figure is judged). From signoff sim runs of
 the same benches on 2026-12-20 (schematic): integration-pair gain g = 5.04 at tt; K = +492 levels/V at
-tt, +499 at ss_cold and +378 at ff_hot, window centre 189 MHz and idle 33 MHz at tt; alpha = 0.987
-from the ntf bench's one-unit step at tt, the value the reconstruction uses. The comparator noise
-is an estimate from .noise (1.6 mV rms at tt, 2.35 mV at ff_hot), not a transient figure.
+tt, +499 at ss_cold and +378 at ff_hot, window centre 189 MHz and idle 33 MHz at tt. The ntf bench
+of the CI run measures alpha from a one-unit DAC step: 0.987-0.989 over the tt samples and
+0.985-0.991 over all corners; the reconstruction uses 0.987. The comparator noise (1.6 mV rms at tt,
+2.35 mV at ff_hot) is an estimate from a .noise run made while sizing, which is not kept as a bench;
+it is not a transient figure.
 
 Checks that were reduced, with their reason:
 

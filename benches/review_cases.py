@@ -1,5 +1,5 @@
 """Cases from the second review of the plan, run on the logic in Icarus: prints the failed checks of
-each as a figure for the configuration's goals."""
+each as a figure for the project's own rows in the configuration."""
 
 import re
 import subprocess

@@ -22,7 +22,7 @@ Mnb vbb vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2
 * PMOS DIODES
 * gm tail unit W 1 L 1, gm/Id 10 (pfet_01v8 tt): 1.1 uA/um; 3 of them, the tails copy 11 a side
 Mpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half the ring idle unit (W 0.5 L 4, long for output resistance with V(sup) swinging)
+* a quarter of the ring idle tail (W 1 L 4, long for output resistance with V(sup) swinging)
 Mpi vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * half the buffer starving unit (W 0.5 L 1)
 Mpb vbb vbb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below was shown with a failing case; the plan was fixed and no requirement was eased.
-A second review of the plan added R2-1 and R2-2. The last column names the test or run that covers
-each finding, or the part of the work that will cover it where that part is not built yet.
+A second review of the plan added R2-1 and R2-2, and a review of the first cut added R3-1 to R3-7.
+The last column names the test or run that covers each finding, or the part of the work that will
+cover it where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,10 +21,14 @@ each finding, or the part of the work that will cover it where that part is not 
        (0 to 75 mV); Vint reaches 12.8 mV, d_vco wraps and SNDR falls to 43.6 dB.
      - serious
      - The P-side termination unit follows smp (btp drops when smp falls), a fixed half-unit shift
-       that centres the residue to +/-37.5 mV.
-     - adc bench (dsar and dvco ranges); tests/rtl/tb_phases.sv checks that bt follows smp; the
-       model's sndr row once the model is built. The transistor runs also showed that btp must step
-       after the sampling switches open (Design failures, "Termination unit timing").
+       that places each code's level at the centre of its step. It does not centre the residue
+       (R3-1): the fifth decision is applied to the DAC, so the residue still lies in 0 to 75 mV, the
+       loop settles with a mean Vint of about 6 mV, and the MASH cancels the one-sided residue at a
+       cost of 3 of the 20 levels of range.
+     - adc bench: dsar and dvco ranges, the share of dsar codes at the upper value and the mean
+       dvco at zero input (R3-1); tests/rtl/tb_phases.sv checks that bt follows smp; the model's
+       sndr row once the model is built. The transistor runs also showed that btp must step after
+       the sampling switches open (Design failures, "Termination unit timing").
    * - DR2
      - The top-plate parasitic attenuates DAC steps but not the input: 15 fF gives 1.17 % FS at
        +0.5 FS at ff_hot, over the 1 % transfer row.
@@ -104,3 +109,52 @@ each finding, or the part of the work that will cover it where that part is not 
        flag holds until dsar leaves the end code.
      - the project's row review_mean_lock (tests/rtl/tb_mean.sv: over-range at +1.3 V, slow return,
        clamp in both directions), run by signoff. No transistor row applies more than 0.5 FS yet.
+   * - R3-1
+     - The fifth decision is applied to the DAC, so the residue lies in 0 to 75 mV whatever the btp
+       shift: at zero input dsar runs a period-5 pattern (about 40 % of codes at 16) and the mean
+       dvco is 2 to 3 levels. A model of an alternating pattern calibrates G to -5.9 to +6.6 %.
+     - serious
+     - The plan states the as-built behaviour (DR1 corrected); the model steps the SAR as built and
+       is checked against the adc bench's zero-input pattern.
+     - adc bench prints dsar_upper_share and dvco_mean at every corner; the model test against that
+       pattern and the gain_estimate row come with the model (pending).
+   * - R3-2
+     - A joint fit of p and G returns p from 0.77 to 1.00, and G up to 19 % off.
+     - serious
+     - Only G is estimated; p is taken from the corner's ntf run on the extracted array.
+     - ntf bench prints the zero on the extracted array at every corner; the model's sndr and
+       gain_estimate rows (pending).
+   * - R3-3
+     - Subtracting only the readout variance biases the gain estimate by +3.3 % at tt and +5.5 % at
+       ff_hot once the rings' thermal noise is present.
+     - serious
+     - A second short record with ns0 held off measures the VCO stage's own variance.
+     - gain_estimate row at every corner (pending, with the model).
+   * - R3-4
+     - The first cut's CI used about 275 core-minutes with the later parts still to come, so a
+       2-core machine would pass CI's 120-minute stop.
+     - serious
+     - Whole CI held to 150 core-minutes; adc and ntf decks shortened without changing what they
+       measure; each bench's core-minutes recorded.
+     - the README's CPU table, from the CI run.
+   * - R3-5
+     - The configuration's KLU stops .noise, and at reltol 1e-3 a gain from 6 mV Vint steps errs by
+       10 to 16 %.
+     - serious
+     - The .noise deck uses the sparse solver; the G_t chain holds Vint to 0.05 mV, shown by one
+       tighter rerun.
+     - model bench and the gain_agreement row (pending, with the model).
+   * - R3-6
+     - The capm spacing puts the four single units 2.4 um off centre, so a 0.01 % weight-shift test
+       fails by design.
+     - minor
+     - The gradient test is held in % of full scale, with one b4 unit moved to a corner as the known
+       answer that must fail.
+     - tests/test_cap_array_layout.py.
+   * - R3-7
+     - The worst crossing for the idle swing (ff, 125 C, res high, 1.62 V) is not a locked corner, and
+       a new corner would rerun every locked row.
+     - minor
+     - The crossing is measured once and recorded; a project row at ff_hot and 1.62 V holds the
+       idle-swing margin with the measured res-high sensitivity added to its limit.
+     - doc/crossed_corners.md; the project row on the idle margin.

@@ -1,0 +1,64 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+
+
+class CpuError(ValueError):
+    pass
+
+
+def run_seconds(log):
+    """ngspice's analysis CPU seconds, from the `rusage time` line of one run's log."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise CpuError(f"{log}: {error.strerror}") from error
+    found = ANALYSIS.findall(text)
+    if len(found) != 1:
+        raise CpuError(f"{log}: {len(found)} analysis-time lines, expected one")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise CpuError(f"{log}: analysis time '{found[0]}' is not a number") from None
+    if not seconds >= 0:
+        raise CpuError(f"{log}: analysis time {seconds} is negative")
+    return seconds
+
+
+def bench_table(folder):
+    """Runs, total and largest run in core-minutes for each bench under FOLDER/spec."""
+    benches = sorted(path for path in (Path(folder) / "spec").glob("*") if path.is_dir())
+    if not benches:
+        raise CpuError(f"{folder}: no bench folders under spec/")
+    table = {}
+    for bench in benches:
+        logs = sorted(bench.glob("*/run.log"))
+        if not logs:
+            raise CpuError(f"{bench}: no run logs")
+        minutes = [run_seconds(log) / 60 for log in logs]
+        table[bench.name] = (len(minutes), sum(minutes), max(minutes))
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Core-minutes of each bench of a signoff run, from ngspice's logs.")
+    parser.add_argument("folders", nargs="+", help="signoff output folders, e.g. build/signoff/vco_mash")
+    args = parser.parse_args(argv)
+    total = 0.0
+    try:
+        for folder in args.folders:
+            for bench, (runs, minutes, largest) in bench_table(folder).items():
+                print(f"{Path(folder).name} {bench}: {runs} runs, {minutes:.1f} core-min, largest run {largest:.2f}")
+                total += minutes
+    except CpuError as error:
+        print(f"cpu_table: {error}", file=sys.stderr)
+        return 1
+    print(f"ngspice total: {total:.1f} core-min")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cpu_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_known_run():
+    table = cpu_table.bench_table(CASES / "cpu_run")
+    assert table["ntf"] == (2, pytest.approx(2.0), pytest.approx(1.5))
+    assert table["adc"] == (1, pytest.approx(240.5 / 60), pytest.approx(240.5 / 60))
+
+
+def test_largest_in_either_order(tmp_path):
+    for order in ((30, 90), (90, 30)):
+        for index, seconds in enumerate(order):
+            folder = tmp_path / str(order) / "spec" / "ntf" / f"run{index}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+        assert cpu_table.bench_table(tmp_path / str(order))["ntf"][2] == pytest.approx(1.5)
+
+
+def test_garbled_missing_and_empty_fail(tmp_path):
+    with pytest.raises(cpu_table.CpuError, match="not a number"):
+        cpu_table.bench_table(CASES / "cpu_garbled")
+    with pytest.raises(cpu_table.CpuError, match="0 analysis-time lines"):
+        cpu_table.bench_table(CASES / "cpu_missing")
+    with pytest.raises(cpu_table.CpuError, match="no bench folders"):
+        cpu_table.bench_table(tmp_path)
+    assert cpu_table.main([str(CASES / "cpu_garbled")]) == 1
+
+
+def test_total_printed(capsys):
+    assert cpu_table.main([str(CASES / "cpu_run")]) == 0
+    assert "ngspice total: 6.0 core-min" in capsys.readouterr().out

@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
-.PHONY: all build rtl adc test unit signoff pending sizing clean
+.PHONY: all build rtl adc test unit signoff pending sizing clean crossed crossed_adc vco_loaded
 
 all: adc
 
@@ -36,6 +36,40 @@ signoff: build
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# ONCE, OUTSIDE CI
+# two runs at a time: make -j2 crossed, make -j2 crossed_adc, make -j2 vco_loaded
+# each log keeps what signoff printed for its run; a failed row is a result, so the logs are kept
+CROSSINGS := ff_hot_vdd_low ss_cold_vdd_high ff_hot_rc_high ss_cold_rc_low sf_typical fs_typical ff_hot_rc_high_vdd_low
+CROSSED_BENCHES := comparator vco ntf
+WORST_CROSSING ?= ff_hot_rc_high
+LOCKED_CORNERS := tt ss_cold ff_hot
+
+crossed: build
+	$(MAKE) $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSINGS),build/crossed/$(bench).$(corner).log))
+	@grep -h "^row\|idle_margin_mv\|^comparator\|^ntf" build/crossed/*.log
+
+crossed_adc: build
+	$(MAKE) $(foreach vin,m0p5 0p0 0p5,build/crossed/adc_$(vin).$(WORST_CROSSING).log)
+
+vco_loaded: build
+	$(MAKE) $(foreach corner,$(LOCKED_CORNERS),build/loaded/vco_loaded.$(corner).log build/loaded/vco.$(corner).log)
+
+# vin in the name as m0p5 for -0.5
+build/crossed/adc_%.log:
+	mkdir -p build/crossed
+	-signoff sim benches/crossed.toml adc --corner $(subst .,,$(suffix $*)) --at vin=$(subst p,.,$(subst m,-,$(basename $*))) --samples 0 --out build/crossed/adc_$* > $@.part 2>&1
+	mv $@.part $@
+
+build/crossed/%.log:
+	mkdir -p build/crossed
+	-signoff sim benches/crossed.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 --out build/crossed/$* > $@.part 2>&1
+	mv $@.part $@
+
+build/loaded/%.log:
+	mkdir -p build/loaded
+	-signoff sim benches/crossed.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/loaded/$* > $@.part 2>&1
+	mv $@.part $@
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -1,74 +1,6 @@
 VCO quantizer tuning curve: bias, gm stage, two rings, buffers, counters, sampler loads
 
-* SUPPLIES AND REFERENCE
-Vdd vdd 0 {vdd}
-* ammeters a block group
-Vdd_bias vdd vdd_bias 0
-Vdd_core vdd vdd_core 0
-Vdd_buf vdd vdd_buf 0
-Vdd_cnt vdd vdd_cnt 0
-Vref vref_src 0 {vref}
-Rref vref_src vref 100
-
-* SCHEDULE
-* idle first (window off), then the window held on from t_enable - t_lead while Vint steps
-.param t_enable=320n t_lead=40n t_step=165n t_settle=18n points=7 vint_max=30m
-.param s2={t_enable+t_step} s3={t_enable+2*t_step} s4={t_enable+3*t_step}
-.param s5={t_enable+4*t_step} s6={t_enable+5*t_step} s7={t_enable+6*t_step}
-.param t_stop={t_enable+7*t_step}
-.param v1={-vint_max} v2={-vint_max*2/3} v3={-vint_max/3} v4=0 v5={vint_max/3} v6={vint_max*2/3} v7={vint_max}
-.csparam t_enable={t_enable}
-.csparam t_step={t_step}
-.csparam t_lead={t_lead}
-.csparam t_settle={t_settle}
-.csparam points={points}
-.csparam supply={vdd}
-.csparam t_stop={t_stop}
-
-* WINDOW ENABLE
-Ven en_src 0 PWL(0 0 {t_enable-t_lead-100p} 0 {t_enable-t_lead} {vdd})
-Ren en_src en 100
-
-* INTEGRATOR NODES
-* Vint = intp - intn around 0.6 V, each side through 1 kOhm onto a C2 stand-in (0.8 pF MIM)
-Vip ip_src 0 PWL(0 {0.6+v1/2} {s2} {0.6+v1/2} {s2+100p} {0.6+v2/2} {s3} {0.6+v2/2} {s3+100p} {0.6+v3/2}
-+ {s4} {0.6+v3/2} {s4+100p} {0.6+v4/2} {s5} {0.6+v4/2} {s5+100p} {0.6+v5/2} {s6} {0.6+v5/2} {s6+100p} {0.6+v6/2}
-+ {s7} {0.6+v6/2} {s7+100p} {0.6+v7/2})
-Vin in_src 0 PWL(0 {0.6-v1/2} {s2} {0.6-v1/2} {s2+100p} {0.6-v2/2} {s3} {0.6-v2/2} {s3+100p} {0.6-v3/2}
-+ {s4} {0.6-v3/2} {s4+100p} {0.6-v4/2} {s5} {0.6-v4/2} {s5+100p} {0.6-v5/2} {s6} {0.6-v5/2} {s6+100p} {0.6-v6/2}
-+ {s7} {0.6-v6/2} {s7+100p} {0.6-v7/2})
-Rip ip_src intp 1k
-Rin in_src intn 1k
-Xc2p intp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-Xc2n intn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* DEVICE UNDER TEST
-Xbias vref vcm vbp vbpi vbb 0 vdd_bias 0 bias
-Xgm intp intn en vbp rp rn vdd_core 0 gm_stage
-Xrp rp vbpi pp0 pp1 pp2 pp3 pp4 vdd_core 0 ring_vco
-Xrn rn vbpi pn0 pn1 pn2 pn3 pn4 vdd_core 0 ring_vco
-
-* a defined start: the rings leave their operating point in a few ns instead of 150 ns at ff_hot
-.ic v(pp0)=0 v(pn0)=0
-
-* PHASE BUFFERS
-* tap 0 of each ring has two: one to its sampler, one clocking its counter
-Xbp0 pp0 bp0 vbb vdd_buf 0 phase_buffer
-Xbp1 pp1 bp1 vbb vdd_buf 0 phase_buffer
-Xbp2 pp2 bp2 vbb vdd_buf 0 phase_buffer
-Xbp3 pp3 bp3 vbb vdd_buf 0 phase_buffer
-Xbp4 pp4 bp4 vbb vdd_buf 0 phase_buffer
-Xbpc pp0 cp vbb vdd_buf 0 phase_buffer
-Xbn0 pn0 bn0 vbb vdd_buf 0 phase_buffer
-Xbn1 pn1 bn1 vbb vdd_buf 0 phase_buffer
-Xbn2 pn2 bn2 vbb vdd_buf 0 phase_buffer
-Xbn3 pn3 bn3 vbb vdd_buf 0 phase_buffer
-Xbn4 pn4 bn4 vbb vdd_buf 0 phase_buffer
-Xbnc pn0 cn vbb vdd_buf 0 phase_buffer
-
-* COUNTERS
-Xcp cp q0p q1p r0p r1p vdd_cnt 0 ring_counter
-Xcn cn q0n q1n r0n r1n vdd_cnt 0 ring_counter
+.include $ROOT/benches/vco_common.inc
 
 * PHASE SAMPLER LOADS
 * 2 fF a sampled net: with the clock low through the window a phase_sampler input loads its
@@ -93,54 +25,4 @@ Cs_q1n q1n 0 2f
 Cs_r0n r0n 0 2f
 Cs_r1n r1n 0 2f
 
-.options klu
-.tran 50p {t_stop}
-.save v(cp) v(cn) v(intp) v(intn) v(en) v(q0p) v(q1p) v(r0p) v(r1p) v(q0n) v(q1n) v(r0n) v(r1n) v(rp) v(rn) v(pp0) v(xgm.csn) v(xgm.tn) i(Vdd_bias) i(Vdd_core) i(Vdd_buf) i(Vdd_cnt) i(Vref)
-
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata vco_wave.txt v(cp) v(cn) v(intp) v(intn) v(en) v(q0p) v(q1p) v(r0p) v(r1p) v(q0n) v(q1n) v(r0n) v(r1n) v(pp0) v(rp)
-echo "t_enable $&t_enable" > vco_schedule.txt
-echo "t_lead $&t_lead" >> vco_schedule.txt
-echo "t_step $&t_step" >> vco_schedule.txt
-echo "t_settle $&t_settle" >> vco_schedule.txt
-echo "points $&points" >> vco_schedule.txt
-let t_idle = t_enable/4
-let t_on = t_enable+t_settle
-let t_off = t_enable-t_lead
-let total_idle = 0
-let total_on = 0
-foreach block bias core buf cnt
- meas tran i_idle avg i(Vdd_$block) from=$&t_idle to=$&t_off
- meas tran i_on avg i(Vdd_$block) from=$&t_on to=$&t_stop
- let p_idle = i_idle*supply*1e6
- let p_on = i_on*supply*1e6
- echo "power_idle_uw_$block = $&p_idle"
- echo "power_window_uw_$block = $&p_on"
- let total_idle = total_idle+p_idle
- let total_on = total_on+p_on
-end
-meas tran iref avg i(Vref) from=$&t_on to=$&t_stop
-let p_ref = -iref*1.2e6
-echo "power_vref_uw = $&p_ref"
-
-* a conversion holds the window 75 ns of 200 ns
-let p_average = p_ref+0.375*total_on+0.625*total_idle
-echo "power_average_uw = $&p_average"
-
-* headroom of the pair and its tail at the window's centre point
-let t_mid = t_enable+3*t_step+t_settle
-let t_mid_end = t_enable+4*t_step
-meas tran v_sup avg v(rp) from=$&t_mid to=$&t_mid_end
-meas tran v_source avg v(xgm.csn) from=$&t_mid to=$&t_mid_end
-meas tran v_tail avg v(xgm.tn) from=$&t_mid to=$&t_mid_end
-let vsd_pair = v_source-v_sup
-let vsd_tail = supply-v_tail
-echo "v_sup_window_v = $&v_sup"
-echo "vsd_pair_v = $&vsd_pair"
-echo "vsd_tail_v = $&vsd_tail"
-.endc
 .end

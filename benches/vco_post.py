@@ -7,11 +7,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from vcomash import design, readout  # noqa: E402
 
 IDLE_START = 60e-9       # idle frequency and counter state after the rings have started
+TAPS = 5
+COLUMNS = (["v(intp)", "v(intn)", "v(trip_in)", "v(trip_out)"]
+           + [f"v({name}{ring})" for ring in "pn" for name in ("c", "q0", "q1", "r0", "r1")]
+           + [f"v(p{ring}{tap})" for ring in "pn" for tap in range(TAPS)])
 
 
 def main(folder):
     wave = readout.read_columns(os.path.join(folder, "vco_wave.txt"))
     schedule = readout.read_schedule(os.path.join(folder, "vco_schedule.txt"))
+    readout.require_columns(wave, COLUMNS)
     time = wave["time"]
     vint = wave["v(intp)"] - wave["v(intn)"]
 
@@ -39,6 +44,19 @@ def main(folder):
         f_idle = readout.frequency(time, clock, IDLE_START, schedule["t_enable"] - schedule["t_lead"],
                                    min_periods=3)
         print(f"f_idle_{ring}_mhz = {f_idle / 1e6:.3f}")
+
+    # IDLE SWING AGAINST THE BUFFER TRIP POINT
+    idle_stop = schedule["t_enable"] - schedule["t_lead"]
+    highs = {}
+    for ring in "pn":
+        for tap in range(TAPS):
+            highs[f"{ring}{tap}"] = readout.high_level(time, wave[f"v(p{ring}{tap})"], IDLE_START, idle_stop)
+        worst_tap = min(range(TAPS), key=lambda tap: highs[f"{ring}{tap}"])
+        print(f"idle_high_{ring}_mv = {1e3 * highs[f'{ring}{worst_tap}']:.2f}")
+    trip = readout.trip_point(time, wave["v(trip_in)"], wave["v(trip_out)"], 0.5 * schedule["supply"])
+    margin, worst = readout.idle_margin(highs, trip)
+    print(f"buffer_trip_mv = {1e3 * trip:.2f}")
+    print(f"idle_margin_mv = {1e3 * margin:.2f}  (tap {worst})")
 
     # COUNTERS
     errors = 0

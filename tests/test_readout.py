@@ -159,6 +159,56 @@ def test_counter_catches_lost_state_and_swapped_bits():
     assert readout.counter_errors(time, clock, q0, q1, r0, r1, 0, 300e-9) >= 10
 
 
+# IDLE SWING AND TRIP POINT
+
+def test_high_level_is_the_mean_cycle_peak():
+    time = uneven_time(400e-9, step=10e-12)
+    peaks = 0.45 + 0.02 * (np.floor(time * 25e6) % 2)      # cycles alternate 0.45 V and 0.47 V
+    signal = peaks * 0.5 * (1 - np.cos(2 * np.pi * 25e6 * time))
+    level = readout.high_level(time, signal, 20e-9, 380e-9)
+    assert level == pytest.approx(0.46, abs=2e-3)
+    assert readout.high_level(time, 2 * signal, 20e-9, 380e-9) == pytest.approx(2 * level, rel=1e-6)
+
+
+def test_high_level_needs_cycles():
+    time = uneven_time(100e-9)
+    signal = 0.5 * (1 - np.cos(2 * np.pi * 25e6 * time))
+    with pytest.raises(readout.ReadoutError):
+        readout.high_level(time, signal, 0, 100e-9)
+    with pytest.raises(readout.ReadoutError):
+        readout.high_level(time, np.full(len(time), 0.5), 0, 100e-9)
+    with pytest.raises(readout.ReadoutError):
+        readout.high_level(time, signal, 200e-9, 300e-9)
+
+
+def test_trip_point_of_ramped_buffer():
+    time = np.linspace(0, 1e-6, 20001)
+    driven = 0.1 + 0.8 * time / 1e-6
+    rising = SUPPLY / (1 + np.exp(-(driven - 0.43) / 2e-3))
+    assert readout.trip_point(time, driven, rising, SUPPLY / 2) == pytest.approx(0.43, abs=1e-4)
+    # an inverting stage trips where its output falls through the level
+    assert readout.trip_point(time, driven, SUPPLY - rising, SUPPLY / 2) == pytest.approx(0.43, abs=1e-4)
+    # the input at the crossing, not the output's level or the time
+    assert readout.trip_point(time, 2 * driven, rising, SUPPLY / 2) == pytest.approx(0.86, abs=2e-4)
+
+
+def test_trip_point_fails_without_a_crossing():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(readout.ReadoutError):
+        readout.trip_point(time, time, np.zeros(101), SUPPLY / 2)
+
+
+def test_idle_margin_takes_the_lowest_ring_in_either_order():
+    assert readout.idle_margin({"p0": 0.52, "n3": 0.47}, 0.42) == pytest.approx((0.05, "n3"))
+    assert readout.idle_margin({"n3": 0.47, "p0": 0.52}, 0.42) == pytest.approx((0.05, "n3"))
+    assert readout.idle_margin({"p2": 0.44, "n0": 0.50}, 0.42) == pytest.approx((0.02, "p2"))
+    assert readout.idle_margin({"n0": 0.50, "p2": 0.44}, 0.42) == pytest.approx((0.02, "p2"))
+    margin, _ = readout.idle_margin({"p0": 0.40}, 0.42)
+    assert margin == pytest.approx(-0.02)
+    with pytest.raises(readout.ReadoutError):
+        readout.idle_margin({}, 0.42)
+
+
 # FILES AND THE POST SCRIPT
 
 def test_read_columns_rejects_garbled_and_missing_files():
@@ -173,8 +223,10 @@ def test_read_schedule_rejects_missing_key_and_bad_number():
         readout.read_schedule(os.path.join(CASES, "vco_no_schedule_key", "vco_schedule.txt"))
 
 
-def write_run(folder, slope, centre=200e6, idle=25e6):
-    """A synthetic bench run: both rings idle, then seven Vint steps with f_p - f_n = slope Vint."""
+def write_run(folder, slope, centre=200e6, idle=25e6, idle_high=(0.52, 0.49), trip=0.43):
+    """A synthetic bench run: both rings idle, then seven Vint steps with f_p - f_n = slope Vint.
+    Each ring's taps swing to its idle high level outside the window and to the supply inside it;
+    a replica buffer's input ramps from 0.1 to 0.9 V and its output trips at trip."""
     t_enable, t_lead, t_step, t_settle, points = 350e-9, 40e-9, 175e-9, 20e-9, 7
     time = uneven_time(t_enable + points * t_step, step=25e-12)
     vint_points = np.linspace(-0.03, 0.03, points)
@@ -188,6 +240,12 @@ def write_run(folder, slope, centre=200e6, idle=25e6):
         "time": time, "v(cp)": sine_from_phase(phase_p), "v(cn)": sine_from_phase(phase_n),
         "v(intp)": 0.6 + vint / 2, "v(intn)": 0.6 - vint / 2,
     }
+    window = time >= t_enable - t_lead
+    for ring, phase, high in (("p", phase_p, idle_high[0]), ("n", phase_n, idle_high[1])):
+        for tap in range(5):
+            columns[f"v(p{ring}{tap})"] = np.where(window, 1.0, high / SUPPLY) * sine_from_phase(phase - tap / 10)
+    columns["v(trip_in)"] = 0.1 + 0.8 * time / time[-1]
+    columns["v(trip_out)"] = SUPPLY / (1 + np.exp(-(columns["v(trip_in)"] - trip) / 2e-3))
     for ring, phase in (("p", phase_p), ("n", phase_n)):
         # the clock rises at phase 0.25 and falls at 0.75 of each cycle
         state = np.mod(np.floor(phase - 0.25).astype(int), 4)
@@ -200,7 +258,8 @@ def write_run(folder, slope, centre=200e6, idle=25e6):
     np.savetxt(os.path.join(folder, "vco_wave.txt"), np.column_stack([columns[n] for n in names]),
                header=" ".join(names), comments=" ", fmt="%.12e")
     with open(os.path.join(folder, "vco_schedule.txt"), "w") as handle:
-        handle.write(f"t_enable {t_enable}\nt_lead {t_lead}\nt_step {t_step}\nt_settle {t_settle}\npoints {points}\n")
+        handle.write(f"t_enable {t_enable}\nt_lead {t_lead}\nt_step {t_step}\nt_settle {t_settle}\npoints {points}\n"
+                     f"supply {SUPPLY}\n")
 
 
 def sine_from_phase(phase):
@@ -228,9 +287,21 @@ def test_post_script_on_synthetic_run(tmp_path, slope):
     assert values["f_centre_mhz"] == pytest.approx(200, rel=1e-3)
     assert values["f_idle_p_mhz"] == pytest.approx(25, rel=1e-3)
     assert values["counter_errors"] == 0
+    assert values["idle_high_p_mv"] == pytest.approx(520, abs=1)
+    assert values["idle_high_n_mv"] == pytest.approx(490, abs=1)
+    assert values["buffer_trip_mv"] == pytest.approx(430, abs=1)
+    assert values["idle_margin_mv"] == pytest.approx(60, abs=1.5)
 
 
-@pytest.mark.parametrize("case", ["vco_garbled", "vco_no_schedule_key", "no_such_run"])
+@pytest.mark.parametrize("highs, margin", [((0.47, 0.50), 40), ((0.50, 0.47), 40)])
+def test_post_script_margin_is_the_worse_ring(tmp_path, highs, margin):
+    write_run(str(tmp_path), 667e6, idle_high=highs)
+    result = subprocess.run([sys.executable, POST], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True, check=True)
+    assert figures(result.stdout)["idle_margin_mv"] == pytest.approx(margin, abs=1.5)
+
+
+@pytest.mark.parametrize("case", ["vco_garbled", "vco_no_schedule_key", "vco_no_taps", "no_such_run"])
 def test_post_script_fails_on_bad_run(case):
     result = subprocess.run([sys.executable, POST], env={**os.environ, "SIGNOFF_DIR": os.path.join(CASES, case)},
                             capture_output=True, text=True)

@@ -31,6 +31,13 @@ def read_columns(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def require_columns(table, names):
+    """Fail on a table that lacks any of the named columns."""
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise ReadoutError(f"no column {', '.join(missing)}")
+
+
 def read_schedule(path):
     """'name value' lines written by the deck."""
     schedule = {}
@@ -45,7 +52,7 @@ def read_schedule(path):
                 schedule[parts[0]] = float(parts[1])
             except ValueError:
                 raise ReadoutError(f"{path}: bad number in {line!r}") from None
-    for key in ("t_enable", "t_lead", "t_step", "t_settle", "points"):
+    for key in ("t_enable", "t_lead", "t_step", "t_settle", "points", "supply"):
         if key not in schedule:
             raise ReadoutError(f"{path}: no {key}")
     return schedule
@@ -81,6 +88,43 @@ def frequency(time, signal, start, stop, level=None, min_periods=MIN_PERIODS):
     if periods < min_periods:
         raise ReadoutError(f"{periods} periods in [{start:g}, {stop:g}], fewer than {min_periods}")
     return periods / (edges[-1] - edges[0])
+
+
+# IDLE SWING AND BUFFER TRIP POINT
+
+def high_level(time, signal, start, stop, min_cycles=3):
+    """Mean of the cycle peaks of a tap in [start, stop], each cycle taken between rising mid-swing crossings."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ReadoutError(f"no samples in [{start:g}, {stop:g}]")
+    time, signal = time[inside], signal[inside]
+    middle = 0.5 * (signal.max() + signal.min())
+    edges = crossings(time, signal, middle, "rise")
+    if len(edges) - 1 < min_cycles:
+        raise ReadoutError(f"{len(edges) - 1} cycles in [{start:g}, {stop:g}], fewer than {min_cycles}")
+    peaks = [signal[(time >= first) & (time < second)].max() for first, second in zip(edges[:-1], edges[1:])]
+    return float(np.mean(peaks))
+
+
+def trip_point(time, driven, output, level):
+    """Input of a slowly ramped buffer at the first time its output crosses level, either way."""
+    time = np.asarray(time, dtype=float)
+    driven = np.asarray(driven, dtype=float)
+    output = np.asarray(output, dtype=float)
+    edges = np.sort(np.concatenate([crossings(time, output, level, "rise"), crossings(time, output, level, "fall")]))
+    if len(edges) == 0:
+        raise ReadoutError(f"the buffer output never crosses {level:g} V")
+    return float(np.interp(edges[0], time, driven))
+
+
+def idle_margin(highs, trip):
+    """Lowest idle high level less the trip point, and the tap that sets it."""
+    if not highs:
+        raise ReadoutError("no idle high levels")
+    worst = min(highs, key=highs.get)
+    return highs[worst] - trip, worst
 
 
 # TUNING CURVE

@@ -39,7 +39,8 @@ pending:
 
 # ONCE, OUTSIDE CI
 # two runs at a time: make -j2 crossed, make -j2 crossed_adc, make -j2 vco_loaded
-# each log keeps what signoff printed for its run; a failed row is a result, so the logs are kept
+# each log keeps what signoff printed for its run; a failed row is a result, so the logs are kept.
+# A vco run also repeats its corner at 1.62 V for the idle-margin row that names that supply
 CROSSINGS := ff_hot_vdd_low ss_cold_vdd_high ff_hot_rc_high ss_cold_rc_low sf_typical fs_typical ff_hot_rc_high_vdd_low
 CROSSED_BENCHES := comparator vco ntf
 WORST_CROSSING ?= ff_hot_rc_high

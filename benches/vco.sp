@@ -4,8 +4,9 @@ VCO quantizer tuning curve: bias, gm stage, two rings, buffers, counters, sample
 
 * PHASE SAMPLER LOADS
 * 2 fF a sampled net: with the clock low through the window a phase_sampler input loads its
-* buffer by 1-2 fF (from the buffers' power with the 18 samplers in place, which gave K and
-* the nonlinearity to four digits but took six times the CPU)
+* buffer by 1-2 fF. The vco_loaded bench has the 18 samplers in their place: K within 0.15 %,
+* centre and idle frequencies within 0.05 %, nonlinearity within 0.02 points, at three to six
+* times the CPU
 Cs_bp0 bp0 0 2f
 Cs_bp1 bp1 0 2f
 Cs_bp2 bp2 0 2f

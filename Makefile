@@ -8,7 +8,7 @@ RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
 all: adc
 
-build: rtl circuits/cap_array.spice
+build: rtl circuits/cap_array.spice build/gds/cap_array.gds
 
 rtl: build/rtl/vco_mash_ctrl.vvp
 
@@ -18,6 +18,11 @@ build/rtl/vco_mash_ctrl.vvp: $(RTL)
 
 circuits/cap_array.spice: circuits/cap_array.py
 	$(PYTHON) circuits/cap_array.py
+
+# DRAWN ARRAY
+# gdstk script: the layout and its gradient check, printed
+build/gds/cap_array.gds: layout/cap_array.py
+	$(PYTHON) layout/cap_array.py $@
 
 # MAIN JOB
 # the whole converter at the typical corner, at each DC input of the transfer rows

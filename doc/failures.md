@@ -67,3 +67,33 @@ named.
   not the circuit: reltol = 1e-3 lets each node voltage err by about 0.6 mV, against Vint steps of
   3 mV. Fix: the deck sets reltol = 1e-5 and vntol = 0.1 uV; the nominal zero is then 0.8005 at tt
   with no residual offset, and identical with the window held off.
+
+## Drawn array
+
+Figures from `signoff extract signoff/cap_array.toml`, `signoff run signoff/cap_array.toml --only drc,lvs`
+and `signoff sim signoff/cap_array.toml matrix --corner tt` on the extracted layout, 2026-12-20.
+
+- **Units lost their top plate in extraction.** LVS found c1 and c2 two units short and the two tn centre
+  units on nets of their own. Cause: a via4 drawn straight over the via3 of a unit; Magic keeps no
+  via stacked on a capm contact and dropped the contact. Fix: the two via3 of every unit sit on its
+  left arm, and the pad at the centre is free for a via4.
+- **Port with no units.** The c2p label sat below the end of its track, so the port was a net of its
+  own and the 32 c2p units an unnamed net. Fix: labels placed on the tracks.
+- **via2 too near the capm in Magic (capm.8).** Drawn 0.12 um away, but Magic grows via2 by 0.04 um.
+  Fix: 0.15 um, a 0.435 um met3 strip for the via2 and a 5.1 um pitch.
+- **Slanted centre links.** The 45-degree met5 link snapped under 1.6 um wide, and the met4 link made
+  acute notches with the unit arms (met4 spacing). Fix: the met5 link is 1.7 um wide; small met4 fills
+  close the notches.
+- **Substrate left floating.** The extraction held an untied substrate node coupled to every net.
+  Fix: three p+ taps to vss under the c2 strip.
+- **p low, 0.7925.** C1's route round the array to its other half (a half ring, about 150 um) weighed
+  as much as C2's, where p = C2 / (C1 + C2) needs C2's wiring four times C1's. Fix: the c1 tracks run
+  next to the array, alone; the c2 tracks run outside them, 2.5 um wide over a vss met3 strip between
+  vss met4 shields, and the c1 exits no longer cross them: p = 0.7995 (p side) and 0.7996 (n side).
+- **Shielding rule not held at the crossings.** Point symmetry puts each net's halves on opposite
+  sides of the centre, and the four centre units put tp and tn on crossing diagonals, so some top-plate
+  links must cross another top plate's link: tp (met4) under tn (met5) at the centre, and the c1 and c2
+  links round the array (met5 exits over met4 tracks). No layer lies between met4 and met5 for a
+  shield. The bottom-plate nets are kept from foreign top plates (at most 0.096 fF); top-to-top
+  couplings are extracted and printed: tp-tn 1.60 fF, c1p-c1n 1.17 fF, c2p-c2n 1.09 fF, tp-c2n and
+  tn-c2p 1.03 fF (units side by side at the edge of the core), c1p-c2p 0.58 fF.

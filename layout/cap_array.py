@@ -164,21 +164,37 @@ def site(r, c):
     return centre((r, c))
 
 
-def unit(cell, x, y):
-    """capm, its met3 plate, two via3 on the left arm up to met4 and the met4 pad; the pad stays free
-    for a via4 (a via4 stacked on a capm contact is lost in extraction)"""
+def unit(cell, x, y, side=-1):
+    """capm, its met3 plate, two via3 on the left arm (right arm: side = 1) up to met4 and the met4 pad;
+    the pad stays free for a via4 (a via4 stacked on a capm contact is lost in extraction)"""
     rect(cell, CAPM, x - HALF, y - HALF, x + HALF, y + HALF)
     rect(cell, MET3, x + PLATE[0], y + PLATE[1], x + PLATE[2], y + PLATE[3])
     for dx in VIA3_DX:
-        via_square(cell, VIA3, x + dx, y, 0.2)
-    rect(cell, MET4, x + VIA3_DX[1] - 0.2, y - BAR, x, y + BAR)
+        via_square(cell, VIA3, x - side * dx, y, 0.2)
+    rect(cell, MET4, x - side * (VIA3_DX[1] - 0.2), y - BAR, x, y + BAR)
     via_square(cell, MET4, x, y, 2 * PAD)
 
 
-def cross(cell, x, y):
-    """met4 bars over the whole capm, the same on every active unit"""
-    rect(cell, MET4, x - HALF, y - BAR, x + HALF, y + BAR)
-    rect(cell, MET4, x - BAR, y - HALF, x + BAR, y + HALF)
+def cross(cell, x, y, short=None):
+    """met4 arms over the whole capm, the same on every DAC unit; a C1 or C2 unit beside the core has
+    its arm toward the core cut back to the pad (less coupling to the DAC's plates and top plates)"""
+    reach = {d: (PAD if d == short else HALF) for d in ("left", "right", "up", "down")}
+    rect(cell, MET4, x - reach["left"], y - BAR, x + reach["right"], y + BAR)
+    rect(cell, MET4, x - BAR, y - reach["down"], x + BAR, y + reach["up"])
+
+
+def facing_core(r, c):
+    """the side of a band unit that faces the core, or None"""
+    inside = range(2, 10)
+    if r == 1 and c in inside:
+        return "down"
+    if r == 10 and c in inside:
+        return "up"
+    if c == 1 and r in inside:
+        return "right"
+    if c == 10 and r in inside:
+        return "left"
+    return None
 
 
 def bridge(cell, a, b):
@@ -441,8 +457,9 @@ def draw(cells):
         for c in range(-1, N + 1):
             if (r, c) in cells:
                 x, y = site(r, c)
-                unit(cell, x, y)
-                cross(cell, x, y)
+                short = facing_core(r, c)
+                unit(cell, x, y, 1 if short == "left" else -1)
+                cross(cell, x, y, short)
             else:
                 dummy(cell, r, c)
     blanket(cell)

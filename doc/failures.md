@@ -89,11 +89,12 @@ and `signoff sim signoff/cap_array.toml matrix --corner tt` on the extracted lay
 - **p low, 0.7925.** C1's route round the array to its other half (a half ring, about 150 um) weighed
   as much as C2's, where p = C2 / (C1 + C2) needs C2's wiring four times C1's. Fix: the c1 tracks run
   next to the array, alone; the c2 tracks run outside them, 2.5 um wide over a vss met3 strip between
-  vss met4 shields, and the c1 exits no longer cross them: p = 0.7995 (p side) and 0.7996 (n side).
+  vss met4 shields, and the c1 exits no longer cross them: p = 0.7996 (p side) and 0.7998 (n side),
+  0.7996-0.7998 at ss_cold and ff_hot.
 - **Shielding rule not held at the crossings.** Point symmetry puts each net's halves on opposite
   sides of the centre, and the four centre units put tp and tn on crossing diagonals, so some top-plate
   links must cross another top plate's link: tp (met4) under tn (met5) at the centre, and the c1 and c2
   links round the array (met5 exits over met4 tracks). No layer lies between met4 and met5 for a
-  shield. The bottom-plate nets are kept from foreign top plates (at most 0.096 fF); top-to-top
-  couplings are extracted and printed: tp-tn 1.60 fF, c1p-c1n 1.17 fF, c2p-c2n 1.09 fF, tp-c2n and
-  tn-c2p 1.03 fF (units side by side at the edge of the core), c1p-c2p 0.58 fF.
+  shield. The bottom-plate nets are kept from foreign top plates (at most 0.093 fF, b4n to c2p);
+  top-to-top couplings are extracted and printed: tp-tn 1.60 fF, c1p-c1n 1.13 fF, c2p-c2n 1.05 fF,
+  tp-c2n and tn-c2p 0.98 fF (units side by side at the edge of the core), c1p-c2p 0.54 fF.

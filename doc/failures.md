@@ -71,7 +71,8 @@ named.
 ## Drawn array
 
 Figures from `signoff extract signoff/cap_array.toml`, `signoff run signoff/cap_array.toml --only drc,lvs`
-and `signoff sim signoff/cap_array.toml matrix --corner tt` on the extracted layout, 2026-12-20.
+and `signoff sim signoff/cap_array.toml matrix --corner tt` on the extracted layout, 2026-12-20;
+figures over the three corners from `signoff run signoff/cap_array.toml` the same day.
 
 - **Units lost their top plate in extraction.** LVS found c1 and c2 two units short and the two tn centre
   units on nets of their own. Cause: a via4 drawn straight over the via3 of a unit; Magic keeps no
@@ -89,8 +90,8 @@ and `signoff sim signoff/cap_array.toml matrix --corner tt` on the extracted lay
 - **p low, 0.7925.** C1's route round the array to its other half (a half ring, about 150 um) weighed
   as much as C2's, where p = C2 / (C1 + C2) needs C2's wiring four times C1's. Fix: the c1 tracks run
   next to the array, alone; the c2 tracks run outside them, 2.5 um wide over a vss met3 strip between
-  vss met4 shields, and the c1 exits no longer cross them: p = 0.7996 (p side) and 0.7998 (n side),
-  0.7996-0.7998 at ss_cold and ff_hot.
+  vss met4 shields, and the c1 exits no longer cross them: p = 0.7996 (p side) and 0.7998 (n side) at
+  tt, 0.79955-0.79980 over the three corners.
 - **Shielding rule not held at the crossings.** Point symmetry puts each net's halves on opposite
   sides of the centre, and the four centre units put tp and tn on crossing diagonals, so some top-plate
   links must cross another top plate's link: tp (met4) under tn (met5) at the centre, and the c1 and c2

@@ -60,5 +60,6 @@ foreach port tp tn b4p b3p b2p b1p b0p btp b4n b3n b2n b1n b0n btn c1p c1n c2p c
   wrdata cap_$port c_tp c_tn c_b4p c_b3p c_b2p c_b1p c_b0p c_btp c_b4n c_b3n c_b2n c_b1n c_b0n c_btn c_c1p c_c1n c_c2p c_c2n c_vss c_unit
   alter v$port acmag = 0
 end
+rusage time
 .endc
 .end

@@ -105,6 +105,7 @@ cgzo2 gzo2 vss 5f
 
 .control
 tran 5p 18n 0 5p
+rusage time
 
 * MEASUREMENTS
 meas tran dpos trig v(clk) val=$&halfvdd rise=1 targ v(outp1) val=$&halfvdd rise=1

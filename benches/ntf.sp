@@ -79,12 +79,14 @@ Xrp rp vbpi rp0 rp1 rp2 rp3 rp4 vdd vss ring_vco
 Xrn rn vbpi rn0 rn1 rn2 rn3 rn4 vdd vss ring_vco
 
 * WIRE ESTIMATES
-Cwtp tp 0 4f
-Cwtn tn 0 4f
-Cwc1p c1p 0 3f
-Cwc1n c1n 0 3f
-Cwc2p c2p 0 5f
-Cwc2n c2n 0 5f
+* the extracted array holds every wire inside it; these are the runs from its pins to the switches,
+* the comparator and the gm stage (about 25 um each at 0.08 fF/um, 12 um for c1)
+Cwtp tp 0 2f
+Cwtn tn 0 2f
+Cwc1p c1p 0 1f
+Cwc1n c1n 0 1f
+Cwc2p c2p 0 2f
+Cwc2n c2n 0 2f
 
 * charge sharing is judged to 0.1 mV on 0.6 V nodes: tight tolerances
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13

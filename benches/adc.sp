@@ -8,6 +8,18 @@ Vrefsrc vref_board 0 {vref}
 Rref vref_board vref 10
 Cref vref_board 0 100n
 
+* SUPPLY AMMETERS
+* one a supply pin of the core; vss is common
+Vabias vdd vdd_bias 0
+Vadac vdd vdd_dac 0
+Vacmp vdd vdd_cmp 0
+Vavco vdd vdd_vco 0
+Vabuf vdd vdd_buf 0
+Vasmpl vdd vdd_smpl 0
+Vadrv vdd vdd_drv 0
+Varef vref vref_dac 0
+Varefb vref vref_bias 0
+
 * INPUT
 * DC at vin (full-scale units, 1.2 V differential peak), 100 Ohm a side
 Vinp vinp_src 0 {vref/2 + vin*0.6}
@@ -22,7 +34,8 @@ Vrst rst_a 0 pwl(0 0 200n 0 200.1n {vdd})
 
 * CORE
 .include $ROOT/circuits/vco_mash_core.spice
-Xcore vinp vinn vref vdd vss
+Xcore vinp vinn vref_dac vref_bias vss
++ vdd_bias vdd_dac vdd_cmp vdd_vco vdd_buf vdd_smpl vdd_drv
 + smp c1rst c2rst ns0 ns1 cmp_clk vco_en ph_clk bt d4 d3 d2 d1 d0
 + cmpp cmpn php0 php1 php2 php3 php4 phn0 phn1 phn2 phn3 phn4
 + cntp0 cntp1 cntp2 cntp3 cntn0 cntn1 cntn2 cntn3
@@ -67,22 +80,54 @@ adac [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0]
 .model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p
 
 * RUN
-* reset, two conversions before the first valid code, four settling and eight measured (conversions 6-13)
-.tran 200p 3.25u
-.save v(vinp) v(vinn) v(xcore.tp) v(xcore.tn) v(xcore.c2p) v(xcore.c2n) i(vdd) i(vrefsrc)
+* reset, two conversions before the first valid code, four settling and eight measured (conversions
+* 6-13); the last code is logged at 3.211 us, in conversion 14
+.tran 200p 3.22u
+.save v(xcore.tp) v(xcore.tn) i(vdd) i(vrefsrc)
++ i(vabias) i(vadac) i(vacmp) i(vavco) i(vabuf) i(vasmpl) i(vadrv) i(varef) i(varefb)
 
 * POWER
-* from vdd and vref over the eight measured conversions
+* from vdd and vref over the eight measured conversions; each group from its own pins
 .csparam vdd_v={vdd}
 .csparam vref_v={vref}
 .csparam vin_fs={vin}
 
 .control
+* the bridges would cut trtol to 1 for the whole circuit; 7, the default, holds the residue to 30 uV
+set xtrtol=7
 run
+rusage time
 meas tran ivdd avg i(vdd) from=1.43u to=3.03u
 meas tran ivref avg i(vrefsrc) from=1.43u to=3.03u
 let power_uw = -(ivdd * vdd_v + ivref * vref_v) * 1e6
 echo "power_uw = $&power_uw"
+meas tran ibias avg i(vabias) from=1.43u to=3.03u
+meas tran ibiasr avg i(varefb) from=1.43u to=3.03u
+meas tran idac avg i(vadac) from=1.43u to=3.03u
+meas tran idacr avg i(varef) from=1.43u to=3.03u
+meas tran icmp avg i(vacmp) from=1.43u to=3.03u
+meas tran ivco avg i(vavco) from=1.43u to=3.03u
+meas tran ibuf avg i(vabuf) from=1.43u to=3.03u
+meas tran ismpl avg i(vasmpl) from=1.43u to=3.03u
+meas tran idrv avg i(vadrv) from=1.43u to=3.03u
+let p_bias_uw = (ibias * vdd_v + ibiasr * vref_v) * 1e6
+let p_dac_uw = (idac * vdd_v + idacr * vref_v) * 1e6
+let p_cmp_uw = icmp * vdd_v * 1e6
+let p_vco_uw = ivco * vdd_v * 1e6
+let p_buf_uw = ibuf * vdd_v * 1e6
+let p_smpl_uw = ismpl * vdd_v * 1e6
+let p_drv_uw = idrv * vdd_v * 1e6
+echo "p_bias_uw = $&p_bias_uw"
+echo "p_dac_uw = $&p_dac_uw"
+echo "p_cmp_uw = $&p_cmp_uw"
+echo "p_vco_uw = $&p_vco_uw"
+echo "p_buf_uw = $&p_buf_uw"
+echo "p_smpl_uw = $&p_smpl_uw"
+echo "p_drv_uw = $&p_drv_uw"
+meas tran tp_min min v(xcore.tp) from=0 to=3.22u
+meas tran tp_max max v(xcore.tp) from=0 to=3.22u
+meas tran tn_min min v(xcore.tn) from=0 to=3.22u
+meas tran tn_max max v(xcore.tn) from=0 to=3.22u
 echo "$&vin_fs" > vin.txt
 .endc
 .end

@@ -23,6 +23,7 @@ def main(argv=None):
         vin = args.vin if args.vin is not None else combine.read_vin(folder / "vin.txt")
         rows = combine.read_codes(folder / "codes.txt")
         result = combine.code_error(rows, vin)
+        cpu = combine.read_cpu_seconds(folder / "run.log")
     except combine.CodesError as error:
         print(f"adc_post: {error}", file=sys.stderr)
         return 1
@@ -32,6 +33,10 @@ def main(argv=None):
     print(f"dsar_max = {result.dsar_range[1]}")
     print(f"dvco_min = {result.dvco_range[0]}")
     print(f"dvco_max = {result.dvco_range[1]}")
+    print(f"dsar_upper = {result.dsar_upper}")
+    print(f"dsar_upper_share = {result.dsar_upper_share:.4f}")
+    print(f"dvco_mean = {result.dvco_mean:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

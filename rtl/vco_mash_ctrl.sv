@@ -24,12 +24,14 @@ module vco_mash_ctrl (
 );
 
   localparam logic [4:0] MSB_TRIAL  = 5'b10000;
+  localparam logic [4:0] AT_REST    = 5'b11111;   // every d low
   localparam int         FRACTION   = 6;         // fraction bits of the running mean
   localparam int         MEAN_LIMIT = 8 << FRACTION;
   localparam int         LINEAR     = 15;        // levels either side of the mean
 
   // RESET
   // Asserted at once, released on a clock edge. C2 is held at vcm for as long as rst_n is low.
+  // While reset is held the sampling switches track the input (see SAMPLING).
   logic [1:0] reset_sync;
   logic       sync_rst_n, fall_rst_n;
 
@@ -136,6 +138,9 @@ module vco_mash_ctrl (
   // SAMPLING
   // smp rises with cycle 0 and falls on the falling edge of cycle 2. It is the AND of a
   // rising-edge and a falling-edge flop that never change on the same edge, so it cannot glitch.
+  // In reset smp, bt and c1rst are high: the top plates track the input and C1 sits at vcm, so
+  // no plate floats from power-up. They fall as reset ends, one cycle before cycle 0, which
+  // charges the bootstrap capacitors for the first sample.
   logic sample_window;                           // cycles 0-2, rising-edge flop
   logic sample_open;                             // low from the sampling instant for one cycle
 
@@ -147,9 +152,9 @@ module vco_mash_ctrl (
     if (!fall_rst_n) sample_open <= 1'b1;
     else             sample_open <= !closing_cycle;
 
-  assign smp   = sample_window & sample_open;
+  assign smp   = !sync_rst_n || (sample_window && sample_open);
   assign bt    = smp;
-  assign c1rst = sample_window;
+  assign c1rst = !sync_rst_n || sample_window;
 
   // VCO WINDOW
   always_ff @(posedge clk or negedge sync_rst_n)
@@ -159,10 +164,12 @@ module vco_mash_ctrl (
   // SAR
   // The MSB trial is loaded on the falling edge of cycle 0 and is tracked through sampling.
   // In cycles 3-7 the falling edge keeps or clears the bit under trial and sets the next one.
+  // In reset every d is low, as the logic outputs are before their first edge, so no bottom
+  // plate moves while the top plates start tracking.
   logic [4:0] sar;
 
   always_ff @(negedge clk or negedge fall_rst_n)
-    if (!fall_rst_n)      sar <= MSB_TRIAL;
+    if (!fall_rst_n)      sar <= AT_REST;
     else if (first_cycle) sar <= MSB_TRIAL;
     else                  sar <= (sar & ~trial) | ({5{cmp}} & trial) | (trial >> 1);
 

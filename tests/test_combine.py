@@ -79,13 +79,74 @@ def test_ranges_in_both_orders():
     assert combine.code_error(falling, 0.0).dvco_range == (-6, 5)
 
 
+def test_constant_pattern_figures():
+    result = combine.code_error(combine.read_codes(CASES / "codes_constant.txt"), 0.0)
+    assert (result.dsar_upper, result.dsar_upper_share) == (20, 1.0)
+    assert result.dvco_mean == 12
+
+
+def test_ramp_pattern_figures():
+    # n = 4..11: dsar 19, 20 alternating; dvco -1..6
+    result = combine.code_error(combine.read_codes(CASES / "codes_ramp.txt"), 0.0)
+    assert (result.dsar_upper, result.dsar_upper_share) == (20, 0.5)
+    assert result.dvco_mean == pytest.approx(2.5, abs=1e-12)
+
+
+def test_zero_input_pattern_figures():
+    # period 5 (16 15 15 16 15); n = 4..11 hold 3 of 8 at 16; dvco 3 2 4 3 3 sum to 23 there
+    result = combine.code_error(combine.read_codes(CASES / "codes_pattern.txt"), 0.0)
+    assert (result.dsar_upper, result.dsar_upper_share) == (16, 0.375)
+    assert result.dvco_mean == pytest.approx(23 / 8, abs=1e-12)
+
+
+@pytest.mark.parametrize("codes, upper, share", [
+    ([15, 16, 15, 16, 15], 16, 0.4),
+    ([16, 15, 16, 16, 16], 16, 0.8),
+    ([15, 15, 15, 16, 16, 16, 16, 17], 16, 0.5),       # 17 lies outside the pair (15, 16)
+    ([17, 16, 16, 17, 16, 16, 15, 17], 17, 0.375),     # three at 17 beat three at 15
+    ([16, 17, 15, 16, 16, 15, 16, 17], 16, 0.5),       # pairs (15, 16) and (16, 17) equal: the lower
+    ([16, 16, 16], 16, 1.0),                           # one code: the upper of (15, 16)
+    ([31, 30, 31], 31, 2 / 3),
+    ([0, 1, 0, 0], 1, 0.25),
+])
+def test_upper_share(codes, upper, share):
+    assert combine.upper_share(codes) == (upper, pytest.approx(share, abs=1e-12))
+    assert combine.upper_share(reversed(codes)) == (upper, pytest.approx(share, abs=1e-12))
+
+
+def test_upper_share_of_nothing_fails():
+    with pytest.raises(combine.CodesError):
+        combine.upper_share([])
+
+
+def test_cpu_seconds(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.5\nTotal elapsed time (seconds) = 9 \n"
+                   "Total analysis time (seconds) = 151.25\n")
+    assert combine.read_cpu_seconds(log) == 151.25
+
+
+@pytest.mark.parametrize("text", [None, "", "Total analysis time (seconds) = nan\n",
+                                  "Total analysis time (seconds) = fast\n",
+                                  "Total analysis time (seconds) = 0\n",
+                                  "Total elapsed time (seconds) = 12\n"])
+def test_cpu_seconds_fail(tmp_path, text):
+    log = tmp_path / "run.log"
+    if text is not None:
+        log.write_text(text)
+    with pytest.raises(combine.CodesError):
+        combine.read_cpu_seconds(log)
+
+
 @pytest.mark.parametrize("name", ["codes_short.txt", "codes_garbled.txt", "codes_gap.txt", "missing.txt"])
 def test_bad_logs_fail(name):
     with pytest.raises(combine.CodesError):
         combine.code_error(combine.read_codes(CASES / name), 0.0)
 
 
-def run_post(folder, *arguments):
+def run_post(folder, *arguments, log="Total analysis time (seconds) = 151.25\n"):
+    if log is not None:
+        (folder / "run.log").write_text(log)
     return subprocess.run([sys.executable, str(POST), *arguments], cwd=folder,
                           capture_output=True, text=True, timeout=60)
 
@@ -99,6 +160,18 @@ def test_post_prints_figures(tmp_path):
     assert float(figures["code_error_pct"]) == pytest.approx(1.0, abs=1e-3)
     assert figures["dsar_min"] == "19" and figures["dsar_max"] == "20"
     assert figures["dvco_min"] == "-5" and figures["dvco_max"] == "6"
+    assert figures["dsar_upper"] == "20" and float(figures["dsar_upper_share"]) == 0.5
+    assert float(figures["dvco_mean"]) == 2.5
+    assert float(figures["cpu_s"]) == pytest.approx(151.2, abs=0.11)
+
+
+def test_post_fails_without_cpu_time(tmp_path):
+    shutil.copy(CASES / "codes_ramp.txt", tmp_path / "codes.txt")
+    (tmp_path / "vin.txt").write_text("0.1\n")
+    for log in (None, "no rusage here\n"):
+        result = run_post(tmp_path, log=log)
+        assert result.returncode != 0
+        assert "code_error_pct" not in result.stdout
 
 
 def test_post_argument_overrides_file(tmp_path):

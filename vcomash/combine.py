@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,6 +27,9 @@ class CodeError:
     mean_volts: float
     dsar_range: tuple
     dvco_range: tuple
+    dsar_upper: int       # upper code of the SAR's two values, measured conversions
+    dsar_upper_share: float
+    dvco_mean: float      # levels, measured conversions
 
 
 def read_codes(path):
@@ -78,6 +82,40 @@ def combined(rows, n):
     return sar + vco
 
 
+def upper_share(codes):
+    """Upper code of the SAR's two values and the share of codes at it.
+
+    The two values are the adjacent pair (c, c + 1) that holds the most codes; of equal pairs,
+    the lower. A single code c is the upper of (c - 1, c). The share counts every code given,
+    so codes outside the pair lower it.
+    """
+    codes = list(codes)
+    if not codes:
+        raise CodesError("no codes")
+    held = {c: codes.count(c) + codes.count(c + 1) for c in range(min(codes) - 1, max(codes) + 1)}
+    lower = max(held, key=lambda c: (held[c], -c))
+    return lower + 1, codes.count(lower + 1) / len(codes)
+
+
+def read_cpu_seconds(path):
+    """Analysis CPU seconds of an ngspice run, from the last `rusage time` line of its log."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise CodesError(f"{path}: {error.strerror}") from error
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", text, re.M)
+    if not found:
+        raise CodesError(f"{path}: no analysis time (rusage time after run)")
+    try:
+        seconds = float(found[-1])
+    except ValueError:
+        raise CodesError(f"{path}: analysis time is not a number") from None
+    if not math.isfinite(seconds) or seconds <= 0:
+        raise CodesError(f"{path}: analysis time {seconds}")
+    return seconds
+
+
 def code_error(rows, vin):
     """Mean of y over the measured conversions against vin (full-scale units)."""
     used = SETTLING + MEASURED
@@ -90,4 +128,7 @@ def code_error(rows, vin):
     error = abs(mean - vin * design.FULL_SCALE) / design.FULL_SCALE * 100
     dsar = [row.dsar for row in rows[:used]]
     dvco = [row.dvco for row in rows[:used]]
-    return CodeError(error, mean, (min(dsar), max(dsar)), (min(dvco), max(dvco)))
+    measured = rows[SETTLING:used]
+    upper, share = upper_share(row.dsar for row in measured)
+    dvco_mean = sum(row.dvco for row in measured) / MEASURED
+    return CodeError(error, mean, (min(dsar), max(dsar)), (min(dvco), max(dvco)), upper, share, dvco_mean)

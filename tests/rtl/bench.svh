@@ -36,10 +36,11 @@
 
   // CONVERSION TRACKING
   // Cycle within the conversion (0 as smp rises) and conversion number since the last reset.
+  // smp is high in reset, so only a rise with rst_n high starts a conversion.
   int k = -1;
   int conversion = -1;
   always @(posedge clk) if (k >= 0) k = (k + 1) % 16;
-  always @(posedge smp) begin
+  always @(posedge smp) if (rst_n === 1'b1) begin
     k = 0;
     conversion++;
   end

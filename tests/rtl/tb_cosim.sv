@@ -30,7 +30,7 @@ module tb_cosim;
 
   int conversion = -1;
   int phase = 0;
-  always @(posedge smp) conversion++;
+  always @(posedge smp) if (rst_n) conversion++;
   always @(posedge vco_en) phase = (phase + 7) % 40;
 
   function automatic logic [1:0] gray(input int index);
@@ -53,10 +53,13 @@ module tb_cosim;
   int codes, lines, n, dsar, dvco, ovr, fields;
   initial begin
     repeat (3) @(posedge clk);
+    #1 check({smp, c1rst, bt, c2rst} === 4'b1111, "smp, c1rst, bt and c2rst high in reset");
     #2000 rst_n = 1'b1;
+    @(negedge smp);
     @(posedge smp);
     #1 check({c1rst, bt, c2rst} === 3'b110, "c1rst and bt with smp, c2rst low");
-    check(d === 5'b11111 || d === 5'b01111, "d in the output vector's low bits");
+    @(negedge clk);
+    #1 check(d === 5'b01111, "MSB trial in the output vector's low bits");
     wait (conversion == CONVERSIONS);
     @(negedge clk);
 

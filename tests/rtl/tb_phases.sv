@@ -87,7 +87,7 @@ module tb_phases;
     check(c2rst === 1'b1, "c2rst high in reset");
     repeat (3) @(posedge clk);
     #2000;
-    check(c2rst === 1'b1 && smp === 1'b0 && vco_en === 1'b0, "reset levels");
+    check(c2rst === 1'b1 && {smp, c1rst, bt} === 3'b111 && vco_en === 1'b0, "reset levels");
     rst_n = 1'b1;
     #1;
     check(c2rst === 1'b0, "c2rst follows rst_n");

@@ -20,9 +20,22 @@ module tb_reset;
 
   task automatic reset_levels(input string when);
     check(c2rst === 1'b1, {"c2rst high ", when});
-    check({smp, c1rst, ns0, ns1, cmp_clk, vco_en, ph_clk, bt} === 8'b0, {"control outputs low ", when});
-    check(d === 5'b01111, {"MSB trial on the DAC ", when});
+    check({smp, c1rst, bt} === 3'b111, {"top plates tracking and C1 at vcm ", when});
+    check({ns0, ns1, cmp_clk, vco_en, ph_clk} === 5'b0, {"other control outputs low ", when});
+    check(d === 5'b00000, {"DAC inputs low ", when});
     check({dsar, dvco, valid, ovr} === '0, {"results cleared ", when});
+  endtask
+
+  // As reset ends, smp, c1rst and bt fall together on a rising clock edge and smp rises again
+  // one cycle later as cycle 0 of the first conversion, as it did with them low in reset.
+  task automatic release_sequence(input string when);
+    realtime fall;
+    @(negedge smp);
+    fall = $realtime;
+    #1 check(clk === 1'b1 && {c1rst, bt, c2rst} === 3'b000, {"smp, c1rst and bt fall on a rising edge ", when});
+    @(posedge smp);
+    check($realtime - fall == 2 * HALF_PERIOD, {"one cycle low before the first sample ", when});
+    #1 check(k == 0 && conversion == 0 && c1rst === 1'b1 && bt === 1'b1, {"first conversion starts ", when});
   endtask
 
   initial begin
@@ -48,6 +61,7 @@ module tb_reset;
     phase_p = 17;
     phase_n = 3;
     rst_n = 1'b1;
+    release_sequence("after power-up");
     wait (conversion == 6);
     check(first_valid == 3, $sformatf("first valid in conversion %0d", first_valid));
 
@@ -58,6 +72,7 @@ module tb_reset;
     first_valid = -1;
     repeat (5) @(posedge clk);
     #2000 rst_n = 1'b1;
+    release_sequence("after the second reset");
     wait (conversion == 6);
     check(first_valid == 3, $sformatf("first valid in conversion %0d after the second reset", first_valid));
     finish("tb_reset");

@@ -67,3 +67,23 @@ named.
   not the circuit: reltol = 1e-3 lets each node voltage err by about 0.6 mV, against Vint steps of
   3 mV. Fix: the deck sets reltol = 1e-5 and vntol = 0.1 uV; the nominal zero is then 0.8005 at tt
   with no residual offset, and identical with the window held off.
+
+## Whole-converter bench
+
+- **Top plates below ground from power-up.** With the sampling switches off in reset the top plates
+  floated: at tt tn started at -0.64 V and stayed near -0.35 V through the reset, forward-biasing the
+  junctions of every switch on it, while tp sat at 0.65 V. Fix: smp, bt and c1rst are high while
+  reset is held, so the top plates track the input and C1 sits at vcm; they fall as reset ends, one
+  cycle before cycle 0, which charges the bootstrap capacitors for the first sample.
+- **A 0.2 ns dip to -0.64 V remained at t = 0.** Cause: the DAC inputs stepped from all low (the
+  logic outputs before their first event) to the MSB trial before the switches closed. Fix: every d
+  is low in reset; the MSB trial is loaded on the falling edge of cycle 0, as in every conversion.
+  Both top plates now stay within 0.09-0.93 V over the whole run at tt.
+- **Runs of 11 core-minutes and more.** Cause: with XSPICE bridges in the circuit ngspice cuts the
+  truncation tolerance trtol from 7 to 1 for the whole circuit, so the rings, buffers and samplers took
+  seven times smaller steps than their accuracy needed. Fix: `set xtrtol=7` in the deck. Across
+  trtol 1 and 7 (and reltol 1e-4) the sampled input of the first conversion agrees within 7 uV, the
+  residue within 30 uV, and the two rings' phase difference within 0.04 levels after ten cycles.
+- **A 1 ns maximum step broke the readout.** With the step limit raised from 200 ps to 1 ns the code
+  error at tt, zero input, rose to 2.99 % FS with dvco from -16 to 19 levels, for no gain in time.
+  Fix: the limit stays at 200 ps.

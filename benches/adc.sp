@@ -82,6 +82,8 @@ adac [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0]
 * RUN
 * reset, two conversions before the first valid code, four settling and eight measured (conversions
 * 6-13); the last code is logged at 3.211 us, in conversion 14
+* Gear integration: with the trapezoidal rule the step collapsed at clock edges (tt, 0 and +0.5 FS)
+.options method=gear
 .tran 200p 3.22u
 .save v(xcore.tp) v(xcore.tn) i(vdd) i(vrefsrc)
 + i(vabias) i(vadac) i(vacmp) i(vavco) i(vabuf) i(vasmpl) i(vadrv) i(varef) i(varefb)
@@ -93,8 +95,6 @@ adac [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0]
 .csparam vin_fs={vin}
 
 .control
-* the bridges would cut trtol to 1 for the whole circuit; 7, the default, holds the residue to 30 uV
-set xtrtol=7
 run
 rusage time
 meas tran ivdd avg i(vdd) from=1.43u to=3.03u

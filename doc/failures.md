@@ -78,12 +78,19 @@ named.
 - **A 0.2 ns dip to -0.64 V remained at t = 0.** Cause: the DAC inputs stepped from all low (the
   logic outputs before their first event) to the MSB trial before the switches closed. Fix: every d
   is low in reset; the MSB trial is loaded on the falling edge of cycle 0, as in every conversion.
-  Both top plates now stay within 0.09-0.93 V over the whole run at tt.
-- **Runs of 11 core-minutes and more.** Cause: with XSPICE bridges in the circuit ngspice cuts the
-  truncation tolerance trtol from 7 to 1 for the whole circuit, so the rings, buffers and samplers took
-  seven times smaller steps than their accuracy needed. Fix: `set xtrtol=7` in the deck. Across
-  trtol 1 and 7 (and reltol 1e-4) the sampled input of the first conversion agrees within 7 uV, the
-  residue within 30 uV, and the two rings' phase difference within 0.04 levels after ten cycles.
-- **A 1 ns maximum step broke the readout.** With the step limit raised from 200 ps to 1 ns the code
-  error at tt, zero input, rose to 2.99 % FS with dvco from -16 to 19 levels, for no gain in time.
-  Fix: the limit stays at 200 ps.
+  Over the whole run the top plates now stay within -0.013 to 1.013 V at tt, the lowest being a DAC
+  step in a conversion (`signoff sim signoff/vco_mash.toml adc --corner tt --at vin=-0.5,0.0,0.5`,
+  2026-12-20, schematic).
+- **Looser truncation broke the loop.** With XSPICE bridges in the circuit ngspice cuts trtol from 7
+  to 1 for the whole circuit; restoring 7 (`set xtrtol=7`) ran the tt point in 4.5-6 core-minutes
+  instead of 11, but the SAR codes at a DC input spread over four codes instead of two (21-25 at
+  +0.5 FS, first-cut deck and logic), mean dvco at zero input fell from 3.1 to 1.6 levels against the
+  2.95 that 6 mV x K predicts, and at ff_hot, zero input, the combined code erred by 4.57 % FS with
+  dvco from -19 to 15. trtol 3 spread the codes as well (22-25). The first conversion alone agreed within 30 uV, so
+  the error builds up over the loop. Fix: none; the deck keeps ngspice's trtol of 1.
+- **A 1 ns maximum step broke the readout.** With trtol 7 and the step limit raised from 200 ps to
+  1 ns the code error at tt, zero input, rose to 2.99 % FS with dvco from -16 to 19 levels, for no
+  gain in time. Fix: the limit stays at 200 ps.
+- **Trapezoidal steps collapsed at clock edges.** With the reset change, the trapezoidal rule stopped
+  with "timestep too small" at a clock edge: at 0.599 us at +0.5 FS, and, with the step limited to
+  150 ps, at 2.13 us at zero input (tt). Fix: Gear integration, which passes both points.

@@ -65,12 +65,13 @@ Ccn2 cntn2 0 3f
 Ccn3 cntn3 0 3f
 
 * LOGIC
-* conversion control in Icarus through d_cosim; bridges with 80 ps edges at vdd levels
+* conversion control in Icarus through d_cosim; bridges with 80 ps edges at vdd levels; 60 ps into
+* the logic, so no event lands on a corner of the clock or reset edge (100 ps, crossed half-way)
 aadc [clk_a rst_a cmpp php4 php3 php2 php1 php0 phn4 phn3 phn2 phn1 phn0
 + cntp3 cntp2 cntp1 cntp0 cntn3 cntn2 cntn1 cntn0]
 + [dclk drst dcmp dphp4 dphp3 dphp2 dphp1 dphp0 dphn4 dphn3 dphn2 dphn1 dphn0
 + dcp3 dcp2 dcp1 dcp0 dcn3 dcn2 dcn1 dcn0] tologic
-.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=60p fall_delay=60p
 actl [dclk drst dcmp dphp4 dphp3 dphp2 dphp1 dphp0 dphn4 dphn3 dphn2 dphn1 dphn0
 + dcp3 dcp2 dcp1 dcp0 dcn3 dcn2 dcn1 dcn0]
 + [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0] null ctl

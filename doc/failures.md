@@ -70,6 +70,9 @@ named.
 
 ## Whole-converter bench
 
+Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vco_mash.toml adc
+--corner C --at vin=V`, and plain ngspice runs of the same deck at tt for the solver trials.
+
 - **Top plates below ground from power-up.** With the sampling switches off in reset the top plates
   floated: at tt tn started at -0.64 V and stayed near -0.35 V through the reset, forward-biasing the
   junctions of every switch on it, while tp sat at 0.65 V. Fix: smp, bt and c1rst are high while
@@ -86,11 +89,17 @@ named.
   instead of 11, but the SAR codes at a DC input spread over four codes instead of two (21-25 at
   +0.5 FS, first-cut deck and logic), mean dvco at zero input fell from 3.1 to 1.6 levels against the
   2.95 that 6 mV x K predicts, and at ff_hot, zero input, the combined code erred by 4.57 % FS with
-  dvco from -19 to 15. trtol 3 spread the codes as well (22-25). The first conversion alone agreed within 30 uV, so
-  the error builds up over the loop. Fix: none; the deck keeps ngspice's trtol of 1.
+  dvco from -19 to 15. trtol 3 spread the codes as well (22-25). The first conversion alone agreed
+  within 30 uV, so the error builds up over the loop. Fix: none; the deck keeps ngspice's trtol of 1.
 - **A 1 ns maximum step broke the readout.** With trtol 7 and the step limit raised from 200 ps to
   1 ns the code error at tt, zero input, rose to 2.99 % FS with dvco from -16 to 19 levels, for no
   gain in time. Fix: the limit stays at 200 ps.
 - **Trapezoidal steps collapsed at clock edges.** With the reset change, the trapezoidal rule stopped
   with "timestep too small" at a clock edge: at 0.599 us at +0.5 FS, and, with the step limited to
-  150 ps, at 2.13 us at zero input (tt). Fix: Gear integration, which passes both points.
+  150 ps, at 2.13 us at zero input (tt). Fix: Gear integration, which passes both points, at about
+  1.4 times the CPU time.
+- **Gear steps collapsed too, at ss_cold.** At +0.5 FS the Gear run stopped with "timestep too small"
+  (step 2.5e-22 s) at 1.19885 us, the end of a clock fall. Cause: the clock edge (100 ps) is crossed
+  half-way and the bridge into the logic added 50 ps, so the logic event fell on the edge's corner,
+  a breakpoint of the clock source, within rounding of it. Fix: 60 ps into the logic; the same point
+  then ran through.

@@ -103,3 +103,8 @@ Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vc
   half-way and the bridge into the logic added 50 ps, so the logic event fell on the edge's corner,
   a breakpoint of the clock source, within rounding of it. Fix: 60 ps into the logic; the same point
   then ran through.
+- **A false operating point at ss_cold, +0.5 FS.** Dynamic gmin stepping failed and true gmin stepping
+  ended with the control drivers and DAC bottom plates at mid-rail (smp_d 0.26 V, b4p 0.57 V) and
+  current drawn from the input (vinp 0.76 V), so tp fell to -0.56 V for the first 0.3 ns until the
+  logic's first events set every node. Open: the logic outputs need a defined state at the operating
+  point (a nodeset of the reset levels, or a start from the reset state).

@@ -99,3 +99,44 @@ figures over the three corners from `signoff run signoff/cap_array.toml` the sam
   shield. The bottom-plate nets are kept from foreign top plates (at most 0.093 fF, b4n to c2p);
   top-to-top couplings are extracted and printed: tp-tn 1.60 fF, c1p-c1n 1.13 fF, c2p-c2n 1.05 fF,
   tp-c2n and tn-c2p 0.98 fF (units side by side at the edge of the core), c1p-c2p 0.54 fF.
+
+## Whole-converter bench
+
+Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vco_mash.toml adc
+--corner C --at vin=V`, and plain ngspice runs of the same deck at tt for the solver trials.
+
+- **Top plates below ground from power-up.** With the sampling switches off in reset the top plates
+  floated: at tt tn started at -0.64 V and stayed near -0.35 V through the reset, forward-biasing the
+  junctions of every switch on it, while tp sat at 0.65 V. Fix: smp, bt and c1rst are high while
+  reset is held, so the top plates track the input and C1 sits at vcm; they fall as reset ends, one
+  cycle before cycle 0, which charges the bootstrap capacitors for the first sample.
+- **A 0.2 ns dip to -0.64 V remained at t = 0.** Cause: the DAC inputs stepped from all low (the
+  logic outputs before their first event) to the MSB trial before the switches closed. Fix: every d
+  is low in reset; the MSB trial is loaded on the falling edge of cycle 0, as in every conversion.
+  Over the whole run the top plates now stay within -0.013 to 1.013 V at tt, the lowest being a DAC
+  step in a conversion (`signoff sim signoff/vco_mash.toml adc --corner tt --at vin=-0.5,0.0,0.5`,
+  2026-12-20, schematic).
+- **Looser truncation broke the loop.** With XSPICE bridges in the circuit ngspice cuts trtol from 7
+  to 1 for the whole circuit; restoring 7 (`set xtrtol=7`) ran the tt point in 4.5-6 core-minutes
+  instead of 11, but the SAR codes at a DC input spread over four codes instead of two (21-25 at
+  +0.5 FS, first-cut deck and logic), mean dvco at zero input fell from 3.1 to 1.6 levels against the
+  2.95 that 6 mV x K predicts, and at ff_hot, zero input, the combined code erred by 4.57 % FS with
+  dvco from -19 to 15. trtol 3 spread the codes as well (22-25). The first conversion alone agreed
+  within 30 uV, so the error builds up over the loop. Fix: none; the deck keeps ngspice's trtol of 1.
+- **A 1 ns maximum step broke the readout.** With trtol 7 and the step limit raised from 200 ps to
+  1 ns the code error at tt, zero input, rose to 2.99 % FS with dvco from -16 to 19 levels, for no
+  gain in time. Fix: the limit stays at 200 ps.
+- **Trapezoidal steps collapsed at clock edges.** With the reset change, the trapezoidal rule stopped
+  with "timestep too small" at a clock edge: at 0.599 us at +0.5 FS, and, with the step limited to
+  150 ps, at 2.13 us at zero input (tt). Fix: Gear integration, which passes both points, at about
+  1.4 times the CPU time.
+- **Gear steps collapsed too, at ss_cold.** At +0.5 FS the Gear run stopped with "timestep too small"
+  (step 2.5e-22 s) at 1.19885 us, the end of a clock fall. Cause: the clock edge (100 ps) is crossed
+  half-way and the bridge into the logic added 50 ps, so the logic event fell on the edge's corner,
+  a breakpoint of the clock source, within rounding of it. Fix: 60 ps into the logic; the same point
+  then ran through.
+- **A false operating point at ss_cold, +0.5 FS.** Dynamic gmin stepping failed and true gmin stepping
+  ended with the control drivers and DAC bottom plates at mid-rail (smp_d 0.26 V, b4p 0.57 V) and
+  current drawn from the input (vinp 0.76 V), so tp fell to -0.56 V for the first 0.3 ns until the
+  logic's first events set every node. Open: the logic outputs need a defined state at the operating
+  point (a nodeset of the reset levels, or a start from the reset state).

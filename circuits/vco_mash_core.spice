@@ -81,13 +81,14 @@ XSNR0 rn0 vcm ph_clk_d cntn2 vdd_smpl vss phase_sampler
 XSNR1 rn1 vcm ph_clk_d cntn3 vdd_smpl vss phase_sampler
 
 * WIRE ESTIMATES
-* top plates and integrator nodes run across the array to the comparator and gm stage
-Cwtp tp vss 4f
-Cwtn tn vss 4f
-Cwc1p c1p vss 3f
-Cwc1n c1n vss 3f
-Cwc2p c2p vss 5f
-Cwc2n c2n vss 5f
+* the extracted array holds every wire inside it; these are the runs from its pins to the switches,
+* the comparator and the gm stage (about 25 um each at 0.08 fF/um, 12 um for c1)
+Cwtp tp vss 2f
+Cwtn tn vss 2f
+Cwc1p c1p vss 1f
+Cwc1n c1n vss 1f
+Cwc2p c2p vss 2f
+Cwc2n c2n vss 2f
 Cwvcm vcm vss 5f
 Cwrp rp vss 3f
 Cwrn rn vss 3f

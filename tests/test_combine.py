@@ -13,18 +13,23 @@ from vcomash import combine, design  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 POST = ROOT / "benches" / "adc_post.py"
 
-# Known answers, worked by hand with LSB 75 mV, p 0.8, G 80 levels/V and the design's alpha.
-# Constant: dsar 20, dvco 12:  alpha * 0.075 * 4.5 + (12 - 9.6) / 80 = SAR + 0.03 V.
+# Known answers, worked by hand with LSB 75 mV and the design's alpha, p and G.
+# Constant: dsar 20, dvco 12:  alpha * 0.075 * 4.5 + 12 (1 - p) / G.
+P, G = design.P, design.G_NOM
 CONSTANT_SAR = design.ALPHA * 0.075 * 4.5
-CONSTANT_VOLTS = CONSTANT_SAR + 0.03
+CONSTANT_VCO = 12 * (1 - P) / G
+CONSTANT_VOLTS = CONSTANT_SAR + CONSTANT_VCO
 # Ramp: dsar 19, 20, ...; dvco[n] = n - 5. Over n = 4..11 the SAR part is alpha * 0.075 * 4
-# and dvco[n] - 0.8 dvco[n-1] = 0.2 n - 0.2 averages 1.3 levels: SAR + 0.01625 V.
+# and dvco[n] - p dvco[n-1] = (1 - p) n - 5 + 6 p averages 2.5 - 1.5 p levels (1.3 at p = 0.8).
 RAMP_SAR = design.ALPHA * 0.075 * 4
-RAMP_VOLTS = RAMP_SAR + 0.01625
+RAMP_VOLTS = RAMP_SAR + (2.5 - 1.5 * P) / G
 
 
 def test_constants_assumed():
-    assert (design.LSB, design.P, design.G_NOM) == (0.075, 0.8, pytest.approx(80))
+    assert design.LSB == 0.075
+    assert 0.795 <= design.P <= 0.805 and 0.77 <= design.S <= 0.8
+    assert design.G_NOM == pytest.approx(design.K_NOM * (1 - design.P) * design.S)
+    assert 75 < design.G_NOM < 81
     assert 0.95 < design.ALPHA <= 1
 
 
@@ -55,10 +60,10 @@ def test_ramp_known_answer():
 
 
 @pytest.mark.parametrize("wrong_volts", [
-    CONSTANT_SAR + 0.06,       # dvco term doubled
-    CONSTANT_SAR - 0.03,       # dvco sign swapped
-    CONSTANT_SAR + 0.27,       # p sign swapped: (12 + 9.6) / 80
-    2 * CONSTANT_SAR + 0.03,   # SAR term doubled
+    CONSTANT_SAR + 2 * CONSTANT_VCO,        # dvco term doubled
+    CONSTANT_SAR - CONSTANT_VCO,            # dvco sign swapped
+    CONSTANT_SAR + 12 * (1 + P) / G,        # p sign swapped
+    2 * CONSTANT_SAR + CONSTANT_VCO,        # SAR term doubled
 ])
 def test_constant_catches_slips(wrong_volts):
     rows = combine.read_codes(CASES / "codes_constant.txt")
@@ -67,8 +72,8 @@ def test_constant_catches_slips(wrong_volts):
 
 def test_ramp_catches_index_slips():
     rows = combine.read_codes(CASES / "codes_ramp.txt")
-    # dvco[n+1] - p dvco[n] gives 0.01875 V; settling of 3 instead of 4 gives 0.01375 V.
-    for wrong_volts in (RAMP_SAR + 0.01875, RAMP_SAR + 0.01375):
+    # dvco[n+1] - p dvco[n] averages 3.5 - 2.5 p levels; settling of 3 instead of 4, 1.5 - 0.5 p.
+    for wrong_volts in (RAMP_SAR + (3.5 - 2.5 * P) / G, RAMP_SAR + (1.5 - 0.5 * P) / G):
         assert combine.code_error(rows, wrong_volts / 1.2).error_pct > 0.1
 
 

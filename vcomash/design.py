@@ -14,9 +14,13 @@ UNITS = 32                    # DAC units a side, termination unit included
 LSB = 2 * VREF / UNITS        # 75 mV differential a unit
 
 # PASSIVE INTEGRATOR
-S = 0.8                       # Cdac / (Cdac + C1)
-P = 0.8                       # C2 / (C1 + C2), the NTF zero
-ALPHA = 0.987                 # Cdac / (Cdac + Cp_top): one-unit step of the ntf bench, schematic at tt
+# Each from a run on the extracted array at tt, 2026-12-20:
+# S   Cdac / (Cdac + C1) with C1's wiring: matrix bench of signoff/cap_array.toml, 0.7866 and 0.7860 a side
+# P   C2 / (C1 + C2), the NTF zero: ntf bench, mean of its 8 mismatch samples (0.7997-0.8012)
+# ALPHA  Cdac / (Cdac + Cp_top): the ntf bench's one-unit DAC step, mean of the same 8 samples (0.9817-0.9835)
+S = 0.786
+P = 0.8003
+ALPHA = 0.983
 
 # VCO QUANTIZER
 LEVELS_PER_CYCLE = 10

@@ -80,6 +80,12 @@ adac [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0]
 + [smp c1rst c2rst ns0 ns1 cmp_clk vco_en ph_clk bt d4 d3 d2 d1 d0] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p
 
+* OPERATING POINT
+* the logic outputs are low until their first event; without a start there the driver outputs came out
+* at mid-rail at ss_cold, +0.5 FS
+.nodeset v(xcore.smp_d)=0 v(xcore.c1rst_d)=0 v(xcore.c2rst_d)=0 v(xcore.ns0_d)=0 v(xcore.ns1_d)=0
++ v(xcore.cmp_clk_d)=0 v(xcore.vco_en_d)=0 v(xcore.ph_clk_d)=0 v(xcore.bt_d)=0
+
 * RUN
 * reset, two conversions before the first valid code, four settling and eight measured (conversions
 * 6-13); the last code is logged at 3.211 us, in conversion 14

@@ -106,5 +106,6 @@ Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vc
 - **A false operating point at ss_cold, +0.5 FS.** Dynamic gmin stepping failed and true gmin stepping
   ended with the control drivers and DAC bottom plates at mid-rail (smp_d 0.26 V, b4p 0.57 V) and
   current drawn from the input (vinp 0.76 V), so tp fell to -0.56 V for the first 0.3 ns until the
-  logic's first events set every node. Open: the logic outputs need a defined state at the operating
-  point (a nodeset of the reset levels, or a start from the reset state).
+  logic's first events set every node. Fix: a nodeset holds the control driver outputs low, as their
+  inputs are at the operating point; dynamic gmin stepping then converges and the top plates stay
+  within -0.3 mV to 0.99 V over that run.

@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
-.PHONY: all build rtl adc test unit signoff pending sizing clean crossed crossed_adc vco_loaded
+.PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded
 
 all: adc
 
@@ -31,7 +31,7 @@ adc: build
 	@cat build/signoff/vco_mash.sim.adc/spec/table.md
 
 # TESTS
-test: build unit signoff pending
+test: build unit signoff pending cpu
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +41,10 @@ signoff: build
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# ngspice's analysis CPU time of each bench in the last signoff runs
+cpu:
+	@echo "== core-minutes"; $(PYTHON) benches/cpu_table.py $(addprefix build/signoff/,$(notdir $(CONFIGS:.toml=)))
 
 # ONCE, OUTSIDE CI
 # two runs at a time: make -j2 crossed, make -j2 crossed_adc, make -j2 vco_loaded

@@ -65,20 +65,22 @@ Ccn2 cntn2 0 3f
 Ccn3 cntn3 0 3f
 
 * LOGIC
-* conversion control in Icarus through d_cosim; bridges with 80 ps edges at vdd levels; 60 ps into
-* the logic, so no event lands on a corner of the clock or reset edge (100 ps, crossed half-way)
+* conversion control in Icarus through d_cosim; bridges with 80 ps edges at vdd levels. The delays
+* are odd fractions of a picosecond on purpose: where an event landed within one rounding step of a
+* source's corner (an edge crossed half-way plus 50 ps, or a 60 + 80 ps chain from a clock edge),
+* ngspice took a step of 2.5e-22 s and stopped with "timestep too small"
 aadc [clk_a rst_a cmpp php4 php3 php2 php1 php0 phn4 phn3 phn2 phn1 phn0
 + cntp3 cntp2 cntp1 cntp0 cntn3 cntn2 cntn1 cntn0]
 + [dclk drst dcmp dphp4 dphp3 dphp2 dphp1 dphp0 dphn4 dphn3 dphn2 dphn1 dphn0
 + dcp3 dcp2 dcp1 dcp0 dcn3 dcn2 dcn1 dcn0] tologic
-.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=60p fall_delay=60p
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=61.37p fall_delay=61.37p
 actl [dclk drst dcmp dphp4 dphp3 dphp2 dphp1 dphp0 dphn4 dphn3 dphn2 dphn1 dphn0
 + dcp3 dcp2 dcp1 dcp0 dcn3 dcn2 dcn1 dcn0]
 + [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0] null ctl
-.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco_mash_ctrl.vvp"] delay=50p
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco_mash_ctrl.vvp"] delay=47.13p
 adac [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0]
 + [smp c1rst c2rst ns0 ns1 cmp_clk vco_en ph_clk bt d4 d3 d2 d1 d0] fromlogic
-.model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p
+.model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=81.71p t_fall=78.93p
 
 * OPERATING POINT
 * the logic outputs are low until their first event; without a start there the driver outputs came out
@@ -89,8 +91,6 @@ adac [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0]
 * RUN
 * reset, two conversions before the first valid code, four settling and eight measured (conversions
 * 6-13); the last code is logged at 3.211 us, in conversion 14
-* Gear integration: with the trapezoidal rule the step collapsed at clock edges (tt, 0 and +0.5 FS)
-.options method=gear
 .tran 200p 3.22u
 .save v(xcore.tp) v(xcore.tn) i(vdd) i(vrefsrc)
 + i(vabias) i(vadac) i(vacmp) i(vavco) i(vabuf) i(vasmpl) i(vadrv) i(varef) i(varefb)

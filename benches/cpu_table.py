@@ -37,6 +37,9 @@ def bench_table(folder):
     for bench in benches:
         logs = sorted(bench.glob("*/run.log"))
         if not logs:
+            if sorted(bench.glob("*/command.log")):
+                table[bench.name] = None        # a command bench: its time is not ngspice's alone
+                continue
             raise CpuError(f"{bench}: no run logs")
         minutes = [run_seconds(log) / 60 for log in logs]
         table[bench.name] = (len(minutes), sum(minutes), max(minutes))
@@ -50,7 +53,11 @@ def main(argv=None):
     total = 0.0
     try:
         for folder in args.folders:
-            for bench, (runs, minutes, largest) in bench_table(folder).items():
+            for bench, row in bench_table(folder).items():
+                if row is None:
+                    print(f"{Path(folder).name} {bench}: command bench, not timed here")
+                    continue
+                runs, minutes, largest = row
                 print(f"{Path(folder).name} {bench}: {runs} runs, {minutes:.1f} core-min, largest run {largest:.2f}")
                 total += minutes
     except CpuError as error:

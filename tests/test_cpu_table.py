@@ -15,6 +15,7 @@ def test_known_run():
     table = cpu_table.bench_table(CASES / "cpu_run")
     assert table["ntf"] == (2, pytest.approx(2.0), pytest.approx(1.5))
     assert table["adc"] == (1, pytest.approx(240.5 / 60), pytest.approx(240.5 / 60))
+    assert table["review"] is None
 
 
 def test_largest_in_either_order(tmp_path):

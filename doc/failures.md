@@ -128,8 +128,9 @@ Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vc
   gain in time. Fix: the limit stays at 200 ps.
 - **Trapezoidal steps collapsed at clock edges.** With the reset change, the trapezoidal rule stopped
   with "timestep too small" at a clock edge: at 0.599 us at +0.5 FS, and, with the step limited to
-  150 ps, at 2.13 us at zero input (tt). Fix: Gear integration, which passes both points, at about
-  1.4 times the CPU time.
+  150 ps, at 2.13 us at zero input (tt). Fix at first: Gear integration, which passes both points, at
+  about 1.4 times the CPU time. The cause was the bridges' timing (below), and the deck is back on the
+  trapezoidal rule.
 - **Gear steps collapsed too, at ss_cold.** At +0.5 FS the Gear run stopped with "timestep too small"
   (step 2.5e-22 s) at 1.19885 us, the end of a clock fall. Cause: the clock edge (100 ps) is crossed
   half-way and the bridge into the logic added 50 ps, so the logic event fell on the edge's corner,
@@ -141,3 +142,18 @@ Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vc
   logic's first events set every node. Fix: a nodeset holds the control driver outputs low, as their
   inputs are at the operating point; dynamic gmin stepping then converges and the top plates stay
   within -0.3 mV to 0.99 V over that run.
+- **Gear stopped at 1.83019 us at tt, zero input.** With the 60 ps bridge the Gear run stopped with a
+  step of 2.5e-22 s, one rounding step of a time near 1.8 us, and "cause unrecorded": no device failed
+  to converge. A rerun of the same netlist stopped at the same point, with or without a larger
+  iteration limit (itl4 50), while the trapezoidal rule passed it. Cause: an event of the logic's
+  bridges landed within one rounding step of another breakpoint (the clock edge starts at 1830.00 ns,
+  is crossed at 1830.05 ns, and 61 ps plus 80 ps of bridge delay and ramp end at 1830.19 ns), and
+  ngspice stepped onto it with a step below its minimum. Fix: the bridge delays and ramps are odd
+  fractions of a picosecond (61.37, 47.13, 81.71 and 78.93 ps), so no sum of them meets a corner of
+  the clock or reset sources, and the deck is back on the trapezoidal rule, whose collapses at clock
+  edges had the same cause.
+- **A clock made in the logic broke the co-simulation.** Replacing the analog clock and its bridge by
+  an XSPICE digital oscillator (d_osc) stopped every run with "time reversal" in Icarus's VPI shim at
+  the first rejected time point after a clock event, because the oscillator's events are scheduled
+  ahead of the analog solution. Fix: none; the clock stays an analog source through the bridge.
+

@@ -1,9 +1,10 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from vcomash import combine  # noqa: E402
 
 
 class CpuError(ValueError):
@@ -13,19 +14,9 @@ class CpuError(ValueError):
 def run_seconds(log):
     """ngspice's analysis CPU seconds, from the `rusage time` line of one run's log."""
     try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise CpuError(f"{log}: {error.strerror}") from error
-    found = ANALYSIS.findall(text)
-    if len(found) != 1:
-        raise CpuError(f"{log}: {len(found)} analysis-time lines, expected one")
-    try:
-        seconds = float(found[0])
-    except ValueError:
-        raise CpuError(f"{log}: analysis time '{found[0]}' is not a number") from None
-    if not seconds >= 0:
-        raise CpuError(f"{log}: analysis time {seconds} is negative")
-    return seconds
+        return combine.read_cpu_seconds(log)
+    except combine.CodesError as error:
+        raise CpuError(str(error)) from None
 
 
 def bench_table(folder):

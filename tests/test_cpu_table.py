@@ -30,7 +30,7 @@ def test_largest_in_either_order(tmp_path):
 def test_garbled_missing_and_empty_fail(tmp_path):
     with pytest.raises(cpu_table.CpuError, match="not a number"):
         cpu_table.bench_table(CASES / "cpu_garbled")
-    with pytest.raises(cpu_table.CpuError, match="0 analysis-time lines"):
+    with pytest.raises(cpu_table.CpuError, match="no analysis time"):
         cpu_table.bench_table(CASES / "cpu_missing")
     with pytest.raises(cpu_table.CpuError, match="no bench folders"):
         cpu_table.bench_table(tmp_path)

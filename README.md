@@ -21,69 +21,152 @@ y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 
 ## Results
 
-Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone, 2026-12-20), on the
-schematic: every block is transistors from the kit with estimated wire loads, nothing is drawn or
-extracted yet. Nothing here comes from a model, because the model is not built yet.
+Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit a1dc2fe,
+2026-12-20), unless its line names another run. The source column says what was simulated:
+"schematic" is every block as transistors from the kit with estimated wire loads; "extracted array"
+is the same with the drawn capacitor array as Magic extracts it (capacitance only) in place of its
+schematic, which signoff still labels "on the schematic" because the other blocks are not drawn;
+"extracted" is the drawn array alone. Nothing here comes from a model, because the model is not
+built yet.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| transfer_typical: combined-code error at -0.5, 0, +0.5 FS, before trim | <= 1 % FS | 0.214 % | | | extracted array | met |
+| transfer: the same at every corner | <= 1 % FS | 0.214 % | 0.161 % | 0.421 % | extracted array | met |
+| power from vdd and vref (tt, 1.8 V, 27 C) | <= 500 uW | 164.6 uW | | | extracted array | met (also the 300 uW stretch) |
+| comparator_delay at 1 mV, worst polarity | <= 4 ns | 1.22 ns | 2.36 ns | 0.89 ns | schematic | met |
+| vco_nonlinearity over +/-30 mV | <= 1 % | 0.089 % | 0.113 % | 0.089 % | schematic | met |
+| ntf_zero, 8 fixed-seed mismatch samples a corner | 0.78-0.82 | 0.7997-0.8012 | 0.7995-0.8004 | 0.7992-0.8021 | extracted array | met |
+| vco_idle_margin: idle ring's high level less the buffers' trip point (project row) | >= 68.6 mV | | | 103.9 mV | schematic | met |
+| vco_idle_margin_low_supply: the same at 1.62 V (project row) | >= 75.8 mV | | | 127.3 mV | schematic | met |
+| review_stale_count, review_mean_lock (project rows, logic in Icarus) | 0 failed checks | 0, 0 | | | logic | met |
+| sndr, gain_estimate, gain_agreement | model rows | | | | | pending: the model is not built |
+| logic_bench, logic_reset, flow_* | logic rows | | | | | pending: bench, reset row and flow not built |
+
+The array's own configuration, signoff/cap_array.toml, ends in SIGNOFF PASS in the same CI run: no
+errors in KLayout's or Magic's DRC, a netgen LVS match, and its planted fault (dummy top plates left
+floating) caught by LVS. Its rows, on the extracted array:
+
+| row (cap_array) | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| transfer_typical: combined-code error at -0.5, 0, +0.5 FS, before trim | <= 1 % FS | 0.067 % | | | met |
-| transfer: the same at every corner | <= 1 % FS | 0.067 % | 0.113 % | 0.250 % | met |
-| power from vdd and vref (tt, 1.8 V, 27 C) | <= 500 uW | 160.4 uW | | | met (also the 300 uW stretch) |
-| comparator_delay at 1 mV, worst polarity | <= 4 ns | 1.22 ns | 2.36 ns | 0.89 ns | met |
-| vco_nonlinearity over +/-30 mV | <= 1 % | 0.108 % | 0.121 % | 0.078 % | met |
-| ntf_zero, 8 fixed-seed mismatch samples a corner | 0.78-0.82 | 0.8001-0.8013 | 0.7999-0.8007 | 0.7994-0.8021 | met |
-| review_stale_count, review_mean_lock (the project's own rows, logic in Icarus) | 0 failed checks | 0, 0 | | | met |
-| sndr, gain_estimate, gain_agreement | model rows | | | | pending: the model is not built |
-| logic_bench, logic_reset, flow_* | logic rows | | | | pending: bench, reset row and flow not built |
+| p_extracted: C2 / (C1 + C2) with the c1 and c2 wiring, p side and n side | 0.795-0.805 | 0.7996, 0.7998 | 0.7997, 0.7998 | 0.7996, 0.7997 | met |
+| cp_top: top-plate capacitance beyond its DAC units, p and n side | <= 13 fF | 7.09, 7.52 fF | | | met |
+| cp_top_balance | <= 1 fF | 0.43 fF | | | met |
+| bit_coupling: any bottom-plate net to a foreign top plate (b4n to c2p) | <= 0.1 fF | 0.093 fF | | | met |
+| area (goal) | <= 10000 um2 | 8861 um2 (0.0089 mm2) | | | met |
 
-For the record (the same CI run unless said): the whole converter at tt uses dsar 7-8, 15-16 and
-23-24 and dvco from 0 to 7 levels at the three inputs; power is 104.9-111.8 uW at ss_cold and
-395-401 uW at ff_hot (where only the specification's tt figure is judged). From signoff sim runs of
-the same benches on 2026-12-20 (schematic): integration-pair gain g = 5.04 at tt; K = +492 levels/V at
-tt, +499 at ss_cold and +378 at ff_hot, window centre 189 MHz and idle 33 MHz at tt. The ntf bench
-of the CI run measures alpha from a one-unit DAC step: 0.987-0.989 over the tt samples and
-0.985-0.991 over all corners; the reconstruction uses 0.987. The comparator noise (1.6 mV rms at tt,
-2.35 mV at ff_hot) is an estimate from a .noise run made while sizing, which is not kept as a bench;
-it is not a transient figure.
+For the record, from the same CI run:
+
+- Extracted array alone (matrix bench): unit 23.81 fF from the MIM model at tt (28.02 at ss_cold,
+  20.04 at ff_hot), 24.82 fF as extracted, because Magic adds about 1 fF between a unit's met4 and
+  its own bottom plate; s = 0.7866 and 0.7860 at tt; array-only alpha 0.9912 and 0.9906; static bit
+  weight error of the drawn wiring 0.017 to 0.023 % FS at tt. The gradient check of the placement
+  (1 % per 100 um) gives 0.0016 % FS and moves neither s nor p (`make`, layout/cap_array.py).
+- ntf bench on the extracted array: alpha from a one-unit DAC step 0.9817-0.9835 at tt (mean
+  0.9826), 0.9840-0.9858 at ss_cold and 0.9787-0.9806 at ff_hot. vcomash/design.py reconstructs with
+  alpha 0.983, p 0.8003 (the tt mean of the zero) and s 0.786 (the matrix bench), each citing its run.
+- Whole converter (adc bench): dsar 7-8, 15-16 and 23-24 at -0.5, 0 and +0.5 FS at every corner. At
+  zero input the share of codes at the upper value is 0.375 at every corner and the mean dvco is 2.75
+  (tt), 3.00 (ss_cold) and 2.50 (ff_hot) levels; dvco spans -2 to 6 levels over all nine points. Both
+  top plates stay within -0.018 to 1.010 V over every whole run from t = 0 (tt: 0.005 to 0.995 V); the
+  lowest points are DAC steps within a conversion.
+- Power by block group at zero input (uW; the same CI runs):
+
+  | group | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | bias (vdd and its vref pin) | 9.4 | 7.6 | 11.8 |
+  | sampling switches, DAC drivers and vref, integrator switches | 14.1 | 14.0 | 15.7 |
+  | comparator | 14.2 | 10.8 | 20.2 |
+  | gm stage and rings | 19.6 | 14.2 | 26.6 |
+  | phase buffers and counters | 75.4 | 42.8 | 194.7 |
+  | phase samplers | 6.7 | 5.0 | 10.9 |
+  | control drivers | 21.5 | 16.6 | 121.7 |
+  | total (power_uw) | 161.0 | 110.9 | 401.6 |
+
+  At ff_hot the phase buffers and the control drivers take 79 % of the power, 2.6 and 5.7 times
+  their tt figures. Only the tt figure is a row of the specification.
+- vco bench (schematic): K = +492 levels/V at tt, +499 at ss_cold and +378 at ff_hot (+315 at ff_hot
+  and 1.62 V); window centre 189 MHz and idle 33 MHz at tt; no counter errors. The comparator's
+  integration-pair gain g is 5.04 at tt, 4.78 at ss_cold and 5.10 at ff_hot.
+- The comparator noise (1.6 mV rms at tt, 2.35 mV at ff_hot) is an estimate from a .noise run made
+  while sizing, which is not kept as a bench; it is not a transient figure.
+
+The crossed corners (ff at 1.62 V, ss at 1.98 V, passives crossed against transistors, sf and fs)
+were run once outside CI; doc/crossed_corners.md holds every figure. Nothing failed there. The
+smallest idle margin, 85.3 mV at ff, 125 C, 1.98 V with res and cap high, sets the project's two
+idle-margin rows above.
+
+## CPU
+
+Core-minutes of each bench in the CI run above, on 8 cores with up to eight runs at once, summed
+from ngspice's analysis time of each run (`make cpu`, benches/cpu_table.py):
+
+| bench | runs | core-min | largest run |
+|---|---|---|---|
+| adc | 9 | 98.5 | 12.0 |
+| ntf | 24 | 12.0 | 0.66 |
+| vco | 4 | 3.6 | 0.95 |
+| comparator | 3 | 0.2 | 0.08 |
+| cap_array matrix | 3 | 0.0 | 0.00 |
+| all ngspice runs of the spec checks | 43 | 114.3 | |
+
+The review bench (Icarus), the array's extraction, DRC and LVS, the planted faults and pytest are
+not in the table; `.ci/run` prints the CPU time of every process it ran. `.ci/run` took 1326 s on
+8 cores.
+
+The adc deck misses its share of the plan (6 core-minutes a point): it takes 9.8 to 12.0 under CI's
+load. With the logic co-simulated, ngspice runs the whole converter at a truncation tolerance of 1,
+and every looser setting that was tried corrupted the loop's codes (Design failures, "Whole-converter
+bench"). The ntf deck is within its share (0.5 core-minutes a run).
 
 Checks that were reduced, with their reason:
 
 - The vco bench loads the 18 sampled nets with 2 fF each in place of the phase samplers, to keep it
-  near one core-minute a corner. A run with the real samplers (clock held low) on an earlier ring
-  gave the same K and nonlinearity to four digits; it was not repeated on the final ring. The adc
-  bench has the real samplers.
-- The whole-converter bench is the longest run: 7 to 17 core-minutes a point depending on the load
-  of the machine, nine points in all. The CPU budget of the plan (about 5 core-minutes a point,
-  90 core-minutes for CI) is exceeded. `.ci/run` took 1286 s on 8 cores (2026-12-20), 1260 s of it in
-  the signoff spec check; a 2-core machine needs roughly two and a half times as long.
+  under one core-minute a corner. `make vco_loaded` runs it with the real samplers at the three
+  corners: K within 0.2 % and nonlinearity within 0.02 points of the reduced bench
+  (doc/crossed_corners.md, 2026-12-20, schematic). The adc bench has the real samplers.
+- The drawn array does not keep every top-plate wire away from other top plates. Point symmetry puts
+  each net's halves on opposite sides of the centre, so some top-plate links must cross: tp (met4)
+  under tn (met5) at the centre, and the c1 and c2 links round the array, with no layer between met4
+  and met5 for a shield. The extracted top-to-top couplings are tp-tn 1.60 fF, c1p-c1n 1.13 fF,
+  c2p-c2n 1.05 fF, tp-c2n and tn-c2p 0.98 fF and c1p-c2p 0.54 fF. The bottom-plate nets, whose
+  coupling to a top plate would be a DAC weight error, are held to 0.093 fF. The top-to-top couplings
+  are linear and fixed, so they are part of the extracted p and alpha that the ntf and adc benches
+  measure.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | main job: builds the logic and runs the whole converter (adc bench) at the typical corner, then prints its table |
-| `make test` | what CI runs: the project's own tests (pytest, Icarus), `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make` | main job: builds the logic and the drawn array, and runs the whole converter (adc bench) at the typical corner, then prints its table |
+| `make test` | what CI runs: the project's own tests (pytest, Icarus), `signoff run` on every configuration in signoff/, then prints signoff/pending and each bench's core-minutes |
 
 Both work on a fresh machine of this kind; `.ci/run` installs what is missing and calls `make test`.
+Records too long for CI are make targets whose results are kept in doc/crossed_corners.md:
+`make -j2 crossed` (comparator, vco and ntf at seven crossed corners), `make -j2 crossed_adc` (the
+whole converter at the worst crossing) and `make -j2 vco_loaded` (the vco bench with the real phase
+samplers).
 
 The project needs `signoff` (the sign-off command on PATH), ngspice 45 with XSPICE d_cosim, Icarus
-Verilog 13, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. signoff's last
-line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in signoff/pending, which CI prints.
+Verilog 13, Magic, netgen and KLayout for the drawn array, the sky130A kit under `$PDK_ROOT`, and
+Python 3 with numpy, pytest and gdstk. signoff's last line is its verdict: only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block; `vco_mash_core.spice` is the top; `cap_array.spice` is written by `cap_array.py` |
+| layout/ | `cap_array.py`, the gdstk script that draws the capacitor array (build/gds/cap_array.gds, not committed) and prints its gradient check |
 | rtl/ | conversion logic (SystemVerilog) and its d_cosim wrapper |
-| benches/ | ngspice decks, one a row of the specification, and their post-processing |
+| benches/ | ngspice decks, one a row of the specification, their post-processing, and the crossed-corner configuration |
 | vcomash/ | Python product code: design constants, code combination, frequency and linearity measurement |
 | sizing/ | gm/Id, current-density, gain and inverter-delay tables from ngspice, and their generator |
-| signoff/ | the locked limits, the configuration, and the pending list |
-| tests/ | pytest and Icarus tests; self-written inputs in tests/cases/ |
-| doc/ | design review table, design failures |
+| signoff/ | the locked limits, the converter's and the array's configurations, and the pending list |
+| tests/ | pytest and Icarus tests; self-written inputs in tests/cases/; planted faults in tests/faults/ |
+| doc/ | design review table, design failures, crossed corners, the array's picture and its script |
+
+![drawn capacitor array](doc/cap_array.png)
 
 ## Changes to the plan's ports
 
@@ -96,3 +179,5 @@ The blocks keep the plan's ports except where a later finding or a simulation as
 | bias | port `c2rst` | while C2 is reset a 2 x 11 kOhm divider charges vcm and both C2 from 0 V in the reset; the 0.9 MOhm string alone needs about 2 us |
 | bootstrap_switch | no `smpb` port | the complement is made inside, beside the switch that uses it |
 | phase_sampler | `inb` tied to vcm | every decision sees at least 0.6 V, so one small pair serves |
+| core | supply pins `vdd_bias vdd_dac vdd_cmp vdd_vco vdd_buf vdd_smpl vdd_drv` in place of `vdd`, and `vref_bias` beside `vref` | one pin a block group, as an analog macro keeps quiet and noisy supplies apart; the adc bench feeds each through its own ammeter and prints each group's power |
+| logic | smp, bt and c1rst high and every d low while rst_n is low | with the sampling switches off in reset the top plates floated below ground (tn -0.64 V at tt) |

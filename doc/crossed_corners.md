@@ -9,6 +9,9 @@ the worst crossing for the VCO readout.
 
 Every figure on this page comes from the schematic (transistors from the kit with estimated wire
 loads), from `signoff sim benches/crossed.toml BENCH --corner CROSSING --samples 0` run on 2026-12-20.
+These runs came before the array was drawn and before two bench changes: the ntf figures are from the
+earlier ntf deck (four conversions, the zero from p squared), and the adc figures from the first
+cut's adc deck and logic (top plates floating in reset, one supply pin).
 
 | crossing | process | vdd | temp | res, cap |
 |---|---|---|---|---|

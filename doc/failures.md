@@ -134,8 +134,8 @@ Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vc
 - **Gear steps collapsed too, at ss_cold.** At +0.5 FS the Gear run stopped with "timestep too small"
   (step 2.5e-22 s) at 1.19885 us, the end of a clock fall. Cause: the clock edge (100 ps) is crossed
   half-way and the bridge into the logic added 50 ps, so the logic event fell on the edge's corner,
-  a breakpoint of the clock source, within rounding of it. Fix: 60 ps into the logic; the same point
-  then ran through.
+  a breakpoint of the clock source, within rounding of it. Fix at first: 60 ps into the logic; that
+  point then ran through, but tt at zero input stopped the same way at 1.830 us (below).
 - **A false operating point at ss_cold, +0.5 FS.** Dynamic gmin stepping failed and true gmin stepping
   ended with the control drivers and DAC bottom plates at mid-rail (smp_d 0.26 V, b4p 0.57 V) and
   current drawn from the input (vinp 0.76 V), so tp fell to -0.56 V for the first 0.3 ns until the

@@ -159,4 +159,4 @@ cover it where that part is not built yet.
      - minor
      - The crossing is measured once and recorded; a project row at ff_hot and 1.62 V holds the
        idle-swing margin with the measured res-high sensitivity added to its limit.
-     - doc/crossed_corners.md; the project row on the idle margin.
+     - the crossed-corner record ("Crossed corners"); the project rows on the idle margin.

@@ -92,7 +92,7 @@ For the record, from the same CI run:
   while sizing, which is not kept as a bench; it is not a transient figure.
 
 The crossed corners (ff at 1.62 V, ss at 1.98 V, passives crossed against transistors, sf and fs)
-were run once outside CI; doc/crossed_corners.md holds every figure. Nothing failed there. The
+were run once outside CI; the note "Crossed corners" in doc/ holds every figure. Nothing failed there. The
 smallest idle margin, 85.3 mV at ff, 125 C, 1.98 V with res and cap high, sets the project's two
 idle-margin rows above.
 
@@ -124,7 +124,7 @@ Checks that were reduced, with their reason:
 - The vco bench loads the 18 sampled nets with 2 fF each in place of the phase samplers, to keep it
   under one core-minute a corner. `make vco_loaded` runs it with the real samplers at the three
   corners: K within 0.2 % and nonlinearity within 0.02 points of the reduced bench
-  (doc/crossed_corners.md, 2026-12-20, schematic). The adc bench has the real samplers.
+  ("Crossed corners", loaded bench, 2026-12-20, schematic). The adc bench has the real samplers.
 - The drawn array does not keep every top-plate wire away from other top plates. Point symmetry puts
   each net's halves on opposite sides of the centre, so some top-plate links must cross: tp (met4)
   under tn (met5) at the centre, and the c1 and c2 links round the array, with no layer between met4
@@ -142,7 +142,7 @@ Checks that were reduced, with their reason:
 | `make test` | what CI runs: the project's own tests (pytest, Icarus), `signoff run` on every configuration in signoff/, then prints signoff/pending and each bench's core-minutes |
 
 Both work on a fresh machine of this kind; `.ci/run` installs what is missing and calls `make test`.
-Records too long for CI are make targets whose results are kept in doc/crossed_corners.md:
+Records too long for CI are make targets whose results are kept in the note "Crossed corners":
 `make -j2 crossed` (comparator, vco and ntf at seven crossed corners), `make -j2 crossed_adc` (the
 whole converter at the worst crossing) and `make -j2 vco_loaded` (the vco bench with the real phase
 samplers).

@@ -137,7 +137,7 @@ cover it where that part is not built yet.
      - Whole CI held to 150 core-minutes; adc and ntf decks shortened without changing what they
        measure; each bench's core-minutes recorded.
      - the README's CPU table, from the CI run. The ntf deck is within its share; the adc deck is
-       not (9.8 to 12.0 core-minutes a point in CI against 6), because ngspice runs the
+       not (8.5 to 12.0 core-minutes a point in two CI runs against 6), because ngspice runs the
        co-simulated converter at a truncation tolerance of 1 and a looser one corrupts the loop.
    * - R3-5
      - The configuration's KLU stops .noise, and at reltol 1e-3 a gain from 6 mV Vint steps errs by

@@ -21,8 +21,9 @@ y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 
 ## Results
 
-Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit a1dc2fe,
-2026-12-20), unless its line names another run. The source column says what was simulated:
+Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit 2a1169a,
+2026-12-20; a run on commit a1dc2fe, with the same circuits and benches, gave every figure the same),
+unless its line names another run. The source column says what was simulated:
 "schematic" is every block as transistors from the kit with estimated wire loads; "extracted array"
 is the same with the drawn capacitor array as Magic extracts it (capacitance only) in place of its
 schematic, which signoff still labels "on the schematic" because the other blocks are not drawn;
@@ -98,26 +99,28 @@ idle-margin rows above.
 
 ## CPU
 
-Core-minutes of each bench in the CI run above, on 8 cores with up to eight runs at once, summed
-from ngspice's analysis time of each run (`make cpu`, benches/cpu_table.py):
+Core-minutes of each bench in the CI run on commit 2a1169a, on 8 cores with up to eight runs at
+once, summed from ngspice's analysis time of each run (`make cpu`, benches/cpu_table.py); the run on
+a1dc2fe, on a busier machine, is in the last column:
 
-| bench | runs | core-min | largest run |
-|---|---|---|---|
-| adc | 9 | 98.5 | 12.0 |
-| ntf | 24 | 12.0 | 0.66 |
-| vco | 4 | 3.6 | 0.95 |
-| comparator | 3 | 0.2 | 0.08 |
-| cap_array matrix | 3 | 0.0 | 0.00 |
-| all ngspice runs of the spec checks | 43 | 114.3 | |
+| bench | runs | core-min | largest run | core-min (a1dc2fe) |
+|---|---|---|---|---|
+| adc | 9 | 84.1 | 10.4 | 98.5 |
+| ntf | 24 | 13.3 | 0.65 | 12.0 |
+| vco | 4 | 3.4 | 0.95 | 3.6 |
+| comparator | 3 | 0.2 | 0.08 | 0.2 |
+| cap_array matrix | 3 | 0.0 | 0.00 | 0.0 |
+| all ngspice runs of the spec checks | 43 | 101.1 | | 114.3 |
 
-The review bench (Icarus), the array's extraction, DRC and LVS, the planted faults and pytest are
-not in the table; `.ci/run` prints the CPU time of every process it ran. `.ci/run` took 1326 s on
-8 cores.
+The whole CI, every process that `.ci/run` started (the review bench in Icarus, the array's
+extraction, DRC and LVS, the planted faults and pytest included), used 102.8 core-minutes (102 min
+3 s user, 46 s system) and took 1112 s on 8 cores (1326 s for the run on a1dc2fe). That is within the
+plan's 150 core-minutes, so a 2-core machine needs about 52 minutes.
 
-The adc deck misses its share of the plan (6 core-minutes a point): it takes 9.8 to 12.0 under CI's
+The adc deck misses its share of the plan (6 core-minutes a point): it takes 8.5 to 12.0 under CI's
 load. With the logic co-simulated, ngspice runs the whole converter at a truncation tolerance of 1,
 and every looser setting that was tried corrupted the loop's codes (Design failures, "Whole-converter
-bench"). The ntf deck is within its share (0.5 core-minutes a run).
+bench"). The ntf deck is within its share (0.50 to 0.55 core-minutes a run on average).
 
 Checks that were reduced, with their reason:
 

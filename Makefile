@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
-.PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded
+.PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded sine datasheet
 
 all: adc
 
@@ -80,6 +80,20 @@ build/loaded/%.log:
 	mkdir -p build/loaded
 	-signoff sim benches/crossed.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/loaded/$* > $@.part 2>&1
 	mv $@.part $@
+
+# the whole converter on transistors and the model on one coherent -3 dBFS sine at tt: 128 compared
+# conversions, about an hour of one core on a quiet machine; the model bench runs first for its parameters
+SINE_RUN := build/sine/tran/spec/sine/tt
+SINE_MODEL := build/sine/model/spec/model/tt
+
+sine: build
+	signoff sim signoff/vco_mash.toml model --corner tt --out build/sine/model
+	signoff sim benches/sine.toml sine --corner tt --samples 0 --out build/sine/tran
+	$(PYTHON) benches/sine_compare.py $(SINE_RUN) $(SINE_MODEL) --plot doc/sine_compare.png
+
+# the datasheet's plots from the model bench's runs of the last `make test` (matplotlib)
+datasheet:
+	$(PYTHON) doc/datasheet_plots.py build/signoff/vco_mash/spec/model
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -1,4 +1,4 @@
-VCO quantizer tuning curve: bias, gm stage, two rings, buffers, counters, sampler loads
+* vco: VCO quantizer tuning curve: bias, gm stage, two rings, buffers, counters, sampler loads
 
 .include $ROOT/benches/vco_common.inc
 

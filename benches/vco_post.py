@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from vcomash import design, readout  # noqa: E402
 
-IDLE_START = 60e-9       # idle frequency and counter state after the rings have started
+IDLE_START = readout.IDLE_START
 TAPS = 5
 COLUMNS = (["v(intp)", "v(intn)", "v(trip_in)", "v(trip_out)"]
            + [f"v({name}{ring})" for ring in "pn" for name in ("c", "q0", "q1", "r0", "r1")]
@@ -18,20 +18,12 @@ def main(folder):
     schedule = readout.read_schedule(os.path.join(folder, "vco_schedule.txt"))
     readout.require_columns(wave, COLUMNS)
     time = wave["time"]
-    vint = wave["v(intp)"] - wave["v(intn)"]
 
     # TUNING CURVE
-    points, difference, centre = [], [], []
-    for step in range(int(schedule["points"])):
-        start = schedule["t_enable"] + step * schedule["t_step"] + schedule["t_settle"]
-        stop = schedule["t_enable"] + (step + 1) * schedule["t_step"]
-        f_p = readout.frequency(time, wave["v(cp)"], start, stop)
-        f_n = readout.frequency(time, wave["v(cn)"], start, stop)
-        inside = (time >= start) & (time <= stop)
-        points.append(np.mean(vint[inside]))
-        difference.append(f_p - f_n)
-        centre.append(0.5 * (f_p + f_n))
-        print(f"vint_mv = {1e3 * points[-1]:.3f}  f_p_mhz = {f_p / 1e6:.4f}  f_n_mhz = {f_n / 1e6:.4f}")
+    curve = readout.tuning_points(wave, schedule)
+    points, difference, centre = curve["vint"], curve["f_p"] - curve["f_n"], 0.5 * (curve["f_p"] + curve["f_n"])
+    for vint, f_p, f_n in zip(curve["vint"], curve["f_p"], curve["f_n"]):
+        print(f"vint_mv = {1e3 * vint:.3f}  f_p_mhz = {f_p / 1e6:.4f}  f_n_mhz = {f_n / 1e6:.4f}")
 
     slope, _ = readout.line_fit(points, difference)
     print(f"nonlinearity_pct = {readout.nonlinearity_pct(points, difference):.4f}")
@@ -40,10 +32,7 @@ def main(folder):
 
     # IDLE
     for ring in "pn":
-        clock = wave[f"v(c{ring})"]
-        f_idle = readout.frequency(time, clock, IDLE_START, schedule["t_enable"] - schedule["t_lead"],
-                                   min_periods=3)
-        print(f"f_idle_{ring}_mhz = {f_idle / 1e6:.3f}")
+        print(f"f_idle_{ring}_mhz = {curve['f_idle_' + ring] / 1e6:.3f}")
 
     # IDLE SWING AGAINST THE BUFFER TRIP POINT
     idle_stop = schedule["t_enable"] - schedule["t_lead"]

@@ -3,6 +3,7 @@
 import numpy as np
 
 MIN_PERIODS = 20
+IDLE_START = 60e-9                    # idle frequency and counter state after the rings have started
 STATES_PER_CYCLE = 10                 # five taps, both edges
 GRAY_NEXT = {(0, 0): (0, 1), (0, 1): (1, 1), (1, 1): (1, 0), (1, 0): (0, 0)}   # (q1, q0)
 
@@ -88,6 +89,26 @@ def frequency(time, signal, start, stop, level=None, min_periods=MIN_PERIODS):
     if periods < min_periods:
         raise ReadoutError(f"{periods} periods in [{start:g}, {stop:g}], fewer than {min_periods}")
     return periods / (edges[-1] - edges[0])
+
+
+def tuning_points(wave, schedule):
+    """Each ring's counter frequency at each Vint step of the vco bench, and in idle before the window."""
+    require_columns(wave, ["v(intp)", "v(intn)", "v(cp)", "v(cn)"])
+    time = wave["time"]
+    vint = wave["v(intp)"] - wave["v(intn)"]
+    curve = {"vint": [], "f_p": [], "f_n": []}
+    for step in range(int(schedule["points"])):
+        start = schedule["t_enable"] + step * schedule["t_step"] + schedule["t_settle"]
+        stop = schedule["t_enable"] + (step + 1) * schedule["t_step"]
+        inside = (time >= start) & (time <= stop)
+        curve["f_p"].append(frequency(time, wave["v(cp)"], start, stop))
+        curve["f_n"].append(frequency(time, wave["v(cn)"], start, stop))
+        curve["vint"].append(np.mean(vint[inside]))
+    curve = {name: np.array(values) for name, values in curve.items()}
+    for ring in "pn":
+        curve["f_idle_" + ring] = frequency(time, wave[f"v(c{ring})"], IDLE_START,
+                                            schedule["t_enable"] - schedule["t_lead"], min_periods=3)
+    return curve
 
 
 # IDLE SWING AND BUFFER TRIP POINT

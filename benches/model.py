@@ -1,0 +1,242 @@
+"""Model bench: the corner's block runs on transistors, then the numpy model of the whole converter.
+
+Prints model.sndr_db, model.gain_estimate_error_pct and model.gain_agreement_pct, and every
+parameter with its source. Writes params.json and model.json in the run's folder.
+"""
+
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cap_array_post  # noqa: E402
+from vcomash import chain, design, model, readout  # noqa: E402
+
+SCHEMATIC, EXTRACTED, ESTIMATE, KIT = "schematic", "extracted array", "estimate", "kit"
+BOLTZMANN = model.BOLTZMANN
+MODEL_SEED = 1            # DAC mismatch and offsets, fixed before the first result
+PHASE_SEED = 1            # rings' phases at the start of the calibration records
+
+# WIRE ESTIMATES
+# from the array's pins to the switches, comparator and gm stage, as in the core
+WIRE_C1 = 1e-15
+WIRE_C2 = 2e-15
+
+# RING JITTER (estimate)
+# kappa^2 = 8/(3 eta) kT/P VDD/Vchar, "Jitter and Phase Noise in Ring Oscillators" (IEEE Journal of
+# Solid-State Circuits, 1999), Section IV; eta and Vchar of a current-starved inverter
+ETA = 0.9
+V_CHAR = 0.3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        corner = {name: float(os.environ["SIGNOFF_" + name.upper()]) for name in ("vdd", "temp", "vref")}
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"signoff environment incomplete: {error}") from None
+    return folder, header, netlist, corner
+
+
+def echoed(log, name):
+    """Value of an `echo "name = value"` line of an ngspice log."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)", Path(log).read_text(errors="replace"), re.M)
+    if not found:
+        raise BenchError(f"{log}: no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise BenchError(f"{log}: {name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{log}: {name} is not finite")
+    return value
+
+
+# KIT MISMATCH COEFFICIENTS
+# read from the corner's model files, as the header includes them
+
+def kit_coefficient(header, name):
+    for line in Path(header).read_text().splitlines():
+        if line.startswith(".include") and line.endswith("models_global.spice"):
+            text = Path(line.split(None, 1)[1]).read_text()
+            found = re.search(rf"\b{re.escape(name)}\s*=\s*(\S+)", text)
+            if found:
+                return float(found[1])
+    raise BenchError(f"no {name} in the kit's global parameters")
+
+
+def pair_area(netlist, cell, gates):
+    """W L m of the input devices of a cell whose gates are on the named nets (um^2, one side)."""
+    text = Path(netlist).read_text()
+    found = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no {cell} in the netlist")
+    area = 0.0
+    for line in found[0].splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "MmXx" and fields[2] == gates[0]:
+            values = dict(item.split("=") for item in fields[6:] if "=" in item)
+            values = {key.lower(): value for key, value in values.items()}
+            area += float(values["w"]) * float(values["l"]) * float(values.get("m", 1))
+    if area <= 0:
+        raise BenchError(f"no input device on {gates[0]} in {cell}")
+    return area
+
+
+# BLOCK RUNS
+
+def array_capacitances(folder, header, netlist):
+    """Capacitance matrix of the netlist's array (extracted once drawn)."""
+    runs = folder / "caps"
+    cpu = chain.run_deck(runs, "caps", ROOT / "benches" / "cap_array.sp", header, netlist)
+    matrix, unit = cap_array_post.read_matrix(runs)
+    figures = cap_array_post.figures(matrix, unit)
+    bits = {side: tuple(cap_array_post.coupling(matrix, "t" + side, bit + side) for bit in cap_array_post.BITS)
+            for side in "pn"}
+    c1 = 0.5 * (matrix["c1p"]["c1p"] + matrix["c1n"]["c1n"]) + WIRE_C1
+    c2 = 0.5 * (matrix["c2p"]["c2p"] + matrix["c2n"]["c2n"]) + WIRE_C2
+    s = 0.5 * (figures["s_p"] + figures["s_n"])
+    return {"bits": bits, "c_unit": unit, "c1": c1, "c2": c2, "s": s}, cpu
+
+
+def ntf_run(folder, header, netlist):
+    """NTF zero and top-plate attenuation from the ntf deck at this corner."""
+    runs = folder / "ntf"
+    cpu = chain.run_deck(runs, "ntf", ROOT / "benches" / "ntf.sp", header, netlist)
+    log = runs / "ntf.log"
+    return {"p": echoed(log, "zero"), "alpha": echoed(log, "alpha")}, cpu
+
+
+def tuning_run(folder, header, netlist):
+    """Each ring's tuning curve, idle frequency and power from the vco deck at this corner."""
+    runs = folder / "vco"
+    cpu = chain.run_deck(runs, "vco", ROOT / "benches" / "vco.sp", header, netlist)
+    wave = readout.read_columns(runs / "vco_wave.txt")
+    schedule = readout.read_schedule(runs / "vco_schedule.txt")
+    curve = readout.tuning_points(wave, schedule)
+    log = runs / "vco.log"
+    curve["power_window"] = echoed(log, "power_window_uw_core") * 1e-6
+    curve["power_idle"] = echoed(log, "power_idle_uw_core") * 1e-6
+    return curve, cpu
+
+
+# NOISE ESTIMATES
+
+def ring_phase_noise(curve, corner):
+    """Phase-difference variance a conversion from both rings' jitter, levels^2 (estimate)."""
+    kt = BOLTZMANN * (corner["temp"] + 273.15)
+    variance = 0.0
+    for state, frequency, duration in (("power_window", np.mean([curve["f_p"], curve["f_n"]]), design.T_WINDOW),
+                                       ("power_idle", np.mean([curve["f_idle_p"], curve["f_idle_n"]]),
+                                        model.T_CONVERSION - design.T_WINDOW)):
+        kappa2 = 8 / (3 * ETA) * kt / (curve[state] / 2) * corner["vdd"] / V_CHAR
+        variance += (design.LEVELS_PER_CYCLE * frequency) ** 2 * kappa2 * duration
+    return 2 * variance
+
+
+def main():
+    start = time.process_time()
+    folder, header, netlist, corner = environment()
+    cpu = {}
+
+    # TRANSISTOR RUNS
+    array, cpu["caps"] = array_capacitances(folder, header, netlist)
+    ntf, cpu["ntf"] = ntf_run(folder, header, netlist)
+    curve, cpu["vco"] = tuning_run(folder, header, netlist)
+    measured = chain.measure(folder / "chain", header, netlist)
+    for name in [name for name in measured if name.startswith("cpu_")]:
+        cpu[name[4:-2]] = measured.pop(name)[0]
+    gain_t = measured["gain_t"][0]
+
+    # ESTIMATES FROM THE KIT
+    mim = kit_coefficient(header, "sw_mm_cmim")
+    unit_sigma = mim / (3.3 + 0.15)
+    lvt = kit_coefficient(header, "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt")
+    pair_sigma = lvt * math.sqrt(2 / pair_area(netlist, "gm_stage", ["intn"]))
+    cmp_sigma = lvt * math.sqrt(2 / pair_area(netlist, "comparator", ["inp"]))
+    gm_window = measured["gm_noise_estimate_window_v_rms"][0]
+
+    k_tuning = design.LEVELS_PER_CYCLE * design.T_WINDOW * np.polyfit(curve["vint"], curve["f_p"] - curve["f_n"], 1)[0]
+    ring_variance = ring_phase_noise(curve, corner)
+    vco_variance = ring_variance + (k_tuning * gm_window) ** 2
+
+    params = model.Params(
+        temp_c=corner["temp"], vref=corner["vref"],
+        bit_caps_p=array["bits"]["p"], bit_caps_n=array["bits"]["n"], c_unit=array["c_unit"],
+        c1=array["c1"], c2=array["c2"], alpha=ntf["alpha"], s=array["s"], p=ntf["p"],
+        g=measured["comparator_g"][0], cmp_noise=measured["comparator_noise_estimate_v_rms"][0],
+        vint=tuple(curve["vint"]), f_p=tuple(curve["f_p"]), f_n=tuple(curve["f_n"]),
+        f_idle_p=curve["f_idle_p"], f_idle_n=curve["f_idle_n"], vco_noise=math.sqrt(vco_variance),
+        unit_sigma=unit_sigma, cmp_offset_sigma=cmp_sigma, pair_offset_sigma=pair_sigma, ring_sigma=0.0017,
+        sources={"bit_caps": EXTRACTED, "c_unit": KIT, "c1": EXTRACTED, "c2": EXTRACTED, "alpha": EXTRACTED,
+                 "s": EXTRACTED, "p": EXTRACTED, "g": SCHEMATIC, "cmp_noise": ESTIMATE, "tuning": SCHEMATIC,
+                 "vco_noise": ESTIMATE, "unit_sigma": KIT, "cmp_offset_sigma": ESTIMATE,
+                 "pair_offset_sigma": ESTIMATE, "ring_sigma": ESTIMATE})
+    (folder / "params.json").write_text(params.to_json())
+
+    # MODEL
+    figures = model.evaluate(params, gain_t, seed=MODEL_SEED, phase_seed=PHASE_SEED)
+    model_cpu = time.process_time() - start
+
+    # PARAMETERS
+    print(f"alpha = {params.alpha:.5f}   ({EXTRACTED}, ntf deck at this corner)")
+    print(f"p = {params.p:.5f}   ({EXTRACTED}, ntf deck at this corner)")
+    print(f"s = {params.s:.5f}   ({EXTRACTED}, capacitance matrix)")
+    print(f"c_unit_ff = {1e15 * params.c_unit:.3f}   ({KIT} model at this corner)")
+    print(f"c_dac_p_ff = {1e15 * sum(params.bit_caps_p):.2f}   ({EXTRACTED})")
+    print(f"c_dac_n_ff = {1e15 * sum(params.bit_caps_n):.2f}   ({EXTRACTED})")
+    print(f"c1_ff = {1e15 * params.c1:.2f}   ({EXTRACTED} with a {1e15 * WIRE_C1:g} fF wire estimate)")
+    print(f"c2_ff = {1e15 * params.c2:.2f}   ({EXTRACTED} with a {1e15 * WIRE_C2:g} fF wire estimate)")
+    print(f"g = {params.g:.3f}   ({measured['comparator_g'][1]}, comparator deck)")
+    print(f"comparator_noise_mv_estimate = {1e3 * params.cmp_noise:.3f}   ({ESTIMATE}, .noise)")
+    print(f"K = {params.k:.2f}   ({SCHEMATIC}, tuning curve with its sign)")
+    print(f"f_window_mhz = {np.mean([curve['f_p'], curve['f_n']]) / 1e6:.3f}   ({SCHEMATIC})")
+    print(f"f_idle_p_mhz = {params.f_idle_p / 1e6:.3f}   ({SCHEMATIC})")
+    print(f"f_idle_n_mhz = {params.f_idle_n / 1e6:.3f}   ({SCHEMATIC})")
+    print(f"ring_jitter_levels_estimate = {math.sqrt(ring_variance):.4f}   ({ESTIMATE}: both rings, a conversion)")
+    print(f"vco_noise_levels_estimate = {params.vco_noise:.4f}   ({ESTIMATE}: ring jitter and gm-stage .noise)")
+    print(f"unit_sigma_pct = {100 * params.unit_sigma:.4f}   ({KIT} mismatch coefficient)")
+    print(f"gm_pair_offset_sigma_mv_estimate = {1e3 * pair_sigma:.3f}   ({ESTIMATE}, kit coefficient)")
+    print(f"comparator_offset_sigma_mv_estimate = {1e3 * cmp_sigma:.3f}   ({ESTIMATE}, kit coefficient)")
+    for name, (value, source) in sorted(measured.items()):
+        print(f"chain_{name} = {value:.6g}   ({source})")
+
+    # FIGURES
+    print(f"gain_t = {gain_t:.4f}   (levels per volt of residue, {EXTRACTED} chain)")
+    print(f"gain_model = {figures['gain_model']:.4f}   (model: K (1 - p) s)")
+    print(f"gain_estimate = {figures['gain_estimate']:.4f}   (model: zero-input calibration, 5000 conversions)")
+    print(f"zero_input_upper_share = {figures['zero_upper_share']:.4f}   (model, calibration record)")
+    print(f"zero_input_dvco_mean = {figures['zero_dvco_mean']:.4f}   (model, calibration record)")
+    print(f"sndr_db = {figures['sndr_db']:.3f}")
+    print(f"gain_estimate_error_pct = {figures['gain_estimate_error_pct']:.4f}")
+    print(f"gain_agreement_pct = {figures['gain_agreement_pct']:.4f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_model_s = {model_cpu:.1f}")
+    (folder / "model.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain_t": gain_t, **figures}, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, chain.ChainError, model.ParamsError, readout.ReadoutError,
+            cap_array_post.MatrixError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

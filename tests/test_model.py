@@ -1,0 +1,216 @@
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+
+from vcomash import design, model, spectrum
+
+CU = 24.8e-15                        # extracted unit, matrix bench at tt
+UNITS = (16, 8, 4, 2, 1, 1)
+VINT = np.linspace(-0.03, 0.03, 7)
+F_CENTRE = 189e6                     # window centre at tt, vco bench
+
+
+def tuning(k, curvature=0.0):
+    """Two rings whose frequency difference gives K levels per volt of Vint."""
+    half_slope = k / (design.LEVELS_PER_CYCLE * design.T_WINDOW) / 2
+    return (tuple(F_CENTRE + half_slope * VINT + curvature * VINT ** 2),
+            tuple(F_CENTRE - half_slope * VINT + curvature * VINT ** 2))
+
+
+def nominal(**changes):
+    """tt figures of the CI run on commit 2a1169a: alpha, p (ntf bench), s (matrix bench), g and K
+    (comparator and vco benches); noise terms of the size the model bench estimates."""
+    f_p, f_n = tuning(492, 2e9)
+    values = dict(
+        temp_c=27.0, vref=1.2, bit_caps_p=tuple(CU * n for n in UNITS), bit_caps_n=tuple(CU * n for n in UNITS),
+        c_unit=23.81e-15, c1=8 * CU + 3e-15, c2=32 * CU + 4e-15, alpha=0.9826, s=0.786, p=0.8003, g=5.04,
+        cmp_noise=1.6e-3, vint=tuple(VINT), f_p=f_p, f_n=f_n, f_idle_p=33e6, f_idle_n=33e6, vco_noise=0.05,
+        unit_sigma=0.00136, cmp_offset_sigma=0.0, pair_offset_sigma=0.0, ring_sigma=0.0)
+    values.update(changes)
+    return model.Params(**values)
+
+
+def ideal(**changes):
+    """No noise (0 K), no mismatch, no offset, a straight tuning curve."""
+    f_p, f_n = tuning(500)
+    values = dict(temp_c=-273.15, cmp_noise=0.0, vco_noise=0.0, unit_sigma=0.0, f_p=f_p, f_n=f_n)
+    values.update(changes)
+    return nominal(**values)
+
+
+# TEXTBOOK NTF
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_ideal_blocks_give_the_textbook_in_band_noise(seed):
+    # ideal blocks and the true G: SAR quantization cancels, and what stays is the readout error of two
+    # rings floored to a level (2/12 level^2) shaped by (1 - z^-1)(1 - p z^-1), and the rings' white phase
+    # noise shaped by (1 - p z^-1). Without any phase noise the floored phases of noiseless rings repeat
+    # with the signal and the readout error is not white (up to 2.4 dB more in band), so the rings keep
+    # 0.03 level rms a conversion
+    params = ideal(vco_noise=0.03)
+    converter = model.Converter(params)
+    samples, settle = 8192, 64
+    signal_bin = spectrum.coherent_bin(samples, design.F_S, 60e3)
+    vin = model.sine(samples, model.SINE_AMPLITUDE, signal_bin, settle + 1)
+    record = converter.run(vin, seed=seed)
+    y = model.combine(record, params.alpha, params.p, params.gain)
+    error = (y - vin[1:])[settle:]
+    measured = spectrum.in_band_power(error, design.F_S, model.BANDWIDTH)
+
+    omega = np.linspace(0, np.pi * 2 * model.BANDWIDTH / design.F_S, 20001)
+    zero = np.abs(1 - params.p * np.exp(-1j * omega)) ** 2
+    differentiator = np.abs(1 - np.exp(-1j * omega)) ** 2
+    textbook = ((2 / 12) * np.trapezoid(differentiator * zero, omega)
+                + params.vco_noise ** 2 * np.trapezoid(zero, omega)) / np.pi / params.gain ** 2
+    assert 10 * math.log10(measured / textbook) == pytest.approx(0, abs=1.0)
+
+
+def test_sar_alone_shows_its_quantization():
+    # the SAR's own output alone holds its shaped quantization error, far above the combined output
+    params = ideal()
+    converter = model.Converter(params)
+    signal_bin = spectrum.coherent_bin(4096, design.F_S, 60e3)
+    vin = model.sine(4096, model.SINE_AMPLITUDE, signal_bin, 65)
+    record = converter.run(vin)
+    sar = params.alpha * design.sar_volts(record.dsar.astype(float))
+    sar_only = spectrum.sndr_db(sar[65:], signal_bin, design.F_S, model.BANDWIDTH)
+    combined = spectrum.sndr_db(model.combine(record, params.alpha, params.p, params.gain)[64:], signal_bin,
+                                design.F_S, model.BANDWIDTH)
+    assert sar_only < 55 and combined > sar_only + 20
+
+
+# GAIN AND SIGN OF THE VCO
+
+def test_k_twice_too_large_is_caught():
+    params = nominal()
+    f_p, f_n = tuning(2 * 492, 2e9)
+    figures = model.evaluate(dataclasses.replace(params, f_p=f_p, f_n=f_n), params.gain)
+    assert figures["gain_agreement_pct"] > 90 and figures["gain_estimate_error_pct"] > 90
+
+
+def test_k_of_the_wrong_sign_is_caught():
+    # swapped gm outputs: both the rings and the transistor chain see K < 0, the reconstruction keeps
+    # the design's sign, so the SAR's quantization error doubles instead of cancelling
+    params = nominal()
+    swapped = dataclasses.replace(params, f_p=params.f_n, f_n=params.f_p)
+    assert swapped.k == pytest.approx(-params.k)
+    figures = model.evaluate(swapped, -params.gain)
+    assert figures["sndr_db"] < 50
+    assert figures["gain_estimate_error_pct"] > 190
+
+
+def test_nominal_meets_the_rows():
+    figures = model.evaluate(nominal(), nominal().gain)
+    assert figures["sndr_db"] > 64 and figures["gain_estimate_error_pct"] < 3
+
+
+# ZERO-INPUT PATTERN OF THE SAR AS BUILT
+# The adc bench of the CI run on commit 2a1169a (2026-12-20, extracted array, zero input, 8 measured
+# conversions) recorded the share of codes at 16 and the mean dvco at each corner. Eight conversions of a
+# period-5 pattern hold 3 or 4 upper codes, so the share is held to one code in eight (0.125), and the
+# mean of eight integer dvco to half a level.
+
+ADC_RECORD = {                        # corner: (K, g, upper share, mean dvco)
+    "tt": (492, 5.04, 0.375, 2.75),
+    "ss_cold": (499, 4.78, 0.375, 3.00),
+    "ff_hot": (378, 5.10, 0.375, 2.50),
+}
+
+
+@pytest.mark.parametrize("corner", ADC_RECORD)
+def test_zero_input_pattern_matches_the_adc_bench(corner):
+    k, g, share, dvco_mean = ADC_RECORD[corner]
+    f_p, f_n = tuning(k, 2e9)
+    params = nominal(f_p=f_p, f_n=f_n, g=g)
+    record = model.Converter(params).run(np.zeros(400))
+    codes = record.dsar[40:]
+    assert set(codes) <= {15, 16}
+    assert np.mean(codes == 16) == pytest.approx(share, abs=0.125)
+    assert np.mean(record.dvco[40:]) == pytest.approx(dvco_mean, abs=0.5)
+    eights = [np.mean(codes[i:i + 8] == 16) for i in range(0, 320, 8)]
+    assert set(eights) <= {0.375, 0.5}
+
+
+# CALIBRATION OVER RING PHASES (DR4)
+
+def test_calibration_holds_over_200_ring_phase_draws():
+    # VCO-stage noise as large as the plan's review assumed (0.113 level^2 a conversion), gm pair and
+    # comparator offsets drawn: every draw of the rings' starting phases within 3 % of the model's G
+    params = nominal(vco_noise=math.sqrt(0.113), pair_offset_sigma=10e-3, cmp_offset_sigma=15e-3,
+                     ring_sigma=0.0017)
+    converter = model.Converter(params)
+    errors = np.array([model.calibrate(converter, seed=10 + 3 * draw, phase_seed=draw)[0] / params.gain - 1
+                       for draw in range(200)])
+    assert np.max(np.abs(errors)) < 0.03
+    assert abs(np.mean(errors)) < 0.005
+
+
+def test_calibration_without_the_idle_record_is_biased():
+    # leaving out the ns0-off record keeps the VCO stage's own variance in G^ (R3-3)
+    params = nominal(vco_noise=math.sqrt(0.113))
+    converter = model.Converter(params)
+    main = converter.run(np.zeros(model.CALIBRATION_SAMPLES), seed=10, phase_seed=1)
+    idle = converter.run(np.zeros(model.IDLE_SAMPLES), seed=11, ns0=False, phase_seed=1)
+    silent = dataclasses.replace(idle, dvco=np.zeros_like(idle.dvco))
+    with_idle = model.estimate_gain(main, idle, params.alpha, params.p)
+    without = model.estimate_gain(main, silent, params.alpha, params.p)
+    assert abs(with_idle / params.gain - 1) < 0.02 < without / params.gain - 1
+
+
+# OVER-RANGE (DR7)
+
+def test_dc_sweep_is_monotonic_and_flags_over_range():
+    params = nominal()
+    inputs = np.linspace(-1.05, 1.05, 43)
+    means, flags = model.dc_transfer(model.Converter(params), params.gain, inputs)
+    assert np.all(np.diff(means) >= 0)
+    assert flags[0] > 0.5 and flags[-1] > 0.5
+    inside = np.abs(inputs) <= 0.9
+    assert np.all(flags[inside] == 0)
+    assert np.max(np.abs(means[inside] - inputs[inside])) < 0.005
+
+
+# READOUT SLOTS
+
+def test_lfsr_slots_follow_the_logic():
+    # seed 0x2b4d: the low three bits are 101, so the first slot is cycle 7; a 15-bit maximal
+    # sequence stepped three times a conversion visits all eight slot values
+    slots = model.lfsr_slots(400)
+    assert slots[0] == 7
+    assert set(slots) == {1, 3, 4, 5, 6, 7, 8, 9}
+    state = 0x2B4D
+    for _ in range(3):
+        state = ((state << 1) | (((state >> 14) & 1) ^ ((state >> 13) & 1))) & 0x7FFF
+    assert slots[1] == (1 if state & 7 == 0 else (state & 7) + 2)
+
+
+# PARAMETERS
+
+def test_parameters_round_trip_through_json():
+    params = nominal()
+    assert model.Params.from_json(params.to_json()) == params
+
+
+@pytest.mark.parametrize("change", [
+    {"p": float("nan")}, {"alpha": 1.2}, {"c1": -1e-15}, {"vint": [0.01, 0.0, 0.02]},
+    {"f_p": [1e8, 2e8]}, {"bit_caps_p": [1e-15] * 5}, {"g": "five"}, {"temp_c": -300.0}])
+def test_garbled_parameters_fail(change):
+    values = json.loads(nominal().to_json())
+    values.update(change)
+    with pytest.raises(model.ParamsError):
+        model.Params.from_dict(values)
+
+
+def test_missing_parameter_fails():
+    values = json.loads(nominal().to_json())
+    del values["cmp_noise"]
+    with pytest.raises(model.ParamsError, match="cmp_noise"):
+        model.Params.from_dict(values)
+
+
+def test_unparsable_parameters_fail():
+    with pytest.raises(model.ParamsError):
+        model.Params.from_json('{"p": 0.8,')

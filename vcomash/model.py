@@ -1,0 +1,407 @@
+"""Conversion-by-conversion model of the 1-1 MASH: passive noise-shaping SAR, ring-VCO quantizer,
+readout, reconstruction and the zero-input calibration of the inter-stage gain."""
+
+import json
+import math
+from dataclasses import asdict, dataclass, field, fields
+
+import numpy as np
+
+from vcomash import design
+
+BOLTZMANN = 1.380649e-23
+T_CYCLE = 1 / design.F_CLK
+T_CONVERSION = design.CYCLES * T_CYCLE
+WINDOW_START = 10 * T_CYCLE                 # vco_en high in cycles 10-15
+BITS = ("b4", "b3", "b2", "b1", "b0", "bt")
+SAMPLED_CODE = 0b10000                      # the MSB trial is on the DAC while the input is sampled
+LINEAR = 15                                 # levels either side of the running mean
+MEAN_LIMIT = 8 << 6                         # the running mean, 6 fraction bits, within +/-8 levels
+LFSR_SEED = 0x2B4D
+
+
+class ParamsError(ValueError):
+    """Missing, garbled or impossible parameters."""
+
+
+@dataclass(frozen=True)
+class Params:
+    """Everything the model takes from the corner's block runs, and where each came from."""
+    temp_c: float
+    vref: float
+    bit_caps_p: tuple          # F, units of b4..bt to tp (16, 8, 4, 2, 1, 1 units)
+    bit_caps_n: tuple          # F, to tn
+    c_unit: float              # F, one kit unit at the corner
+    c1: float                  # F, a side, with its wiring
+    c2: float
+    alpha: float               # Cdac / Ctop: DAC steps on the top plate and reconstruction
+    s: float                   # V1 / r after ns0
+    p: float                   # NTF zero, C2 / (C1 + C2)
+    g: float                   # integration-pair gain of the comparator
+    cmp_noise: float           # V rms a decision (estimate)
+    vint: tuple                # V, tuning curve: differential Vint
+    f_p: tuple                 # Hz, ring p in the window
+    f_n: tuple                 # Hz, ring n in the window
+    f_idle_p: float            # Hz, outside the window
+    f_idle_n: float
+    vco_noise: float           # levels rms a conversion, phase difference (estimate)
+    unit_sigma: float          # relative, one unit
+    cmp_offset_sigma: float    # V (estimate)
+    pair_offset_sigma: float   # V (estimate)
+    ring_sigma: float          # relative frequency (estimate)
+    sources: dict = field(default_factory=dict, compare=False)
+
+    def __post_init__(self):
+        for item in fields(self):
+            if item.name == "sources":
+                continue
+            value = getattr(self, item.name)
+            values = value if isinstance(value, tuple) else (value,)
+            if not values or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+                raise ParamsError(f"{item.name}: not a finite number or list of numbers ({value!r})")
+        positive = ("vref", "c_unit", "c1", "c2", "alpha", "s", "p", "f_idle_p", "f_idle_n")
+        for name in positive:
+            if getattr(self, name) <= 0:
+                raise ParamsError(f"{name} must be positive")
+        if min(self.bit_caps_p + self.bit_caps_n) <= 0 or len(self.bit_caps_p) != 6 or len(self.bit_caps_n) != 6:
+            raise ParamsError("bit capacitances: six positive values a side (b4..bt)")
+        for name in ("alpha", "s", "p"):
+            if not getattr(self, name) < 1:
+                raise ParamsError(f"{name} must lie below 1")
+        if self.temp_c < -273.15:
+            raise ParamsError("temperature below absolute zero")
+        if not len(self.vint) == len(self.f_p) == len(self.f_n) >= 3:
+            raise ParamsError("tuning curve: Vint, f_p and f_n of equal length, at least 3 points")
+        if np.any(np.diff(self.vint) <= 0):
+            raise ParamsError("tuning curve: Vint must rise")
+        if min(self.f_p + self.f_n) <= 0:
+            raise ParamsError("tuning curve: frequencies must be positive")
+        for name in ("cmp_noise", "vco_noise", "unit_sigma", "cmp_offset_sigma", "pair_offset_sigma", "ring_sigma"):
+            if getattr(self, name) < 0:
+                raise ParamsError(f"{name} must not be negative")
+
+    # DERIVED
+    @property
+    def k(self):
+        """K = 10 T_w d(f_p - f_n)/dVint, levels per volt, with its sign (straight-line fit)."""
+        slope = np.polyfit(self.vint, np.subtract(self.f_p, self.f_n), 1)[0]
+        return design.LEVELS_PER_CYCLE * design.T_WINDOW * slope
+
+    @property
+    def gain(self):
+        """The model's own inter-stage gain G_m = K (1 - p) s, levels per volt of residue."""
+        return self.k * (1 - self.p) * self.s
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1)
+
+    @classmethod
+    def from_dict(cls, values):
+        names = [item.name for item in fields(cls)]
+        missing = [name for name in names if name not in values and name != "sources"]
+        if missing:
+            raise ParamsError(f"missing parameters: {', '.join(missing)}")
+        unknown = [name for name in values if name not in names]
+        if unknown:
+            raise ParamsError(f"unknown parameters: {', '.join(unknown)}")
+        converted = {}
+        for name, value in values.items():
+            if name == "sources":
+                if not isinstance(value, dict):
+                    raise ParamsError("sources must be a table of parameter names")
+            elif isinstance(value, list):
+                value = tuple(value)
+            elif isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ParamsError(f"{name}: not a number or list of numbers ({value!r})")
+            converted[name] = value
+        return cls(**converted)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            values = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ParamsError(f"parameters are not JSON: {error}") from None
+        if not isinstance(values, dict):
+            raise ParamsError("parameters must be a JSON object")
+        return cls.from_dict(values)
+
+
+@dataclass
+class Record:
+    dsar: np.ndarray           # SAR codes 0..31
+    dvco: np.ndarray           # unwrapped phase advance, levels
+    ovr: np.ndarray            # over-range flag
+    mean: np.ndarray           # running mean used to unwrap, levels
+    vint: np.ndarray           # V, after ns1
+
+
+# TUNING CURVE
+# A quadratic through the transistor points keeps sign and curvature; beyond the points the
+# curve goes on straight with its end slope, so an over-range input stays monotonic.
+
+class TuningCurve:
+    def __init__(self, vint, frequency):
+        self.low, self.high = float(vint[0]), float(vint[-1])
+        self.poly = np.polyfit(vint, frequency, 2)
+        self.slope = np.polyder(self.poly)
+
+    def __call__(self, v):
+        if v < self.low:
+            return np.polyval(self.poly, self.low) + np.polyval(self.slope, self.low) * (v - self.low)
+        if v > self.high:
+            return np.polyval(self.poly, self.high) + np.polyval(self.slope, self.high) * (v - self.high)
+        return np.polyval(self.poly, v)
+
+
+# READOUT HELPERS, as the logic does them
+
+def lfsr_slots(count, seed=LFSR_SEED):
+    """Cycle of ph_clk in each conversion: a 15-bit LFSR stepped three times a conversion."""
+    state, slots = seed, []
+    for _ in range(count):
+        low = state & 0b111
+        slots.append(1 if low == 0 else low + 2)
+        for _ in range(3):
+            state = ((state << 1) & 0x7FFF) | (((state >> 14) ^ (state >> 13)) & 1)
+    return slots
+
+
+def centred40(value):
+    wrapped = value % design.STATES
+    return wrapped - design.STATES if wrapped >= design.STATES // 2 else wrapped
+
+
+class Converter:
+    """One converter at one corner: its mismatch is drawn once, from the seed."""
+
+    def __init__(self, params, seed=1):
+        self.params = params
+        draw = np.random.default_rng(seed)
+        units = (16, 8, 4, 2, 1, 1)
+
+        # BIT WEIGHTS
+        # each unit of a bit drawn apart: the bit's capacitance moves by sigma_u / sqrt(units)
+        def drawn(caps):
+            return np.array([c * (1 + params.unit_sigma * draw.standard_normal(n).mean())
+                             for c, n in zip(caps, units)])
+
+        caps_p = drawn(params.bit_caps_p)
+        caps_n = drawn(params.bit_caps_n)
+        top_p = sum(params.bit_caps_p) / params.alpha
+        top_n = sum(params.bit_caps_n) / params.alpha
+        self.top_p, self.top_n = top_p, top_n
+        # a bit moves tp down by vref Cb/Ctop and tn up by the same on its side
+        self.weights = params.vref * (caps_p[:5] / top_p + caps_n[:5] / top_n)
+        self.shift = params.vref * caps_p[5] / top_p      # P termination unit drops as smp falls
+        self.levels = [sum(self.weights[4 - bit] for bit in range(5) if code >> bit & 1)
+                       for code in range(2 ** design.BITS)]
+        self.sampled = self.levels[SAMPLED_CODE]
+
+        # OFFSETS
+        self.cmp_offset = params.cmp_offset_sigma * draw.standard_normal()
+        self.pair_offset = params.pair_offset_sigma * draw.standard_normal()
+        self.ring_p = 1 + params.ring_sigma * draw.standard_normal()
+        self.ring_n = 1 + params.ring_sigma * draw.standard_normal()
+        self.curve_p = TuningCurve(params.vint, params.f_p)
+        self.curve_n = TuningCurve(params.vint, params.f_n)
+
+        # KT/C, differential variances
+        # Sampling and the reset of C1 leave kT/C on a plate tied to a source. Charge sharing between two
+        # floating plates leaves kT Cseries in the loop alone, kT Cseries / C^2 on each plate.
+        kt = BOLTZMANN * (params.temp_c + 273.15)
+        self.kt_sample = 2 * kt / top_p
+        self.kt_c1 = 2 * kt / params.c1
+        self.kt_share = 2 * kt * top_p / (params.c1 * (top_p + params.c1))
+        self.kt_dump = 2 * kt * params.c1 / (params.c2 * (params.c1 + params.c2))
+
+    def run(self, vin, seed=2, ns0=True, phase_seed=None):
+        """Convert the differential inputs vin (V), one a conversion, from reset.
+
+        seed draws the noise; phase_seed, if given, draws the rings' phases at the start, so that
+        calibration runs can vary the readout pattern alone. ns0 = False holds the residue off C1.
+        """
+        params = self.params
+        noise = np.random.default_rng(seed)
+        count = len(vin)
+        slots = lfsr_slots(count + 1)
+        phases = np.random.default_rng(phase_seed).uniform(0, design.STATES, 2) if phase_seed is not None \
+            else np.zeros(2)
+        phase_p, phase_n = phases
+
+        # one row of draws a conversion, so a longer run repeats a shorter one's noise
+        draws = noise.standard_normal((count, 11))
+        sample_noise = math.sqrt(self.kt_sample) * draws[:, 0]
+        c1_noise = math.sqrt(self.kt_c1) * draws[:, 1]
+        share_noise = math.sqrt(self.kt_share) * draws[:, 2]
+        dump_noise = math.sqrt(self.kt_dump) * draws[:, 3]
+        decision_noise = params.cmp_noise * draws[:, 4:9]
+        ring_noise = params.vco_noise / math.sqrt(2) * draws[:, 9:11]
+
+        dsar = np.zeros(count, dtype=int)
+        dvco = np.zeros(count, dtype=int)
+        ovr = np.zeros(count, dtype=bool)
+        means = np.zeros(count)
+        vints = np.zeros(count)
+        vint = 0.0
+        mean = 0                                   # fixed point, 6 fraction bits
+        flagged = False
+        idle_p, idle_n = params.f_idle_p * self.ring_p, params.f_idle_n * self.ring_n
+
+        levels = self.levels
+
+        def read():
+            return (math.floor(phase_p) - math.floor(phase_n)) % design.STATES
+
+        # phases advance in idle up to the first readout
+        last_read = slots[0] * T_CYCLE
+        phase_p += design.LEVELS_PER_CYCLE * idle_p * last_read
+        phase_n += design.LEVELS_PER_CYCLE * idle_n * last_read
+        difference = read()
+
+        for n in range(count):
+            # STAGE 1: sampling, SAR, passive integration
+            sampled = vin[n] + sample_noise[n]
+            feedback = params.g * vint + self.cmp_offset
+            code = 0
+            for trial in range(5):
+                bit = 1 << (4 - trial)
+                top = sampled - (levels[code | bit] - self.sampled) - self.shift
+                if top + feedback + decision_noise[n, trial] > 0:
+                    code |= bit
+            residue = sampled - (levels[code] - self.sampled) - self.shift
+            if ns0:
+                v1 = params.s * residue + (1 - params.s) * c1_noise[n] + share_noise[n]
+            else:
+                v1 = c1_noise[n]
+            vint = params.p * vint + (1 - params.p) * v1 + dump_noise[n]
+            vints[n] = vint
+
+            # STAGE 2: idle to the window, the window, idle to the next readout
+            window = WINDOW_START - slots[n] * T_CYCLE
+            after = T_CONVERSION - WINDOW_START + slots[n + 1] * T_CYCLE
+            tuned = vint + self.pair_offset
+            phase_p += design.LEVELS_PER_CYCLE * (idle_p * (window + after - design.T_WINDOW)
+                                                  + self.ring_p * self.curve_p(tuned) * design.T_WINDOW)
+            phase_n += design.LEVELS_PER_CYCLE * (idle_n * (window + after - design.T_WINDOW)
+                                                  + self.ring_n * self.curve_n(tuned) * design.T_WINDOW)
+            phase_p += ring_noise[n, 0]
+            phase_n += ring_noise[n, 1]
+            now = read()
+            advance = (now - difference) % design.STATES
+            difference = now
+
+            # UNWRAP AROUND THE RUNNING MEAN, OVER-RANGE
+            mean_level = (mean + 32) >> 6
+            deviation = centred40(advance - mean_level)
+            level = mean_level + deviation
+            end_code = code in (0, 2 ** design.BITS - 1)
+            flagged = end_code and (flagged or abs(deviation) > LINEAR)
+            if not end_code:
+                step = (level << 6) - mean
+                mean += (step + (15 if step < 0 else 0)) >> 4
+                mean = max(-MEAN_LIMIT, min(MEAN_LIMIT, mean))
+            dsar[n], dvco[n], ovr[n], means[n] = code, level, flagged, mean_level
+        return Record(dsar, dvco, ovr, means, vints)
+
+
+# RECONSTRUCTION
+
+def combine(record, alpha, p, gain):
+    """y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G, in volts, from the second code on.
+
+    Over range, dvco is held at the end of the linear range on the side of the SAR's end code.
+    """
+    if gain == 0 or not math.isfinite(gain):
+        raise ParamsError("the inter-stage gain must be finite and non-zero")
+    dvco = record.dvco.astype(float).copy()
+    side = np.where(record.dsar == 0, -1, 1)
+    dvco[record.ovr] = (record.mean + side * LINEAR)[record.ovr]
+    sar = alpha * design.sar_volts(record.dsar.astype(float))
+    return sar[1:] + (dvco[1:] - p * dvco[:-1]) / gain
+
+
+# CALIBRATION
+# G^2 = (var(d2) - var(d2 with ns0 off)) / var(alpha V(dsar)), d2 = (1 - p z^-1) dvco; p is given.
+
+def estimate_gain(main, idle, alpha, p):
+    """Inter-stage gain from a zero-input record and a record with ns0 held off."""
+    if len(main.dsar) < 100 or len(idle.dvco) < 100:
+        raise ParamsError("calibration records need at least 100 conversions each")
+    d2 = main.dvco[1:] - p * main.dvco[:-1]
+    d2_idle = idle.dvco[1:] - p * idle.dvco[:-1]
+    sar = alpha * design.sar_volts(main.dsar[1:].astype(float))
+    excess = np.var(d2) - np.var(d2_idle)
+    if np.var(sar) <= 0 or excess <= 0:
+        raise ParamsError("calibration records hold no SAR activity or no excess variance")
+    return math.sqrt(excess / np.var(sar))
+
+
+# RECORDS
+
+CALIBRATION_SAMPLES = 5000
+IDLE_SAMPLES = 1000
+SINE_SAMPLES = 8192
+SINE_AMPLITUDE = 10 ** (-3 / 20)          # -3 dBFS
+BANDWIDTH = 250e3
+SINE_TARGET = 60e3
+
+
+def calibrate(converter, seed=10, phase_seed=None):
+    """G^ from 5000 zero-input conversions, less the variance of a 1000-conversion ns0-off record."""
+    zero = np.zeros(CALIBRATION_SAMPLES)
+    main = converter.run(zero, seed=seed, phase_seed=phase_seed)
+    idle = converter.run(np.zeros(IDLE_SAMPLES), seed=seed + 1, ns0=False, phase_seed=phase_seed)
+    return estimate_gain(main, idle, converter.params.alpha, converter.params.p), main
+
+
+def sine(samples, amplitude, signal_bin, settle=64):
+    """Coherent differential sine in volts, with settling conversions ahead of the record."""
+    n = np.arange(-settle, samples)
+    return amplitude * design.FULL_SCALE * np.sin(2 * np.pi * signal_bin * n / samples)
+
+
+def sine_record(converter, gain, amplitude=SINE_AMPLITUDE, samples=SINE_SAMPLES, seed=20, settle=64):
+    """y over a coherent sine, the settling conversions and the first code left out."""
+    from vcomash import spectrum
+    signal_bin = spectrum.coherent_bin(samples, design.F_S, SINE_TARGET)
+    record = converter.run(sine(samples, amplitude, signal_bin, settle + 1), seed=seed)
+    y = combine(record, converter.params.alpha, converter.params.p, gain)
+    return y[settle:], signal_bin, record
+
+
+def sndr(converter, gain, amplitude=SINE_AMPLITUDE, samples=SINE_SAMPLES, seed=20):
+    from vcomash import spectrum
+    y, signal_bin, _ = sine_record(converter, gain, amplitude, samples, seed)
+    return spectrum.sndr_db(y, signal_bin, design.F_S, BANDWIDTH)
+
+
+def dc_transfer(converter, gain, inputs, conversions=48, settle=16, seed=30):
+    """Mean y and over-range share at each DC input (FS units), from reset at each point."""
+    means, flags = [], []
+    for index, vin in enumerate(inputs):
+        record = converter.run(np.full(conversions, vin * design.FULL_SCALE), seed=seed + index)
+        y = combine(record, converter.params.alpha, converter.params.p, gain)
+        means.append(float(np.mean(y[settle:])) / design.FULL_SCALE)
+        flags.append(float(np.mean(record.ovr[settle + 1:])))
+    return np.array(means), np.array(flags)
+
+
+# FIGURES OF THE MODEL BENCH
+
+def evaluate(params, gain_t, seed=1, phase_seed=1):
+    """SNDR after calibration, and the calibrated and model gains against the transistor gain G_t."""
+    if gain_t == 0 or not math.isfinite(gain_t):
+        raise ParamsError("the transistor gain must be finite and non-zero")
+    converter = Converter(params, seed=seed)
+    gain_hat, main = calibrate(converter, phase_seed=phase_seed)
+    upper = np.bincount(main.dsar, minlength=2 ** design.BITS)
+    return {
+        "sndr_db": sndr(converter, gain_hat),
+        "gain_estimate": gain_hat,
+        "gain_model": params.gain,
+        "gain_estimate_error_pct": 100 * abs(gain_hat - gain_t) / abs(gain_t),
+        "gain_agreement_pct": 100 * abs(params.gain - gain_t) / abs(gain_t),
+        "zero_upper_share": float(upper[16] / len(main.dsar)),
+        "zero_dvco_mean": float(np.mean(main.dvco)),
+    }

@@ -305,10 +305,12 @@ module vco_mash_ctrl (
     end else begin
       valid <= (cycle == 4'd13) && ready;
       case (cycle)
+        // The issue of conversion 0 holds no result, only the pipeline's reset contents (code 0
+        // and phase 0), so its flag is not kept.
         4'd13: begin
           dsar <= code_last;
           dvco <= level;
-          ovr  <= end_code && (ovr || beyond);
+          ovr  <= end_code && (ovr || beyond) && (conversions >= 3'd2);
         end
         4'd14: mean_step <= (valid && dsar != 5'd0 && dsar != 5'd31)
                             ? (13'(dvco) <<< FRACTION) - mean : 13'sd0;

@@ -18,6 +18,14 @@ module tb_reset;
   always @(negedge clk)
     if (valid === 1'b1 && first_valid < 0) first_valid = conversion;
 
+  int issued = 0, flagged = 0;
+  always @(negedge clk)
+    if (valid === 1'b1 && vin == -1.15) begin
+      issued++;
+      if (ovr !== 1'b0) flagged++;
+      check(dsar === 5'd0 && dvco === 6'sd0, "code 0 and no phase advance");
+    end
+
   task automatic reset_levels(input string when);
     check(c2rst === 1'b1, {"c2rst high ", when});
     check({smp, c1rst, bt} === 3'b111, {"top plates tracking and C1 at vcm ", when});
@@ -75,6 +83,20 @@ module tb_reset;
     release_sequence("after the second reset");
     wait (conversion == 6);
     check(first_valid == 3, $sformatf("first valid in conversion %0d after the second reset", first_valid));
+
+    // No flag from the pipeline's reset contents: code 0 inside the SAR's range, rings 20 levels
+    // apart and still, so every result is 0 levels and none leaves the linear range.
+    wait (k == 9);
+    #3000 rst_n = 1'b0;
+    vin = -1.15;
+    phase_p = 20;
+    phase_n = 0;
+    first_valid = -1;
+    repeat (2) @(posedge clk);
+    #2000 rst_n = 1'b1;
+    release_sequence("after the third reset");
+    wait (conversion == 8);
+    check(flagged == 0 && issued == 5, $sformatf("%0d of %0d results at code 0 flagged", flagged, issued));
     finish("tb_reset");
   end
 endmodule

@@ -27,6 +27,12 @@ named.
 - **Unwrap and mean update too slow.** In a first rough synthesis, unwrapping and a 16-bit mean update
   in one cycle took 27.6 ns against 12.5 ns at the slow corner. Fix: one step a cycle over cycles 10-2,
   a 6-bit fraction in the mean, registered cycle decodes for the falling-edge flops.
+- **Over-range flag from the reset contents.** After a reset with the input at code 0 inside the SAR's
+  range (-1.15 V) and the rings 20 levels apart, every valid result was flagged, though each read
+  4-5 levels against a mean of 0 (tb_logic, reference model). Cause: the issue in conversion 0
+  differences the first readout against the reset phase 0 with the reset code 0, an end code, and
+  the flag holds while the code stays at an end code. Fix: that issue's flag is not kept; a case in
+  tb_reset covers it.
 
 ## Bias and power-up
 

@@ -19,7 +19,8 @@ def compile_sources(sources, target):
 
 def test_benches_present():
     names = {bench.stem for bench in BENCHES}
-    assert {"tb_phases", "tb_slots", "tb_sar", "tb_decode", "tb_mean", "tb_reset", "tb_cosim"} <= names
+    assert {"tb_phases", "tb_slots", "tb_sar", "tb_decode", "tb_mean", "tb_reset", "tb_cosim",
+            "tb_logic", "tb_logic_reset"} <= names
 
 
 def test_cosim_wrapper_builds(tmp_path):

@@ -42,7 +42,9 @@ built yet.
 | vco_idle_margin_low_supply: the same at 1.62 V (project row) | >= 75.8 mV | | | 127.3 mV | schematic | met |
 | review_stale_count, review_mean_lock (project rows, logic in Icarus) | 0 failed checks | 0, 0 | | | logic | met |
 | sndr, gain_estimate, gain_agreement | model rows | | | | | pending: the model is not built |
-| logic_bench, logic_reset, flow_* | logic rows | | | | | pending: bench, reset row and flow not built |
+| logic_bench: the logic against its reference model (2585 results) and the reset test (49 resets) | 0 failed checks | 0 | | | logic | met in `signoff sim ... logic --corner tt`, not yet in a CI run |
+| logic_reset: output bits unknown on any clock edge of the reset test | 0 | 0 | | | logic | met in the same run |
+| flow_* | logic rows | | | | | pending: flow not built |
 
 The array's own configuration, signoff/cap_array.toml, ends in SIGNOFF PASS in the same CI run: no
 errors in KLayout's or Magic's DRC, a netgen LVS match, and its planted fault (dummy top plates left

@@ -1,0 +1,311 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+from vcomash import chain  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+SWING = 0.7                   # ring tap swing, V
+PERIOD = chain.PERIOD
+F_IDLE = 33.2e6
+F_WINDOW = 189.0e6
+
+
+# SYNTHETIC RINGS
+
+def tap_voltages(phase, warp=0.0, width=0.3):
+    """Five tap voltages of a ring at a phase in levels. Tap k is at its high logic level for states
+    k..k+4 (odd taps inverted), with linear edges WIDTH levels wide centred on each crossing.
+    WARP moves the crossings within a period, as a starved ring's uneven edges do."""
+    phase = np.asarray(phase, dtype=float)
+    phase = phase + warp * np.sin(2 * np.pi * phase / chain.LEVELS)
+    taps = []
+    for tap in range(chain.TAPS):
+        position = np.mod(phase - tap + 2.5, chain.LEVELS) - 2.5
+        height = 2.5 - np.abs(position - 2.5)
+        level = np.clip(0.5 + height / width, 0, 1)
+        taps.append(SWING * (1 - level if tap % 2 else level))
+    return taps
+
+
+def window_phase(time, window_frequency, start=0.0):
+    """Phase in levels of a ring at F_IDLE that runs at WINDOW_FREQUENCY in cycles 10-15."""
+    time = np.asarray(time, dtype=float)
+    conversion = np.floor(time / PERIOD)
+    inside = np.clip(time - conversion * PERIOD - chain.T_WINDOW_START, 0, chain.T_WINDOW)
+    cycles = F_IDLE * time + (window_frequency - F_IDLE) * (conversion * chain.T_WINDOW + inside)
+    return start + chain.LEVELS * cycles
+
+
+def two_ring_wave(window_p, window_n, conversions=4, warp=0.0, step=5e-12):
+    """Wave table of two rings (columns as chain_wave.txt) whose window frequencies differ a conversion."""
+    time = np.arange(0, conversions * PERIOD - 77e-9, step)
+    phases = {"p": np.zeros_like(time), "n": np.zeros_like(time)}
+    for ring, frequencies, start in (("p", window_p, 3.3), ("n", window_n, 7.9)):
+        conversion = (time // PERIOD).astype(int)
+        frequency = np.asarray(frequencies)[np.minimum(conversion, len(frequencies) - 1)]
+        rate = np.where((time - conversion * PERIOD >= chain.T_WINDOW_START), frequency, F_IDLE)
+        phases[ring] = start + chain.LEVELS * np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+    wave = {"time": time}
+    for ring in "pn":
+        for tap, voltage in enumerate(tap_voltages(phases[ring], warp)):
+            wave[f"v(xcore.tap{ring}{tap})"] = voltage
+        wave[f"v(xcore.r{ring})"] = np.full_like(time, SWING)
+    return wave
+
+
+def expected_advances(window_p, window_n):
+    return [chain.LEVELS * chain.T_WINDOW * (p - n) for p, n in zip(window_p, window_n)]
+
+
+INSTANTS = [n * PERIOD + chain.T_REFERENCE for n in range(4)]
+
+
+# TIMED PHASE
+
+def test_ring_events_step_one_state_at_a_time():
+    time = np.arange(0, 200e-9, 5e-12)
+    phase = window_phase(time, F_WINDOW, start=0.5)
+    times, levels = chain.ring_events(time, tap_voltages(phase), SWING / 2)
+    assert levels[0] == 1
+    assert np.all(np.diff(levels) % chain.LEVELS == 1)
+    # the crossing of state 1 comes at phase 1.0, a twentieth of an idle period after the start
+    assert times[0] == pytest.approx(0.5 / chain.LEVELS / F_IDLE, rel=1e-3)
+
+
+def test_ring_events_fail_on_a_glitch():
+    time = np.arange(0, 200e-9, 5e-12)
+    taps = tap_voltages(window_phase(time, F_WINDOW))
+    taps[2] = taps[2].copy()
+    taps[2][(time > 60e-9) & (time < 60.05e-9)] = SWING - taps[2][(time > 60e-9) & (time < 60.05e-9)]
+    with pytest.raises(chain.ChainError, match="order"):
+        chain.ring_events(time, taps, SWING / 2)
+
+
+def test_ring_events_fail_on_four_taps():
+    time = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(chain.ChainError):
+        chain.ring_events(time, tap_voltages(window_phase(time, F_WINDOW))[:4], SWING / 2)
+
+
+@pytest.mark.parametrize("warp", [0.0, 0.35])
+def test_timed_advance_known_answer(warp):
+    # D = 10 T_w (f_p - f_n): 7.50, 0 and -3.15 levels, with even and uneven crossings
+    window_p = [F_WINDOW + 10e6, F_WINDOW, F_WINDOW - 2.1e6]
+    window_n = [F_WINDOW, F_WINDOW, F_WINDOW + 2.1e6]
+    wave = two_ring_wave(window_p, window_n, warp=warp)
+    advance = chain.timed_advances(wave, INSTANTS)
+    assert advance == pytest.approx(expected_advances(window_p, window_n), abs=2e-3)
+    assert advance[0] == pytest.approx(7.5, abs=2e-3)
+
+
+def test_timed_advance_sign_follows_the_faster_ring():
+    window_p = [F_WINDOW, F_WINDOW, F_WINDOW]
+    window_n = [F_WINDOW + 4e6, F_WINDOW, F_WINDOW]
+    advance = chain.timed_advances(two_ring_wave(window_p, window_n), INSTANTS)
+    assert advance[0] == pytest.approx(-3.0, abs=2e-3)
+    swapped = chain.timed_advances(two_ring_wave(window_n, window_p), INSTANTS)
+    assert swapped[0] == pytest.approx(3.0, abs=2e-3)
+
+
+def test_timed_advance_needs_its_columns():
+    wave = two_ring_wave([F_WINDOW] * 3, [F_WINDOW] * 3)
+    del wave["v(xcore.tapn3)"]
+    with pytest.raises(Exception):
+        chain.timed_advances(wave, INSTANTS)
+
+
+def test_ring_phase_fails_past_the_last_crossing():
+    time = np.arange(0, 200e-9, 5e-12)
+    times, levels = chain.ring_events(time, tap_voltages(window_phase(time, F_WINDOW)), SWING / 2)
+    with pytest.raises(chain.ChainError):
+        chain.ring_phase(times, levels, 250e-9)
+
+
+# DECODING
+
+def gray(turns):
+    turns %= 4
+    return [(0, 0), (0, 1), (1, 1), (1, 0)][turns]
+
+
+def sampled_bits(phase):
+    """Tap bits and count bits (q0, q1, r0, r1) of a ring at an integer phase 0-39 plus a half level,
+    with q stepping as state 0 begins and r as state 5 begins."""
+    taps = [int(voltage > SWING / 2) for voltage in tap_voltages(phase + 0.5)]
+    turns, state = divmod(phase, chain.LEVELS)
+    q1, q0 = gray(turns)
+    r1, r0 = gray(turns if state >= 5 else turns - 1)
+    return taps, [q0, q1, r0, r1]
+
+
+@pytest.mark.parametrize("phase", range(40))
+def test_decoded_phase_every_state(phase):
+    taps, count = sampled_bits(phase)
+    assert chain.tap_state(taps) == phase % chain.LEVELS
+    assert chain.decoded_phase(taps, count) == phase
+
+
+def test_one_bubble_is_removed():
+    # state 6: tap 4 sits in the middle of the run of ones and of the run of zeros
+    taps, count = sampled_bits(16)
+    bubbled = list(taps)
+    bubbled[4] ^= 1
+    assert chain.tap_state(bubbled) == 6
+    # a flip beside the run's end moves the state by one, as the logic's majority does
+    bubbled = list(taps)
+    bubbled[3] ^= 1
+    assert chain.tap_state(bubbled) == 7
+
+
+def test_stale_retimed_count_does_not_cost_a_turn():
+    # in state 4 the logic reads q, so a retimed copy one turn late is harmless
+    taps, count = sampled_bits(24)
+    count[2], count[3] = 1, 1
+    assert chain.decoded_phase(taps, count) == 24
+
+
+def points_for(phases_p, phases_n, supply=1.8):
+    points = {}
+    for n, (phase_p, phase_n) in enumerate(zip(phases_p, phases_n)):
+        for ring, phase in (("p", phase_p), ("n", phase_n)):
+            taps, count = sampled_bits(phase % 40)
+            for tap, bit in enumerate(taps):
+                points[f"ph{ring}{tap}{n}"] = supply * bit
+            for index, bit in enumerate(count):
+                points[f"cnt{ring}{index}{n}"] = supply * bit
+    return points
+
+
+def test_decoded_advances_known_answer_and_wrap():
+    # phase_p - phase_n: 5, 12, 31 (= -9), 10: advances 7, -21 -> 19, 19
+    points = points_for([25, 2, 33, 17], [20, 30, 2, 7])
+    assert chain.decoded_advances(points, 4, 1.8) == [7, 19, 19]
+    assert chain.decoded_advances(points_for([20, 30, 2, 7], [25, 2, 33, 17]), 4, 1.8) == [-7, -19, -19]
+
+
+def test_decoded_advances_fail_on_a_missing_reading():
+    points = points_for([1, 2, 3], [0, 0, 0])
+    del points["cntn31"]
+    with pytest.raises(chain.ChainError):
+        chain.decoded_advances(points, 3, 1.8)
+
+
+def test_centred_range():
+    assert [chain.centred(value) for value in (0, 19, 20, 39, -1, -20, -21)] == [0, 19, -20, -1, -1, -20, 19]
+
+
+# GAIN AND ZERO
+
+def chain_record(gain_k=480.0, zero=0.8, sharing=0.157, offset=5e-5, residues=(0.015, 0.015, 0.115, 0.015)):
+    """Vint and D of the held-bit chain: Vint[n] = p Vint[n-1] + b r[n] + e from an odd first value."""
+    vint, previous = [], 0.0
+    for n, residue in enumerate(residues):
+        previous = (zero * previous + sharing * residue + offset) if n else (sharing * residue + 3e-4)
+        vint.append(previous)
+    advance = [gain_k * value - 0.4 for value in vint[:-1]]
+    return advance, list(residues), vint
+
+
+def test_step_gain_known_answer():
+    advance, residue, vint = chain_record()
+    assert chain.step_gain(advance, residue, 0.8) == pytest.approx(480 * 0.157, rel=1e-9)
+    assert chain.zero_from_pairs(vint, residue) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_step_gain_catches_a_factor_of_two_and_a_sign():
+    advance, residue, vint = chain_record(gain_k=240.0)
+    assert chain.step_gain(advance, residue, 0.8) == pytest.approx(240 * 0.157, rel=1e-9)
+    advance, residue, vint = chain_record(gain_k=-480.0)
+    assert chain.step_gain(advance, residue, 0.8) == pytest.approx(-480 * 0.157, rel=1e-9)
+
+
+def test_step_gain_barely_moves_with_the_zero():
+    advance, residue, vint = chain_record()
+    assert chain.step_gain(advance, residue, 0.81) == pytest.approx(480 * 0.157, rel=2e-3)
+
+
+def test_step_gain_fails_without_a_step():
+    advance, residue, vint = chain_record(residues=(0.015, 0.015, 0.016, 0.015))
+    with pytest.raises(chain.ChainError):
+        chain.step_gain(advance, residue, 0.8)
+
+
+def test_zero_fails_on_unequal_residues():
+    advance, residue, vint = chain_record(residues=(0.015, 0.015, 0.115, 0.03))
+    with pytest.raises(chain.ChainError):
+        chain.zero_from_pairs(vint, residue)
+
+
+# NOISE
+
+def test_white_noise_through_the_integration_window():
+    frequency = np.logspace(3, 11, 161)
+    density = np.full_like(frequency, 40e-9)
+    window = 0.4e-9
+    expected = 40e-9 / np.sqrt(2 * window)
+    assert chain.integrated_noise(frequency, density, window) == pytest.approx(expected, rel=0.01)
+    assert chain.integrated_noise(frequency, density, 2 * window) == pytest.approx(expected / np.sqrt(2), rel=0.01)
+
+
+def test_noise_fails_on_a_short_spectrum():
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(chain.ChainError):
+        chain.integrated_noise(frequency, np.full_like(frequency, 40e-9), 0.4e-9)
+
+
+def test_spectrum_garbled_and_missing(tmp_path):
+    with pytest.raises(chain.ChainError):
+        chain.read_spectrum(os.path.join(CASES, "chain_spectrum_garbled.txt"))
+    with pytest.raises(chain.ChainError):
+        chain.read_spectrum(tmp_path / "absent.txt")
+
+
+# FILES AND LOGS
+
+def test_points_garbled_missing_and_duplicated(tmp_path):
+    with pytest.raises(chain.ChainError, match="not a number"):
+        chain.read_points(os.path.join(CASES, "chain_points_garbled.txt"))
+    with pytest.raises(chain.ChainError, match="twice"):
+        chain.read_points(os.path.join(CASES, "chain_points_twice.txt"))
+    with pytest.raises(chain.ChainError, match="no vint2"):
+        chain.read_points(os.path.join(CASES, "chain_points_short.txt"), ["vint2"])
+    with pytest.raises(chain.ChainError):
+        chain.read_points(tmp_path / "absent.txt")
+
+
+def test_log_with_an_error_fails():
+    with pytest.raises(chain.ChainError, match="(?i)timestep too small"):
+        chain.check_log(os.path.join(CASES, "chain_log_aborted.log"))
+
+
+def test_log_without_its_cpu_line_fails():
+    with pytest.raises(chain.ChainError, match="analysis time"):
+        chain.check_log(os.path.join(CASES, "chain_log_no_rusage.log"))
+
+
+def test_log_of_a_good_run_passes():
+    assert chain.check_log(os.path.join(CASES, "chain_log_good.log")) == pytest.approx(98.4)
+
+
+def test_deck_takes_header_netlist_and_tolerance(tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text("* title\n.param vsup=0.95\n.option reltol=1e-4 vntol=1e-7\n.end\n")
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    deck = chain.write_deck(tmp_path, "deck", body, header, netlist, reltol=1e-5, params={"vsup": 0.91})
+    lines = deck.read_text().splitlines()
+    assert lines[0] == "* title"
+    assert lines[1] == f".include {header}" and lines[2] == f".include {netlist}"
+    assert ".option reltol=1e-05 vntol=1e-7" in lines
+    assert ".param vsup=0.91" in lines
+    with pytest.raises(chain.ChainError):
+        chain.write_deck(tmp_path, "deck", body, header, tmp_path / "absent.spice")
+    with pytest.raises(chain.ChainError):
+        chain.write_deck(tmp_path, "deck", body, header, netlist, params={"vbase": 0.1})

@@ -1,0 +1,458 @@
+"""Transistor runs of the model bench: inter-stage gain chain, comparator noise and g, gm-stage noise."""
+
+import math
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from vcomash import combine, design, readout
+
+ROOT = Path(__file__).resolve().parents[1]
+CHAIN_DECK = ROOT / "benches" / "model_chain.sp"
+COMPARATOR_DECK = ROOT / "benches" / "model_comparator.sp"
+GM_NOISE_DECK = ROOT / "benches" / "model_gm_noise.sp"
+TIMEOUT = 3600                # seconds an ngspice run may take before it counts as failed
+
+SCHEMATIC = "schematic"
+EXTRACTED_ARRAY = "extracted array"
+ESTIMATE = "estimate"
+
+# CONVERSION SCHEDULE OF THE CHAIN DECK
+PERIOD = 200e-9               # one conversion
+T_REFERENCE = 120e-9          # ring phases read here, late in the idle, before the window opens
+T_WINDOW_START = 125e-9
+T_WINDOW = design.T_WINDOW
+GM_SPOT = 10e6                # spot frequency of the gm stage's density, above its flicker corner
+STEP_CONVERSION = 2           # first conversion that samples the stepped input
+LEVELS = readout.STATES_PER_CYCLE
+STATES = 4 * LEVELS           # tap state and 2-bit count
+TAPS = 5
+SAMPLED = [f"ph{ring}{tap}" for ring in "pn" for tap in range(TAPS)] + \
+          [f"cnt{ring}{bit}" for ring in "pn" for bit in range(4)]
+
+# ngspice log lines that void a run
+LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted"
+                        r"|no such vector|failed|could not find|unknown (subckt|model|parameter)",
+                        re.I | re.M)
+
+
+class ChainError(RuntimeError):
+    """A run that failed or an output that cannot be measured."""
+
+
+# RUNS
+
+def write_deck(folder, name, body, header, netlist, reltol=None, params=None):
+    """Deck NAME.sp in FOLDER: the body's title line, the corner's header and netlist, then the body.
+    reltol, when given, replaces the body's own on its .option lines, and each of PARAMS the value
+    of that name on the body's .param lines."""
+    folder = Path(folder)
+    try:
+        lines = Path(body).read_text().splitlines()
+    except OSError as error:
+        raise ChainError(f"{body}: {error.strerror}") from error
+    if not lines or not lines[0].startswith("*"):
+        raise ChainError(f"{body}: no title line")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise ChainError(f"{path}: no such file")
+    text = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    if reltol is not None:
+        text, count = re.subn(r"(?im)^(\.options?\b.*?\breltol=)\S+", rf"\g<1>{reltol:g}", text)
+        if count == 0:
+            raise ChainError(f"{body}: no reltol on an .option line to replace")
+    for key, value in (params or {}).items():
+        text, count = re.subn(rf"(?im)^(\.param\b.*?\b{key}=)\S+", rf"\g<1>{value:g}", text)
+        if count == 0:
+            raise ChainError(f"{body}: no .param {key} to replace")
+    deck = folder / f"{name}.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck.write_text(f"{lines[0]}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
+                    f"{text}\n")
+    return deck
+
+
+def check_log(log):
+    """Fail on an ngspice log that reports an error or lacks the run's CPU line; CPU seconds."""
+    log = Path(log)
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise ChainError(f"{log}: {error.strerror}") from error
+    found = LOG_ERRORS.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        raise ChainError(f"{log}: {line.strip()}")
+    try:
+        return combine.read_cpu_seconds(log)
+    except combine.CodesError as error:
+        raise ChainError(str(error)) from None
+
+
+def run_deck(folder, name, body, header, netlist, reltol=None, params=None):
+    """Write and run one deck in FOLDER (ngspice -b NAME.sp -o NAME.log). Returns the CPU seconds of
+    the ngspice process (user and system, model parsing included)."""
+    deck = write_deck(folder, name, body, header, netlist, reltol, params)
+    log = Path(folder) / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise ChainError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ChainError(f"{deck}: no result within {TIMEOUT} s") from None
+    if done.returncode != 0:
+        raise ChainError(f"{deck}: ngspice exit status {done.returncode}")
+    check_log(log)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+# OUTPUT FILES
+
+def read_points(path, required=()):
+    """'name value' lines written by a deck's control block."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ChainError(f"{path}: {error.strerror}") from error
+    points = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ChainError(f"{path}:{number}: expected 'name value'")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ChainError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ChainError(f"{path}:{number}: {fields[0]} is not finite")
+        if fields[0] in points:
+            raise ChainError(f"{path}:{number}: {fields[0]} twice")
+        points[fields[0]] = value
+    missing = [name for name in required if name not in points]
+    if missing:
+        raise ChainError(f"{path}: no {', '.join(missing)}")
+    return points
+
+
+# TIMED RING PHASE
+# A five-stage ring steps one level at each tap crossing, in the order tap 0 rising, tap 1 falling,
+# tap 2 rising, ... tap 0 falling: the logic's tap state k after the crossing of level k.
+
+def crossing_level(tap, edge):
+    """Tap state that a crossing of this tap and edge begins."""
+    even = (edge == "rise") == (tap % 2 == 0)
+    return tap if even else tap + TAPS
+
+
+def ring_events(time, taps, threshold):
+    """Times of every tap crossing of one ring, in order, and the tap state each begins. A crossing
+    out of the ring's order (a glitch or a lost edge) fails."""
+    if len(taps) != TAPS:
+        raise ChainError(f"{len(taps)} taps where {TAPS} are due")
+    found = []
+    for tap, signal in enumerate(taps):
+        for edge in ("rise", "fall"):
+            found += [(t, crossing_level(tap, edge)) for t in readout.crossings(time, signal, threshold, edge)]
+    found.sort()
+    if len(found) < 2 * LEVELS:
+        raise ChainError(f"{len(found)} tap crossings, fewer than two ring periods")
+    times = np.array([t for t, _ in found])
+    levels = np.array([level for _, level in found])
+    wrong = np.nonzero((levels[1:] - levels[:-1]) % LEVELS != 1)[0]
+    if len(wrong):
+        raise ChainError(f"tap crossing out of the ring's order at {times[wrong[0] + 1] * 1e9:.3f} ns")
+    return times, levels
+
+
+def ring_phase(times, levels, at):
+    """Ring phase in levels at the instant AT, counted from the state of the first crossing: the
+    phase at the last tap 0 rising crossing before AT, plus the time since then at the rate of the
+    period that it ends. The crossings within a period are far from even (a starved ring rises
+    slowly), so the fraction is taken over a whole period, which is exact while the ring runs steady."""
+    anchors = np.nonzero((levels == 0) & (times <= at))[0]
+    anchors = anchors[anchors >= LEVELS]
+    if len(anchors) == 0:
+        raise ChainError(f"fewer than one ring period of crossings before {at * 1e9:.3f} ns")
+    last = anchors[-1]
+    if times[-1] <= at:
+        raise ChainError(f"no tap crossing after {at * 1e9:.3f} ns")
+    period = times[last] - times[last - LEVELS]
+    fraction = LEVELS * (at - times[last]) / period
+    if fraction > 1.2 * LEVELS:
+        raise ChainError(f"ring stalled before {at * 1e9:.3f} ns")
+    return levels[0] + last + fraction
+
+
+def phase_threshold(time, supply, instants, span=20e-9):
+    """Half the lowest mean of the ring's supply over SPAN before each instant: the taps swing from
+    ground to the supply, which is lowest in the idle."""
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    means = []
+    for at in instants:
+        inside = (time >= at - span) & (time <= at)
+        if np.count_nonzero(inside) < 2:
+            raise ChainError(f"no samples before {at * 1e9:.3f} ns")
+        means.append(np.mean(supply[inside]))
+    return 0.5 * min(means)
+
+
+def timed_advances(wave, instants):
+    """D: the advance of phase_p - phase_n, in levels, between consecutive instants."""
+    readout.require_columns(wave, [f"v(xcore.tap{ring}{tap})" for ring in "pn" for tap in range(TAPS)]
+                            + ["v(xcore.rp)", "v(xcore.rn)"])
+    time = wave["time"]
+    difference = 0
+    for ring, sign in (("p", 1), ("n", -1)):
+        threshold = phase_threshold(time, wave[f"v(xcore.r{ring})"], instants)
+        times, levels = ring_events(time, [wave[f"v(xcore.tap{ring}{tap})"] for tap in range(TAPS)], threshold)
+        difference = difference + sign * np.array([ring_phase(times, levels, at) for at in instants])
+    return np.diff(difference)
+
+
+# DECODING BY THE LOGIC'S RULES
+
+def tap_state(taps):
+    """State 0-9 of five tap bits (tap 0 first), with the logic's one-bubble majority."""
+    level = [bit ^ (index % 2) for index, bit in enumerate(taps)]
+    circle = level + [1 - bit for bit in level]
+    smooth = [(circle[(i - 1) % LEVELS] + circle[i] + circle[(i + 1) % LEVELS]) >= 2 for i in range(LEVELS)]
+    state = 0
+    for i in range(LEVELS - 1, -1, -1):
+        if smooth[i] and not smooth[(i + 1) % LEVELS]:
+            state = i
+    return state
+
+
+def gray_index(high, low):
+    return 2 * high + (high ^ low)
+
+
+def decoded_phase(taps, count):
+    """Ring phase 0-39 from five tap bits and the count bits (q0, q1, r0, r1), as the logic reads it:
+    the direct count q in states 3-7, the retimed copy r in the rest, one turn on in states 0-2."""
+    state = tap_state(taps)
+    q0, q1, r0, r1 = count
+    if 3 <= state <= 7:
+        turns = gray_index(q1, q0)
+    elif state <= 2:
+        turns = (gray_index(r1, r0) + 1) % 4
+    else:
+        turns = gray_index(r1, r0)
+    return LEVELS * turns + state
+
+
+def centred(value):
+    """Difference modulo 40, in -20..19."""
+    return (int(value) + STATES // 2) % STATES - STATES // 2
+
+
+def decoded_advances(points, conversions, supply):
+    """dvco of each window: phase_p - phase_n read at consecutive readouts, modulo 40, centred."""
+    bits = {}
+    for name in SAMPLED:
+        for n in range(conversions):
+            key = f"{name}{n}"
+            if key not in points:
+                raise ChainError(f"no sampler reading {key}")
+            bits[key] = int(points[key] > 0.5 * supply)
+    difference = []
+    for n in range(conversions):
+        phases = [decoded_phase([bits[f"ph{ring}{tap}{n}"] for tap in range(TAPS)],
+                                [bits[f"cnt{ring}{bit}{n}"] for bit in range(4)]) for ring in "pn"]
+        difference.append(phases[0] - phases[1])
+    return [centred(b - a) for a, b in zip(difference[:-1], difference[1:])]
+
+
+# INTER-STAGE GAIN
+# Vint[n] = p Vint[n-1] + b r[n] + e, b = (1 - p) s, and D[n] = K Vint[n] + d, so that
+# D[n] - p D[n-1] = G r[n] + const with G = K b. The first conversion leaves the reset with an
+# offset of its own, and e follows the comparator's decisions, so every figure below is taken
+# from conversions 1-3, whose decisions all have the same sign.
+
+def zero_from_pairs(vint, residue, first=1, second=3):
+    """NTF zero from two conversions that sample the same residue: (V[j] - V[i]) / (V[j-1] - V[i-1])."""
+    if abs(residue[second] - residue[first]) > 1e-3:
+        raise ChainError(f"conversions {first} and {second} sample residues "
+                         f"{residue[first] * 1e3:.3f} and {residue[second] * 1e3:.3f} mV, not the same")
+    change = vint[second - 1] - vint[first - 1]
+    if abs(change) < 1e-3:
+        raise ChainError(f"Vint of conversions {first - 1} and {second - 1} differs by less than 1 mV")
+    return (vint[second] - vint[first]) / change
+
+
+def step_gain(advance, residue, zero, step=STEP_CONVERSION):
+    """G_t in levels per volt of residue: the change of D[n] - p D[n-1] over the change of r[n] as
+    the residue steps at conversion STEP. Before the step the residue is held, so D[n-1] - D[n-2]
+    is small and an error in p barely reaches G_t."""
+    if step < 2 or step >= len(advance):
+        raise ChainError(f"a step at conversion {step} needs two windows before it and its own")
+    change = residue[step] - residue[step - 1]
+    if abs(change) < 0.01:
+        raise ChainError(f"residue step of {change * 1e3:.2f} mV, under 10 mV")
+    shaped = [advance[n] - zero * advance[n - 1] for n in (step - 1, step)]
+    return (shaped[1] - shaped[0]) / change
+
+
+def window_mean(time, signal, starts, length):
+    """Mean of a signal over the second half of each window."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    means = []
+    for start in starts:
+        inside = (time >= start + length / 2) & (time <= start + length)
+        if np.count_nonzero(inside) < 2:
+            raise ChainError(f"no samples in the window from {start * 1e9:.1f} ns")
+        means.append(np.mean(signal[inside]))
+    return float(np.mean(means))
+
+
+def chain_figures(folder):
+    """Figures of the chain run in FOLDER (chain_points.txt, chain_wave.txt), in volts and levels."""
+    folder = Path(folder)
+    points = read_points(folder / "chain_points.txt", ("conversions", "supply"))
+    conversions = int(points["conversions"])
+    if conversions != points["conversions"] or conversions != STEP_CONVERSION + 2:
+        raise ChainError(f"{points['conversions']:g} conversions where {STEP_CONVERSION + 2} are due")
+    names = [f"{quantity}{n}" for n in range(conversions) for quantity in ("vin", "r_sampled", "r", "vint")]
+    missing = [name for name in names if name not in points]
+    if missing:
+        raise ChainError(f"{folder / 'chain_points.txt'}: no {', '.join(missing)}")
+    vin, sampled, residue, vint = ([points[f"{quantity}{n}"] for n in range(conversions)]
+                                   for quantity in ("vin", "r_sampled", "r", "vint"))
+    try:
+        wave = readout.read_columns(folder / "chain_wave.txt")
+    except (OSError, readout.ReadoutError) as error:
+        raise ChainError(str(error)) from None
+
+    # D of windows 0 to conversions - 2, timed between reference instants
+    instants = [n * PERIOD + T_REFERENCE for n in range(conversions)]
+    try:
+        advance = list(timed_advances(wave, instants))
+    except readout.ReadoutError as error:
+        raise ChainError(str(error)) from None
+    decoded = decoded_advances(points, conversions, points["supply"])
+    deviation = max(abs(a - b) for a, b in zip(advance, decoded))
+
+    step = STEP_CONVERSION
+    zero = zero_from_pairs(vint, residue, step - 1, step + 1)
+    gain = step_gain(advance, residue, zero, step)
+    input_gain = step_gain(advance, vin, zero, step)
+    vint_change = vint[step] - vint[step - 1]
+    if abs(vint_change) < 1e-3:
+        raise ChainError(f"Vint moved {vint_change * 1e3:.3f} mV at the step")
+    vco_gain = (advance[step] - advance[step - 1]) / vint_change
+    sharing = ((vint[step] - zero * vint[step - 1]) - (vint[step - 1] - zero * vint[step - 2])) / \
+        (residue[step] - residue[step - 1])
+    supply = [window_mean(wave["time"], wave[f"v(xcore.r{ring})"],
+                          [n * PERIOD + T_WINDOW_START for n in range(conversions - 1)], T_WINDOW)
+              for ring in "pn"]
+    return {
+        "gain": gain, "gain_input": input_gain, "zero": zero, "vco_gain": vco_gain, "sharing": sharing,
+        "advance": advance, "decoded": decoded, "decoded_deviation": deviation,
+        "vin": vin, "residue_sampled": sampled, "residue": residue, "vint": vint,
+        "ring_supply": float(np.mean(supply)),
+    }
+
+
+# NOISE ESTIMATES
+
+def read_spectrum(path):
+    """Frequency and input-referred density (V/rtHz) written by wrdata after .noise."""
+    try:
+        table = readout.read_columns(path)
+    except (OSError, readout.ReadoutError) as error:
+        raise ChainError(str(error)) from None
+    names = [name for name in table if name != "time"]
+    if len(names) != 1:
+        raise ChainError(f"{path}: expected frequency and one spectrum")
+    frequency, density = table["time"], table[names[0]]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise ChainError(f"{path}: frequencies not rising or a negative density")
+    return frequency, density
+
+
+def integrated_noise(frequency, density, window):
+    """rms of a density through an integrate-and-dump of length WINDOW: the integral of S^2 sinc^2(f T),
+    which is S^2 / (2 T) for white noise."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if window <= 0:
+        raise ChainError(f"integration time {window:g} s")
+    if frequency[-1] * window < 20:
+        raise ChainError("the spectrum ends below 20 / T, where sinc^2 still weighs")
+    weighted = density ** 2 * np.sinc(frequency * window) ** 2
+    return float(np.sqrt(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(frequency))))
+
+
+def comparator_figures(folder):
+    """g, integration time (s) and input-referred noise (V rms) of the comparator run in FOLDER."""
+    folder = Path(folder)
+    points = read_points(folder / "comparator_points.txt", ("g", "t_integration"))
+    if not 0 < points["t_integration"] < 5e-9:
+        raise ChainError(f"integration time {points['t_integration']:g} s")
+    frequency, density = read_spectrum(folder / "comparator_noise.txt")
+    return {"g": points["g"], "t_integration": points["t_integration"],
+            "noise": integrated_noise(frequency, density, points["t_integration"])}
+
+
+def gm_figures(folder, spot=GM_SPOT):
+    """Input-referred density of the gm stage at SPOT (V/rtHz) and its rms over one window (V)."""
+    frequency, density = read_spectrum(Path(folder) / "gm_noise.txt")
+    if not frequency[0] <= spot <= frequency[-1]:
+        raise ChainError(f"{spot:g} Hz is outside the spectrum")
+    return {"density": float(np.exp(np.interp(np.log(spot), np.log(frequency), np.log(density)))),
+            "window": integrated_noise(frequency, density, T_WINDOW)}
+
+
+# MODEL BENCH
+
+def measure(folder, header, netlist, reltol=None):
+    """Run the chain, comparator and gm-noise decks at the corner of HEADER in FOLDER. Returns
+    {name: (value, source)}; reltol, when given, replaces the chain deck's own."""
+    folder = Path(folder)
+    results = {}
+
+    seconds = run_deck(folder, "model_chain", CHAIN_DECK, header, netlist, reltol)
+    chain = chain_figures(folder)
+    results["cpu_chain_s"] = (seconds, EXTRACTED_ARRAY)
+    results["gain_t"] = (chain["gain"], EXTRACTED_ARRAY)
+    results["gain_t_input"] = (chain["gain_input"], EXTRACTED_ARRAY)
+    results["zero_t"] = (chain["zero"], EXTRACTED_ARRAY)
+    results["vco_gain_t"] = (chain["vco_gain"], EXTRACTED_ARRAY)
+    results["sharing_t"] = (chain["sharing"], EXTRACTED_ARRAY)
+    results["ring_supply_window_v"] = (chain["ring_supply"], EXTRACTED_ARRAY)
+    results["decoded_deviation_levels"] = (chain["decoded_deviation"], EXTRACTED_ARRAY)
+    for n, value in enumerate(chain["advance"]):
+        results[f"advance_levels_{n}"] = (value, EXTRACTED_ARRAY)
+    for n, value in enumerate(chain["decoded"]):
+        results[f"dvco_decoded_{n}"] = (value, EXTRACTED_ARRAY)
+    for key, name in (("vin", "vin_v"), ("residue_sampled", "residue_sampled_v"), ("residue", "residue_v"),
+                      ("vint", "vint_v")):
+        for n, value in enumerate(chain[key]):
+            results[f"{name}_{n}"] = (value, EXTRACTED_ARRAY)
+
+    seconds = run_deck(folder, "model_comparator", COMPARATOR_DECK, header, netlist)
+    comparator = comparator_figures(folder)
+    results["cpu_comparator_s"] = (seconds, SCHEMATIC)
+    results["comparator_g"] = (comparator["g"], SCHEMATIC)
+    results["comparator_integration_s"] = (comparator["t_integration"], SCHEMATIC)
+    results["comparator_noise_estimate_v_rms"] = (comparator["noise"], ESTIMATE)
+
+    seconds = run_deck(folder, "model_gm_noise", GM_NOISE_DECK, header, netlist,
+                       params={"vsup": chain["ring_supply"]})
+    gm = gm_figures(folder)
+    results["cpu_gm_noise_s"] = (seconds, SCHEMATIC)
+    results["gm_noise_estimate_v_rthz"] = (gm["density"], ESTIMATE)
+    results["gm_noise_estimate_window_v_rms"] = (gm["window"], ESTIMATE)
+    return results

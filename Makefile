@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
-.PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded
+.PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded chain chain_tight
 
 all: adc
 
@@ -80,6 +80,21 @@ build/loaded/%.log:
 	mkdir -p build/loaded
 	-signoff sim benches/crossed.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/loaded/$* > $@.part 2>&1
 	mv $@.part $@
+
+# TRANSISTOR RUNS OF THE MODEL BENCH
+# the chain, comparator and gm-noise decks at each locked corner, one run at a time, and the chain
+# once more at reltol 1e-5 at tt (note "Model chain")
+chain: build
+	$(MAKE) $(foreach corner,$(LOCKED_CORNERS),build/chain/chain.$(corner).log)
+
+chain_tight: build
+	$(MAKE) build/chain/chain_tight.tt.log
+
+build/chain/%.log:
+	mkdir -p build/chain
+	signoff sim benches/chain.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/chain/$* > $@.part 2>&1
+	mv $@.part $@
+	@grep " = " $@
 
 sizing:
 	$(PYTHON) sizing/gmid.py

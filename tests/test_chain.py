@@ -119,11 +119,17 @@ def test_timed_advance_needs_its_columns():
         chain.timed_advances(wave, INSTANTS)
 
 
-def test_ring_phase_fails_past_the_last_crossing():
+def test_ring_phase_fails_on_a_stalled_ring():
     time = np.arange(0, 200e-9, 5e-12)
     times, levels = chain.ring_events(time, tap_voltages(window_phase(time, F_WINDOW)), SWING / 2)
-    with pytest.raises(chain.ChainError):
+    with pytest.raises(chain.ChainError, match="stalled"):
         chain.ring_phase(times, levels, 250e-9)
+
+
+def test_timed_advance_fails_past_the_end_of_the_run():
+    wave = two_ring_wave([F_WINDOW] * 3, [F_WINDOW] * 3)
+    with pytest.raises(chain.ChainError, match="ends"):
+        chain.timed_advances(wave, INSTANTS[:-1] + [800e-9])
 
 
 # DECODING
@@ -229,6 +235,30 @@ def test_step_gain_barely_moves_with_the_zero():
     assert chain.step_gain(advance, residue, 0.81) == pytest.approx(480 * 0.157, rel=2e-3)
 
 
+def test_sharing_gain_known_answer_and_sign():
+    advance, residue, vint = chain_record(sharing=0.157)
+    assert chain.sharing_gain(vint, residue, 0.8) == pytest.approx(0.157, rel=1e-9)
+    advance, residue, vint = chain_record(residues=(0.115, 0.115, 0.015, 0.115))
+    assert chain.sharing_gain(vint, residue, 0.8) == pytest.approx(0.157, rel=1e-9)
+    assert chain.sharing_gain(vint, [-value for value in residue], 0.8) == pytest.approx(-0.157, rel=1e-9)
+
+
+def test_vco_fit_known_answer_and_window_error():
+    vint = [0.002, 0.004, 0.021]
+    advance = [500 * value - 0.1 for value in vint]
+    assert chain.vco_fit(vint + [0.019], advance) == pytest.approx((500, -0.1, 0), abs=1e-9)
+    # a window error of +0.1, -0.1, 0 levels: rms over one degree of freedom
+    scattered = [value + error for value, error in zip(advance, (0.1, -0.1, 0.0))]
+    slope, offset, scatter = chain.vco_fit(vint, scattered)
+    assert slope == pytest.approx(500 - 0.2 / 0.218, rel=1e-6)
+    assert scatter == pytest.approx(0.14077, rel=1e-4)
+
+
+def test_vco_fit_fails_on_a_narrow_span():
+    with pytest.raises(chain.ChainError):
+        chain.vco_fit([0.002, 0.003, 0.004], [1.0, 1.5, 2.0])
+
+
 def test_step_gain_fails_without_a_step():
     advance, residue, vint = chain_record(residues=(0.015, 0.015, 0.016, 0.015))
     with pytest.raises(chain.ChainError):
@@ -309,3 +339,55 @@ def test_deck_takes_header_netlist_and_tolerance(tmp_path):
         chain.write_deck(tmp_path, "deck", body, header, tmp_path / "absent.spice")
     with pytest.raises(chain.ChainError):
         chain.write_deck(tmp_path, "deck", body, header, netlist, params={"vbase": 0.1})
+
+
+# WHOLE CHAIN RECORD
+
+def write_wave(path, wave):
+    names = list(wave)
+    table = np.column_stack([wave[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.12e")
+
+
+def test_chain_figures_known_answer(tmp_path):
+    # rings whose window frequencies differ by 8 MHz per mV of Vint: K = 10 T_w 8e9 = 600 / V
+    advance, residue, vint = chain_record(gain_k=600.0, offset=0.0)
+    offset_hz = -0.4 / (chain.LEVELS * chain.T_WINDOW)
+    difference = [600.0 * value / (chain.LEVELS * chain.T_WINDOW) + offset_hz for value in vint[:-1]]
+    window_p = [F_WINDOW + d / 2 for d in difference]
+    window_n = [F_WINDOW - d / 2 for d in difference]
+    wave = two_ring_wave(window_p, window_n)
+    write_wave(tmp_path / "chain_wave.txt", wave)
+    readings = [n * PERIOD + 100e-9 for n in range(4)]
+    phases = {}
+    for ring in "pn":
+        times, levels = chain.ring_events(wave["time"], [wave[f"v(xcore.tap{ring}{tap})"] for tap in range(5)],
+                                          SWING / 2)
+        phases[ring] = [int(np.floor(chain.ring_phase(times, levels, at))) % 40 for at in readings]
+    points = points_for(phases["p"], phases["n"])
+    points.update({"conversions": 4, "supply": 1.8})
+    for n in range(4):
+        points.update({f"vin{n}": residue[n] + 0.037, f"r_sampled{n}": residue[n], f"r{n}": residue[n],
+                       f"vint{n}": vint[n]})
+    (tmp_path / "chain_points.txt").write_text("".join(f"{name} {value:.12g}\n" for name, value in points.items()))
+    figures = chain.chain_figures(tmp_path)
+    assert figures["gain"] == pytest.approx(600 * 0.157, rel=2e-4)
+    assert figures["gain_step"] == pytest.approx(600 * 0.157, rel=2e-4)
+    assert figures["window_scatter"] < 2e-3
+    assert figures["zero"] == pytest.approx(0.8, rel=1e-9)
+    assert figures["vco_gain"] == pytest.approx(600, rel=2e-4)
+    assert figures["sharing"] == pytest.approx(0.157, rel=1e-9)
+    assert figures["advance"] == pytest.approx(advance, abs=2e-3)
+    assert figures["ring_supply"] == pytest.approx(SWING)
+    assert figures["decoded_deviation"] <= 2
+
+    # a count bit stuck low in the last reading puts the decoded dvco 10 or 20 levels off
+    text = (tmp_path / "chain_points.txt").read_text().replace("cntp13 1.8", "cntp13 0")
+    text = text.replace("cntp03 1.8", "cntp03 0").replace("cntp23 1.8", "cntp23 0")
+    (tmp_path / "chain_points.txt").write_text(text)
+    with pytest.raises(chain.ChainError, match="decoded"):
+        chain.chain_figures(tmp_path)
+
+    (tmp_path / "chain_points.txt").write_text("conversions 4\nsupply 1.8\nvin0 0.05\n")
+    with pytest.raises(chain.ChainError, match="no "):
+        chain.chain_figures(tmp_path)

@@ -24,7 +24,12 @@ ESTIMATE = "estimate"
 PERIOD = 200e-9               # one conversion
 T_REFERENCE = 120e-9          # ring phases read here, late in the idle, before the window opens
 T_WINDOW_START = 125e-9
+RING_START = 40e-9            # tap crossings before this belong to the rings' start-up
 T_WINDOW = design.T_WINDOW
+# Each readout of phase_p - phase_n is truncated to a level, and the starved ring's uneven crossings
+# move it up to about 0.4 level more, so a decoded dvco may lie up to 2-3 levels from the timed D;
+# a misread count is 10 levels off
+DECODE_LIMIT = 3
 GM_SPOT = 10e6                # spot frequency of the gm stage's density, above its flicker corner
 STEP_CONVERSION = 2           # first conversion that samples the stepped input
 LEVELS = readout.STATES_PER_CYCLE
@@ -33,9 +38,10 @@ TAPS = 5
 SAMPLED = [f"ph{ring}{tap}" for ring in "pn" for tap in range(TAPS)] + \
           [f"cnt{ring}{bit}" for ring in "pn" for bit in range(4)]
 
-# ngspice log lines that void a run
-LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted"
-                        r"|no such vector|failed|could not find|unknown (subckt|model|parameter)",
+# ngspice log lines that void a run; warnings (a gmin stepping that source stepping then replaced)
+# do not
+LOG_ERRORS = re.compile(r"^(?!\s*warning)(?=.*(\berror\b|\bfatal\b|timestep too small|singular matrix|aborted"
+                        r"|no such vector|\bfailed\b|could not find|unknown (subckt|model|parameter))).*$",
                         re.I | re.M)
 
 
@@ -84,8 +90,7 @@ def check_log(log):
         raise ChainError(f"{log}: {error.strerror}") from error
     found = LOG_ERRORS.search(text)
     if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
-        raise ChainError(f"{log}: {line.strip()}")
+        raise ChainError(f"{log}: {found.group(0).strip()}")
     try:
         return combine.read_cpu_seconds(log)
     except combine.CodesError as error:
@@ -184,8 +189,6 @@ def ring_phase(times, levels, at):
     if len(anchors) == 0:
         raise ChainError(f"fewer than one ring period of crossings before {at * 1e9:.3f} ns")
     last = anchors[-1]
-    if times[-1] <= at:
-        raise ChainError(f"no tap crossing after {at * 1e9:.3f} ns")
     period = times[last] - times[last - LEVELS]
     fraction = LEVELS * (at - times[last]) / period
     if fraction > 1.2 * LEVELS:
@@ -207,15 +210,22 @@ def phase_threshold(time, supply, instants, span=20e-9):
     return 0.5 * min(means)
 
 
-def timed_advances(wave, instants):
-    """D: the advance of phase_p - phase_n, in levels, between consecutive instants."""
+def timed_advances(wave, instants, start=RING_START):
+    """D: the advance of phase_p - phase_n, in levels, between consecutive instants, from the tap
+    crossings after START."""
     readout.require_columns(wave, [f"v(xcore.tap{ring}{tap})" for ring in "pn" for tap in range(TAPS)]
                             + ["v(xcore.rp)", "v(xcore.rn)"])
     time = wave["time"]
+    if min(instants) <= start:
+        raise ChainError(f"a reading at {min(instants) * 1e9:.3f} ns, within the rings' start-up")
+    if max(instants) > time[-1]:
+        raise ChainError(f"the run ends at {time[-1] * 1e9:.3f} ns, before {max(instants) * 1e9:.3f} ns")
     difference = 0
     for ring, sign in (("p", 1), ("n", -1)):
         threshold = phase_threshold(time, wave[f"v(xcore.r{ring})"], instants)
-        times, levels = ring_events(time, [wave[f"v(xcore.tap{ring}{tap})"] for tap in range(TAPS)], threshold)
+        running = time >= start
+        times, levels = ring_events(time[running],
+                                    [wave[f"v(xcore.tap{ring}{tap})"][running] for tap in range(TAPS)], threshold)
         difference = difference + sign * np.array([ring_phase(times, levels, at) for at in instants])
     return np.diff(difference)
 
@@ -275,10 +285,14 @@ def decoded_advances(points, conversions, supply):
 
 
 # INTER-STAGE GAIN
-# Vint[n] = p Vint[n-1] + b r[n] + e, b = (1 - p) s, and D[n] = K Vint[n] + d, so that
-# D[n] - p D[n-1] = G r[n] + const with G = K b. The first conversion leaves the reset with an
-# offset of its own, and e follows the comparator's decisions, so every figure below is taken
-# from conversions 1-3, whose decisions all have the same sign.
+# Vint[n] = p Vint[n-1] + b r[n] + e, b = (1 - p) s, and D[n] = K Vint[n] + d + eps[n], so that
+# D[n] - p D[n-1] = G r[n] + const with G = K b. eps is the window's own error, set by where each
+# ring is in its cycle as the window opens and closes (+/-0.12 level at tt). G_t is taken as K b,
+# with K fitted over every window and b from the Vint steps, which eps does not reach; the direct
+# form, the step of D[n] - p D[n-1], carries eps of three windows and is kept for the record.
+# The first conversion leaves the reset with an offset of its own (the comparator's kickback is not
+# stored on C2 while it is reset), and e follows the comparator's decisions, so b and p come from
+# conversions 1-3, whose decisions all have the same sign.
 
 def zero_from_pairs(vint, residue, first=1, second=3):
     """NTF zero from two conversions that sample the same residue: (V[j] - V[i]) / (V[j-1] - V[i-1])."""
@@ -291,17 +305,42 @@ def zero_from_pairs(vint, residue, first=1, second=3):
     return (vint[second] - vint[first]) / change
 
 
-def step_gain(advance, residue, zero, step=STEP_CONVERSION):
-    """G_t in levels per volt of residue: the change of D[n] - p D[n-1] over the change of r[n] as
-    the residue steps at conversion STEP. Before the step the residue is held, so D[n-1] - D[n-2]
-    is small and an error in p barely reaches G_t."""
-    if step < 2 or step >= len(advance):
-        raise ChainError(f"a step at conversion {step} needs two windows before it and its own")
+def residue_step(residue, step):
     change = residue[step] - residue[step - 1]
     if abs(change) < 0.01:
         raise ChainError(f"residue step of {change * 1e3:.2f} mV, under 10 mV")
+    return change
+
+
+def step_gain(advance, residue, zero, step=STEP_CONVERSION):
+    """The direct form of G in levels per volt of residue: the change of D[n] - p D[n-1] over the
+    change of r[n] as the residue steps at conversion STEP. Before the step the residue is held, so
+    D[n-1] - D[n-2] is small and an error in p barely reaches it."""
+    if step < 2 or step >= len(advance):
+        raise ChainError(f"a step at conversion {step} needs two windows before it and its own")
     shaped = [advance[n] - zero * advance[n - 1] for n in (step - 1, step)]
-    return (shaped[1] - shaped[0]) / change
+    return (shaped[1] - shaped[0]) / residue_step(residue, step)
+
+
+def sharing_gain(vint, residue, zero, step=STEP_CONVERSION):
+    """b = (1 - p) s: the change of Vint[n] - p Vint[n-1] over the change of r[n] at the step."""
+    if step < 2 or step >= len(vint):
+        raise ChainError(f"a step at conversion {step} needs two conversions before it")
+    shaped = [vint[n] - zero * vint[n - 1] for n in (step - 1, step)]
+    return (shaped[1] - shaped[0]) / residue_step(residue, step)
+
+
+def vco_fit(vint, advance):
+    """K in levels per volt of Vint, the offset d, and the rms of eps, from a line through the windows."""
+    vint = np.asarray(vint[:len(advance)], dtype=float)
+    advance = np.asarray(advance, dtype=float)
+    if len(advance) < 3:
+        raise ChainError("a line through the windows needs three of them")
+    if np.ptp(vint) < 5e-3:
+        raise ChainError(f"Vint spans {np.ptp(vint) * 1e3:.2f} mV over the windows, under 5 mV")
+    slope, offset = np.polyfit(vint, advance, 1)
+    residual = advance - (slope * vint + offset)
+    return float(slope), float(offset), float(np.sqrt(np.sum(residual ** 2) / (len(advance) - 2)))
 
 
 def window_mean(time, signal, starts, length):
@@ -343,22 +382,21 @@ def chain_figures(folder):
         raise ChainError(str(error)) from None
     decoded = decoded_advances(points, conversions, points["supply"])
     deviation = max(abs(a - b) for a, b in zip(advance, decoded))
+    if deviation > DECODE_LIMIT:
+        raise ChainError(f"decoded dvco {decoded} against timed D {[round(a, 3) for a in advance]}")
 
     step = STEP_CONVERSION
     zero = zero_from_pairs(vint, residue, step - 1, step + 1)
-    gain = step_gain(advance, residue, zero, step)
-    input_gain = step_gain(advance, vin, zero, step)
-    vint_change = vint[step] - vint[step - 1]
-    if abs(vint_change) < 1e-3:
-        raise ChainError(f"Vint moved {vint_change * 1e3:.3f} mV at the step")
-    vco_gain = (advance[step] - advance[step - 1]) / vint_change
-    sharing = ((vint[step] - zero * vint[step - 1]) - (vint[step - 1] - zero * vint[step - 2])) / \
-        (residue[step] - residue[step - 1])
+    vco_gain, offset, scatter = vco_fit(vint, advance)
+    sharing = sharing_gain(vint, residue, zero, step)
+    input_sharing = sharing_gain(vint, vin, zero, step)
     supply = [window_mean(wave["time"], wave[f"v(xcore.r{ring})"],
                           [n * PERIOD + T_WINDOW_START for n in range(conversions - 1)], T_WINDOW)
               for ring in "pn"]
     return {
-        "gain": gain, "gain_input": input_gain, "zero": zero, "vco_gain": vco_gain, "sharing": sharing,
+        "gain": vco_gain * sharing, "gain_input": vco_gain * input_sharing,
+        "gain_step": step_gain(advance, residue, zero, step), "zero": zero,
+        "vco_gain": vco_gain, "vco_offset": offset, "window_scatter": scatter, "sharing": sharing,
         "advance": advance, "decoded": decoded, "decoded_deviation": deviation,
         "vin": vin, "residue_sampled": sampled, "residue": residue, "vint": vint,
         "ring_supply": float(np.mean(supply)),
@@ -428,8 +466,11 @@ def measure(folder, header, netlist, reltol=None):
     results["cpu_chain_s"] = (seconds, EXTRACTED_ARRAY)
     results["gain_t"] = (chain["gain"], EXTRACTED_ARRAY)
     results["gain_t_input"] = (chain["gain_input"], EXTRACTED_ARRAY)
+    results["gain_t_step"] = (chain["gain_step"], EXTRACTED_ARRAY)
     results["zero_t"] = (chain["zero"], EXTRACTED_ARRAY)
     results["vco_gain_t"] = (chain["vco_gain"], EXTRACTED_ARRAY)
+    results["vco_offset_levels"] = (chain["vco_offset"], EXTRACTED_ARRAY)
+    results["window_scatter_levels"] = (chain["window_scatter"], EXTRACTED_ARRAY)
     results["sharing_t"] = (chain["sharing"], EXTRACTED_ARRAY)
     results["ring_supply_window_v"] = (chain["ring_supply"], EXTRACTED_ARRAY)
     results["decoded_deviation_levels"] = (chain["decoded_deviation"], EXTRACTED_ARRAY)

@@ -98,7 +98,7 @@ Ccn3 cntn3 0 3f
 * RUN
 * four conversions: the windows of 0-2 are timed, Vint of 0-3 read. Charge sharing is judged to
 * 0.05 mV on 0.6 V nodes: tight tolerances (the tighter rerun replaces reltol)
-.option reltol=1e-4 vntol=1e-7 abstol=1e-13 trtol=20
+.option reltol=1e-4 vntol=1e-7 abstol=1e-13
 .param conversions=4
 .csparam conversions={conversions}
 .csparam supply={vdd}

@@ -288,6 +288,14 @@ def test_noise_fails_on_a_short_spectrum():
         chain.integrated_noise(frequency, np.full_like(frequency, 40e-9), 0.4e-9)
 
 
+def test_spectrum_as_written(tmp_path):
+    frequency = np.logspace(3, 11, 21)
+    lines = [" frequency        inoise_spectrum "] + [f" {f:.9e}  {3e-8:.9e} " for f in frequency]
+    (tmp_path / "noise.txt").write_text("\n".join(lines) + "\n")
+    read_frequency, density = chain.read_spectrum(tmp_path / "noise.txt")
+    assert read_frequency == pytest.approx(frequency) and density == pytest.approx(np.full(21, 3e-8))
+
+
 def test_spectrum_garbled_and_missing(tmp_path):
     with pytest.raises(chain.ChainError):
         chain.read_spectrum(os.path.join(CASES, "chain_spectrum_garbled.txt"))

@@ -24,7 +24,7 @@ ESTIMATE = "estimate"
 PERIOD = 200e-9               # one conversion
 T_REFERENCE = 120e-9          # ring phases read here, late in the idle, before the window opens
 T_WINDOW_START = 125e-9
-RING_START = 40e-9            # tap crossings before this belong to the rings' start-up
+RING_START = 25e-9            # tap crossings before this belong to the rings' start-up
 T_WINDOW = design.T_WINDOW
 # Each readout of phase_p - phase_n is truncated to a level, and the starved ring's uneven crossings
 # move it up to about 0.4 level more, so a decoded dvco may lie up to 2-3 levels from the timed D;
@@ -286,10 +286,10 @@ def decoded_advances(points, conversions, supply):
 
 # INTER-STAGE GAIN
 # Vint[n] = p Vint[n-1] + b r[n] + e, b = (1 - p) s, and D[n] = K Vint[n] + d + eps[n], so that
-# D[n] - p D[n-1] = G r[n] + const with G = K b. eps is the window's own error, set by where each
-# ring is in its cycle as the window opens and closes (+/-0.12 level at tt). G_t is taken as K b,
-# with K fitted over every window and b from the Vint steps, which eps does not reach; the direct
-# form, the step of D[n] - p D[n-1], carries eps of three windows and is kept for the record.
+# D[n] - p D[n-1] = G r[n] + const with G = K b. eps is each window's own error: about 0.15 level
+# rms at tt, the same at reltol 1e-5, so it is the circuit's and not the solver's. G_t is taken as
+# K b, with K fitted over every window and b from the Vint steps, which eps does not reach; the
+# direct form, the step of D[n] - p D[n-1], carries eps of three windows and is kept for the record.
 # The first conversion leaves the reset with an offset of its own (the comparator's kickback is not
 # stored on C2 while it is reset), and e follows the comparator's decisions, so b and p come from
 # conversions 1-3, whose decisions all have the same sign.
@@ -407,16 +407,23 @@ def chain_figures(folder):
 
 def read_spectrum(path):
     """Frequency and input-referred density (V/rtHz) written by wrdata after .noise."""
+    path = Path(path)
     try:
-        table = readout.read_columns(path)
-    except (OSError, readout.ReadoutError) as error:
-        raise ChainError(str(error)) from None
-    names = [name for name in table if name != "time"]
-    if len(names) != 1:
-        raise ChainError(f"{path}: expected frequency and one spectrum")
-    frequency, density = table["time"], table[names[0]]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
-        raise ChainError(f"{path}: frequencies not rising or a negative density")
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ChainError(f"{path}: {error.strerror}") from error
+    if not lines or len(lines[0]) != 2 or lines[0][0] != "frequency":
+        raise ChainError(f"{path}: no 'frequency' and spectrum header")
+    if len(lines) < 10 or any(len(line) != 2 for line in lines[1:]):
+        raise ChainError(f"{path}: ragged or short table")
+    try:
+        table = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise ChainError(f"{path}: {error}") from None
+    frequency, density = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(table)) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) \
+            or np.any(density < 0):
+        raise ChainError(f"{path}: a value not finite, frequencies not rising or a negative density")
     return frequency, density
 
 
@@ -496,4 +503,4 @@ def measure(folder, header, netlist, reltol=None):
     results["cpu_gm_noise_s"] = (seconds, SCHEMATIC)
     results["gm_noise_estimate_v_rthz"] = (gm["density"], ESTIMATE)
     results["gm_noise_estimate_window_v_rms"] = (gm["window"], ESTIMATE)
-    return results
+    return {name: (float(value), source) for name, (value, source) in results.items()}

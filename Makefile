@@ -94,7 +94,7 @@ build/chain/%.log:
 	mkdir -p build/chain
 	signoff sim benches/chain.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/chain/$* > $@.part 2>&1
 	mv $@.part $@
-	@grep " = " $@
+	@cat build/chain/$*/spec/$(basename $*)/$(subst .,,$(suffix $*))/command.log
 
 sizing:
 	$(PYTHON) sizing/gmid.py

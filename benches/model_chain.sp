@@ -11,7 +11,7 @@ Cref vref_board 0 100n
 * the btp drop takes 37.5 mV x alpha off tp - tn after sampling, so 52 mV in leaves a residue of
 * about 15 mV, on which every comparator decision has the same sign; conversion 2 samples vstep
 * more. The input moves in the window before each sample; 100 Ohm a side
-.param vbase=52m vstep=100m
+.param vbase=52m vstep=150m
 Vinp vinp_src 0 pwl(0 {vref/2+vbase/2} 350n {vref/2+vbase/2} 350.1n {vref/2+(vbase+vstep)/2}
 + 550n {vref/2+(vbase+vstep)/2} 550.1n {vref/2+vbase/2})
 Vinn vinn_src 0 pwl(0 {vref/2-vbase/2} 350n {vref/2-vbase/2} 350.1n {vref/2-(vbase+vstep)/2}

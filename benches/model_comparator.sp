@@ -35,7 +35,9 @@ cwclk clk vss 10f
 
 * GAIN: INPUTS
 * one comparator driven on the main pair, one on the integration pair, one at zero to remove the
-* latch's memory; every input floats on 0.8 pF behind 100 kOhm, as the top plates and C2 do
+* latch's memory, and two more at zero that load the clock as the comparator bench's delay pair
+* does (the clock edge's speed moves g by about 1 %); every input floats on 0.8 pF behind 100 kOhm,
+* as the top plates and C2 do
 vgmp gmpsrc 0 {vcm+vmeas/2}
 vgmn gmnsrc 0 {vcm-vmeas/2}
 rgmp gmpsrc gmp 100k
@@ -57,6 +59,8 @@ rz5 zsrc z5 100k
 rz6 zsrc z6 100k
 rz7 zsrc z7 100k
 rz8 zsrc z8 100k
+rz9 zsrc z9 100k
+rz10 zsrc z10 100k
 cz1 z1 vss 0.8p
 cz2 z2 vss 0.8p
 cz3 z3 vss 0.8p
@@ -65,15 +69,23 @@ cz5 z5 vss 0.8p
 cz6 z6 vss 0.8p
 cz7 z7 vss 0.8p
 cz8 z8 vss 0.8p
+cz9 z9 vss 0.8p
+cz10 z10 vss 0.8p
 xgm gmp gmn z1 z2 clk gmo1 gmo2 vdd vss comparator
 xgi z3 z4 gip gin clk gio1 gio2 vdd vss comparator
 xgz z5 z6 z7 z8 clk gzo1 gzo2 vdd vss comparator
+xload1 z9 z10 z9 z10 clk lo1 lo2 vdd vss comparator
+xload2 z10 z9 z10 z9 clk lo3 lo4 vdd vss comparator
 cgmo1 gmo1 vss 5f
 cgmo2 gmo2 vss 5f
 cgio1 gio1 vss 5f
 cgio2 gio2 vss 5f
 cgzo1 gzo1 vss 5f
 cgzo2 gzo2 vss 5f
+clo1 lo1 vss 5f
+clo2 lo2 vss 5f
+clo3 lo3 vss 5f
+clo4 lo4 vss 5f
 .ic v(gmo1)=0 v(gmo2)={vdd} v(gio1)=0 v(gio2)={vdd} v(gzo1)=0 v(gzo2)={vdd}
 
 * RUNS

@@ -157,3 +157,34 @@ Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vc
   the first rejected time point after a clock event, because the oscillator's events are scheduled
   ahead of the analog solution. Fix: none; the clock stays an analog source through the bridge.
 
+
+## Model bench: gain chain
+
+Figures from plain ngspice runs of benches/model_chain.sp through vcomash/chain.py with the corner's
+header and netlist (extracted array) at tt, 2026-12-20.
+
+- **Two threads a run.** The first chain run took 181 % of a core. Cause: a command bench has no
+  start-up file, so ngspice used its default thread count. Fix: `set num_threads=1` in every deck's
+  control block.
+- **Window advance off by up to 0.4 level.** Ring phases counted crossing by crossing and interpolated
+  between neighbouring crossings gave K = 447 levels/V against the vco bench's 492. Cause: the
+  starved ring's crossings are uneven (1.7 and 3.9 ns in turn over a 30 ns idle period), so the
+  fraction between two crossings is no measure of phase. Fix: the phase is taken at the last tap 0
+  rising crossing and advanced at the rate of the whole period that it ends; D then moves by under
+  0.003 level when the reading moves from 70 to 124 ns into the conversion.
+- **Offset of Vint changed with the comparator's decisions.** With the residue held near zero
+  (0.2 mV), the decisions changed sign with Vint from one conversion to the next, and the offset e of
+  Vint[n] = p Vint[n-1] + b r[n] + e moved by 0.06 mV. The first conversion, with C2 still in reset
+  while the comparator works, had an offset 0.2 mV from the others. Fix: the baseline residue is
+  15 mV, so every decision has the same sign, and b and p come from conversions 1-3.
+- **Six conversions took 6.2 core-minutes.** Each conversion costs about one core-minute at reltol
+  1e-4 with the rings, buffers, counters and samplers running. Fix: four conversions, the fewest
+  that give K, b and p from conversions with equal decisions; 3.9 core-minutes at tt (aimed at 2.5).
+- **Looser truncation moved G_t by 1.1 %.** trtol 20 cut the run by a quarter, but G_t fell from
+  77.77 (reltol 1e-5) to 76.88 levels/V, against 77.47 with ngspice's default. Fix: the default
+  truncation stays.
+- **G_t from one step scattered by 8 %.** The direct form, the step of D[n] - p D[n-1], gave 74.2
+  levels/V in one run and 80.7 in another. Cause: each window's advance departs from K Vint + d by
+  +/-0.12 level (0.15 level rms, the same at reltol 1e-5), and the direct form carries that of three
+  windows. Fix: G_t = K b, K fitted over every window and b from the Vint steps; the direct form is
+  printed for the record. The scatter still leaves G_t about 2 % uncertain (below).

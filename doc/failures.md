@@ -160,12 +160,20 @@ Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vc
 
 ## Model bench: gain chain
 
-Figures from plain ngspice runs of benches/model_chain.sp through vcomash/chain.py with the corner's
-header and netlist (extracted array) at tt, 2026-12-20.
+Figures from runs of benches/model_chain.sp through vcomash/chain.py with the corner's header and
+netlist (extracted array) at tt, 2026-12-20: plain ngspice runs while designing, and
+`signoff sim benches/chain.toml` for the note "Model chain".
 
-- **Two threads a run.** The first chain run took 181 % of a core. Cause: a command bench has no
+- **Two threads a run.** The first chain run took 181 % of a core. Cause: the plain runs had no
   start-up file, so ngspice used its default thread count. Fix: `set num_threads=1` in every deck's
   control block.
+- **Plain runs and signoff's disagreed.** The same deck gave G_t 77.47 and 77.36 levels/V, and the
+  comparator deck g 5.035 and 4.992. Cause: signoff's start-up file sets ngbehavior=hsa, which the
+  plain runs lacked. Fix: plain runs take the same start-up file (SPICE_USERINIT_DIR); every figure
+  in the note comes from signoff's runs.
+- **g 1 % under the comparator bench's.** The comparator deck gave 4.99 against the bench's 5.04 at
+  tt. Cause: its clock driver drove three comparators where the bench's drives five, and the clock
+  edge's speed moves g. Fix: two more comparators load the clock; g is 5.033.
 - **Window advance off by up to 0.4 level.** Ring phases counted crossing by crossing and interpolated
   between neighbouring crossings gave K = 447 levels/V against the vco bench's 492. Cause: the
   starved ring's crossings are uneven (1.7 and 3.9 ns in turn over a 30 ns idle period), so the
@@ -179,12 +187,14 @@ header and netlist (extracted array) at tt, 2026-12-20.
   15 mV, so every decision has the same sign, and b and p come from conversions 1-3.
 - **Six conversions took 6.2 core-minutes.** Each conversion costs about one core-minute at reltol
   1e-4 with the rings, buffers, counters and samplers running. Fix: four conversions, the fewest
-  that give K, b and p from conversions with equal decisions; 3.9 core-minutes at tt (aimed at 2.5).
+  that give K, b and p from conversions with equal decisions. The chain still takes 3.4-5.0
+  core-minutes a corner, over the 2.5 it was aimed at.
 - **Looser truncation moved G_t by 1.1 %.** trtol 20 cut the run by a quarter, but G_t fell from
-  77.77 (reltol 1e-5) to 76.88 levels/V, against 77.47 with ngspice's default. Fix: the default
-  truncation stays.
+  77.77 (reltol 1e-5) to 76.88 levels/V, against 77.47 with ngspice's default (plain runs, 100 mV
+  step). Fix: the default truncation stays.
 - **G_t from one step scattered by 8 %.** The direct form, the step of D[n] - p D[n-1], gave 74.2
-  levels/V in one run and 80.7 in another. Cause: each window's advance departs from K Vint + d by
-  +/-0.12 level (0.15 level rms, the same at reltol 1e-5), and the direct form carries that of three
-  windows. Fix: G_t = K b, K fitted over every window and b from the Vint steps; the direct form is
-  printed for the record. The scatter still leaves G_t about 2 % uncertain (below).
+  levels/V with the residue held near zero and 80.7 with a 15 mV baseline (100 mV steps). Cause:
+  each window's advance departs from K Vint + d by up to 0.12 level (0.16 level rms, the same at
+  reltol 1e-5), and the direct form carries that of three windows. Fix: G_t = K b, K fitted over
+  every window and b from the Vint steps, with a 150 mV step; the direct form is printed for the
+  record. The scatter still leaves G_t about 1.5 % uncertain at tt and 4 % at ff_hot.

@@ -201,6 +201,23 @@ def test_decoded_advances_fail_on_a_missing_reading():
         chain.decoded_advances(points, 3, 1.8)
 
 
+def test_decode_deviation_picks_the_worst_in_either_order():
+    assert chain.decode_deviation([1.1, 1.8, 14.2], [1, 3, 13]) == pytest.approx(1.2)
+    assert chain.decode_deviation([14.2, 1.8, 1.1], [13, 3, 1]) == pytest.approx(1.2)
+    with pytest.raises(chain.ChainError, match="decoded"):
+        chain.decode_deviation([1.1, 1.8, 14.2], [1, 3, 4])
+    with pytest.raises(chain.ChainError):
+        chain.decode_deviation([1.1, 1.8], [1, 3, 13])
+
+
+def test_phase_threshold_takes_the_lowest_supply_in_either_order():
+    time = np.arange(0, 400e-9, 1e-10)
+    supply = np.where(time < 200e-9, 0.66, 0.58)
+    instants = [120e-9, 320e-9]
+    assert chain.phase_threshold(time, supply, instants) == pytest.approx(0.29)
+    assert chain.phase_threshold(time, supply[::-1], instants) == pytest.approx(0.29)
+
+
 def test_centred_range():
     assert [chain.centred(value) for value in (0, 19, 20, 39, -1, -20, -21)] == [0, 19, -20, -1, -1, -20, 19]
 

@@ -262,6 +262,16 @@ def decoded_phase(taps, count):
     return LEVELS * turns + state
 
 
+def decode_deviation(advance, decoded, limit=DECODE_LIMIT):
+    """Largest distance of a decoded dvco from the timed D; beyond LIMIT levels the run fails."""
+    if len(advance) != len(decoded) or not advance:
+        raise ChainError(f"{len(decoded)} decoded values for {len(advance)} windows")
+    deviation = max(abs(a - b) for a, b in zip(advance, decoded))
+    if deviation > limit:
+        raise ChainError(f"decoded dvco {decoded} against timed D {[round(float(a), 3) for a in advance]}")
+    return float(deviation)
+
+
 def centred(value):
     """Difference modulo 40, in -20..19."""
     return (int(value) + STATES // 2) % STATES - STATES // 2
@@ -381,9 +391,7 @@ def chain_figures(folder):
     except readout.ReadoutError as error:
         raise ChainError(str(error)) from None
     decoded = decoded_advances(points, conversions, points["supply"])
-    deviation = max(abs(a - b) for a, b in zip(advance, decoded))
-    if deviation > DECODE_LIMIT:
-        raise ChainError(f"decoded dvco {decoded} against timed D {[round(a, 3) for a in advance]}")
+    deviation = decode_deviation(advance, decoded)
 
     step = STEP_CONVERSION
     zero = zero_from_pairs(vint, residue, step - 1, step + 1)

@@ -416,3 +416,38 @@ def test_chain_figures_known_answer(tmp_path):
     (tmp_path / "chain_points.txt").write_text("conversions 4\nsupply 1.8\nvin0 0.05\n")
     with pytest.raises(chain.ChainError, match="no "):
         chain.chain_figures(tmp_path)
+
+
+# NGSPICE
+
+DIVIDER = """* divider
+V1 top 0 1
+R1 top mid 1k
+R2 mid 0 3k
+C1 mid 0 1p
+.option reltol=1e-3
+.control
+set num_threads=1
+tran 1n 20n
+rusage time
+meas tran vmid find v(mid) at=20n
+echo "vmid $&vmid" > divider_points.txt
+.endc
+.end
+"""
+
+
+def test_run_deck_known_answer_and_failure(tmp_path):
+    body = tmp_path / "divider.sp"
+    body.write_text(DIVIDER)
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    run = chain.run_deck(tmp_path / "run", "divider", body, header, netlist)
+    assert run.folder == tmp_path / "run" and run.cpu_s >= 0
+    assert chain.read_points(run.folder / "divider_points.txt")["vmid"] == pytest.approx(0.75, rel=1e-3)
+
+    body.write_text(DIVIDER.replace("R2 mid 0 3k", "X2 mid 0 nosuchcell"))
+    with pytest.raises(chain.ChainError):
+        chain.run_deck(tmp_path / "broken", "divider", body, header, netlist)

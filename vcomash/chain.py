@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -47,6 +48,11 @@ LOG_ERRORS = re.compile(r"^(?!\s*warning)(?=.*(\berror\b|\bfatal\b|timestep too 
 
 class ChainError(RuntimeError):
     """A run that failed or an output that cannot be measured."""
+
+
+class Run(NamedTuple):
+    folder: Path                  # where the deck, its log and its outputs are
+    cpu_s: float                  # ngspice process, user and system, model parsing included
 
 
 # RUNS
@@ -98,8 +104,7 @@ def check_log(log):
 
 
 def run_deck(folder, name, body, header, netlist, reltol=None, params=None):
-    """Write and run one deck in FOLDER (ngspice -b NAME.sp -o NAME.log). Returns the CPU seconds of
-    the ngspice process (user and system, model parsing included)."""
+    """Write and run one deck in FOLDER (ngspice -b NAME.sp -o NAME.log), and check its log."""
     deck = write_deck(folder, name, body, header, netlist, reltol, params)
     log = Path(folder) / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -115,7 +120,7 @@ def run_deck(folder, name, body, header, netlist, reltol=None, params=None):
         raise ChainError(f"{deck}: ngspice exit status {done.returncode}")
     check_log(log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return Run(Path(folder), (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
 
 
 # OUTPUT FILES
@@ -476,7 +481,7 @@ def measure(folder, header, netlist, reltol=None):
     folder = Path(folder)
     results = {}
 
-    seconds = run_deck(folder, "model_chain", CHAIN_DECK, header, netlist, reltol)
+    seconds = run_deck(folder, "model_chain", CHAIN_DECK, header, netlist, reltol).cpu_s
     chain = chain_figures(folder)
     results["cpu_chain_s"] = (seconds, EXTRACTED_ARRAY)
     results["gain_t"] = (chain["gain"], EXTRACTED_ARRAY)
@@ -498,7 +503,7 @@ def measure(folder, header, netlist, reltol=None):
         for n, value in enumerate(chain[key]):
             results[f"{name}_{n}"] = (value, EXTRACTED_ARRAY)
 
-    seconds = run_deck(folder, "model_comparator", COMPARATOR_DECK, header, netlist)
+    seconds = run_deck(folder, "model_comparator", COMPARATOR_DECK, header, netlist).cpu_s
     comparator = comparator_figures(folder)
     results["cpu_comparator_s"] = (seconds, SCHEMATIC)
     results["comparator_g"] = (comparator["g"], SCHEMATIC)
@@ -506,7 +511,7 @@ def measure(folder, header, netlist, reltol=None):
     results["comparator_noise_estimate_v_rms"] = (comparator["noise"], ESTIMATE)
 
     seconds = run_deck(folder, "model_gm_noise", GM_NOISE_DECK, header, netlist,
-                       params={"vsup": chain["ring_supply"]})
+                       params={"vsup": chain["ring_supply"]}).cpu_s
     gm = gm_figures(folder)
     results["cpu_gm_noise_s"] = (seconds, SCHEMATIC)
     results["gm_noise_estimate_v_rthz"] = (gm["density"], ESTIMATE)

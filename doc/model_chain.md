@@ -147,9 +147,16 @@ reltol 1e-5 figure.
 
 ## Interface
 
-`vcomash.chain.measure(folder, header, netlist, reltol=None)` returns {name: (value, source)}, source
-being "schematic", "extracted array" or "estimate". It raises ChainError on any failed run or
-unreadable output.
+`vcomash.chain.measure(folder, header, netlist, reltol=None)` runs the three decks in folder and
+returns {name: (value, source)}, source being "schematic", "extracted array" or "estimate". It raises
+ChainError on any failed run or unreadable output. The pieces serve other decks too:
+
+| function | returns |
+|---|---|
+| run_deck(folder, name, body, header, netlist, reltol=None, params=None) | Run(folder, cpu_s) after ngspice -b name.sp -o name.log in folder; the log is checked |
+| write_deck(folder, name, body, header, netlist, reltol=None, params=None) | path of the deck: title, .include header, .include netlist, body ($ROOT set, reltol and .param values replaced) |
+| check_log(log) | analysis seconds; fails on an error line or a missing `rusage time` |
+| chain_figures(folder), comparator_figures(folder), gm_figures(folder) | the figures of one run, in volts, seconds and levels |
 
 | name | unit | source |
 |---|---|---|

@@ -58,10 +58,10 @@ lies more than 3 levels away, as a misread count would.
 ## Comparator and gm stage
 
 The comparator's noise is an estimate. At its evaluation operating point (clk high, both pairs at
-0.6 V, the integrating nodes held at 0.3 V, halfway to the latch's trip point) .noise gives the
+0.6 V, the integrating nodes held at 0.3 V, halfway from their reset level to the 0.6 V at which T ends) .noise gives the
 input-referred density from 1 kHz to 100 GHz. The integration is an integrate-and-dump of length T,
-the time from clk at vdd/2 to xb at 0.6 V in the same deck's transient, so the rms is the integral
-of the density squared times sinc^2(f T), which is S^2 / (2 T) for white noise. The deck selects the
+the time from clk at vdd/2 to xb at 0.6 V in the same deck's transient, so the variance is the
+integral of the density squared times sinc^2(f T), which is S^2 / (2 T) for a white density S. The deck selects the
 sparse solver because ngspice stops .noise under KLU. g is measured as the comparator bench does,
 with five comparators on the clock.
 
@@ -72,7 +72,7 @@ noise.
 
 ## Results
 
-`make build/chain/chain.CORNER.log` for each corner, one run at a time, 2026-12-20. The chain
+`make build/chain/chain.CORNER.log` for each corner, 2026-12-20, with at most two of our runs at a time. The chain
 figures come from the extracted array, g from the schematic, the noise figures are estimates.
 
 | figure | tt | ss_cold | ff_hot |
@@ -119,7 +119,7 @@ tt, 0.02 at ss_cold and 0.30 at ff_hot, from three windows each.
 `make chain_tight` runs the chain at reltol 1e-5 in place of the bench's 1e-4, tt, 2026-12-20,
 extracted array:
 
-| figure | reltol 1e-4 | reltol 1e-5 | change |
+| figure | reltol 1e-4 | reltol 1e-5 | 1e-4 against 1e-5 |
 |---|---|---|---|
 | G_t (levels/V) | 76.813 | 76.926 | -0.15 % |
 | gain_t_step (levels/V) | 78.832 | 78.801 | +0.04 % |
@@ -130,8 +130,8 @@ extracted array:
 
 ## CPU
 
-CPU seconds of each ngspice process (user and system, model parsing included), with three other
-designers' runs on the machine:
+CPU seconds of each ngspice process (user and system, model parsing included), from the runs above,
+while other simulations shared the machine (load about 4 on 8 cores):
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -139,7 +139,7 @@ designers' runs on the machine:
 | comparator | 3.5 | 2.4 | 3.8 |
 | gm noise | 0.5 | 0.4 | 0.6 |
 
-The chain takes 3.4-4.9 core-minutes a corner against the 2.5 it was aimed at. Each conversion costs
+The chain takes 3.4-5.0 core-minutes a corner against the 2.5 it was aimed at. Each conversion costs
 about a core-minute at reltol 1e-4 with the rings, buffers, counters and samplers running, and four
 conversions are the fewest that give K, b and p from conversions whose comparator decisions agree.
 ngspice's default truncation stays: trtol 20 cut the run by a quarter but moved G_t by 1.1 % from the

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cap_array_post  # noqa: E402
-from vcomash import chain, design, model, readout  # noqa: E402
+from vcomash import chain, design, model  # noqa: E402
 
 SCHEMATIC, EXTRACTED, ESTIMATE, KIT = "schematic", "extracted array", "estimate", "kit"
 BOLTZMANN = model.BOLTZMANN
@@ -102,37 +102,33 @@ def pair_area(netlist, cell, gates):
 
 def array_capacitances(folder, header, netlist):
     """Capacitance matrix of the netlist's array (extracted once drawn)."""
-    runs = folder / "caps"
-    cpu = chain.run_deck(runs, "caps", ROOT / "benches" / "cap_array.sp", header, netlist)
-    matrix, unit = cap_array_post.read_matrix(runs)
+    run = chain.run_deck(folder / "caps", "caps", ROOT / "benches" / "cap_array.sp", header, netlist)
+    matrix, unit = cap_array_post.read_matrix(run.folder)
     figures = cap_array_post.figures(matrix, unit)
     bits = {side: tuple(cap_array_post.coupling(matrix, "t" + side, bit + side) for bit in cap_array_post.BITS)
             for side in "pn"}
     c1 = 0.5 * (matrix["c1p"]["c1p"] + matrix["c1n"]["c1n"]) + WIRE_C1
     c2 = 0.5 * (matrix["c2p"]["c2p"] + matrix["c2n"]["c2n"]) + WIRE_C2
     s = 0.5 * (figures["s_p"] + figures["s_n"])
-    return {"bits": bits, "c_unit": unit, "c1": c1, "c2": c2, "s": s}, cpu
+    return {"bits": bits, "c_unit": unit, "c1": c1, "c2": c2, "s": s}, run.cpu_s
 
 
 def ntf_run(folder, header, netlist):
     """NTF zero and top-plate attenuation from the ntf deck at this corner."""
-    runs = folder / "ntf"
-    cpu = chain.run_deck(runs, "ntf", ROOT / "benches" / "ntf.sp", header, netlist)
-    log = runs / "ntf.log"
-    return {"p": echoed(log, "zero"), "alpha": echoed(log, "alpha")}, cpu
+    run = chain.run_deck(folder / "ntf", "ntf", ROOT / "benches" / "ntf.sp", header, netlist)
+    log = run.folder / "ntf.log"
+    return {"p": echoed(log, "zero"), "alpha": echoed(log, "alpha")}, run.cpu_s
 
 
 def tuning_run(folder, header, netlist):
-    """Each ring's tuning curve, idle frequency and power from the vco deck at this corner."""
-    runs = folder / "vco"
-    cpu = chain.run_deck(runs, "vco", ROOT / "benches" / "vco.sp", header, netlist)
-    wave = readout.read_columns(runs / "vco_wave.txt")
-    schedule = readout.read_schedule(runs / "vco_schedule.txt")
-    curve = readout.tuning_points(wave, schedule)
-    log = runs / "vco.log"
+    """Each ring's effective window frequency at seven Vint levels, its idle frequency, and the
+    gm stage's and rings' power, from the window deck at this corner."""
+    run = chain.run_deck(folder / "window", "window", chain.WINDOW_DECK, header, netlist)
+    curve = chain.window_figures(run.folder)
+    log = run.folder / "window.log"
     curve["power_window"] = echoed(log, "power_window_uw_core") * 1e-6
     curve["power_idle"] = echoed(log, "power_idle_uw_core") * 1e-6
-    return curve, cpu
+    return curve, run.cpu_s
 
 
 # NOISE ESTIMATES
@@ -157,7 +153,7 @@ def main():
     # TRANSISTOR RUNS
     array, cpu["caps"] = array_capacitances(folder, header, netlist)
     ntf, cpu["ntf"] = ntf_run(folder, header, netlist)
-    curve, cpu["vco"] = tuning_run(folder, header, netlist)
+    curve, cpu["window"] = tuning_run(folder, header, netlist)
     measured = chain.measure(folder / "chain", header, netlist)
     for name in [name for name in measured if name.startswith("cpu_")]:
         cpu[name[4:-2]] = measured.pop(name)[0]
@@ -204,7 +200,7 @@ def main():
     print(f"c2_ff = {1e15 * params.c2:.2f}   ({EXTRACTED} with a {1e15 * WIRE_C2:g} fF wire estimate)")
     print(f"g = {params.g:.3f}   ({measured['comparator_g'][1]}, comparator deck)")
     print(f"comparator_noise_mv_estimate = {1e3 * params.cmp_noise:.3f}   ({ESTIMATE}, .noise)")
-    print(f"K = {params.k:.2f}   ({SCHEMATIC}, tuning curve with its sign)")
+    print(f"K = {params.k:.2f}   ({SCHEMATIC}, window deck: effective tuning curve with its sign)")
     print(f"f_window_mhz = {np.mean([curve['f_p'], curve['f_n']]) / 1e6:.3f}   ({SCHEMATIC})")
     print(f"f_idle_p_mhz = {params.f_idle_p / 1e6:.3f}   ({SCHEMATIC})")
     print(f"f_idle_n_mhz = {params.f_idle_n / 1e6:.3f}   ({SCHEMATIC})")
@@ -236,7 +232,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, chain.ChainError, model.ParamsError, readout.ReadoutError,
+    except (BenchError, chain.ChainError, model.ParamsError,
             cap_array_post.MatrixError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

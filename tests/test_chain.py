@@ -451,3 +451,69 @@ def test_run_deck_known_answer_and_failure(tmp_path):
     body.write_text(DIVIDER.replace("R2 mid 0 3k", "X2 mid 0 nosuchcell"))
     with pytest.raises(chain.ChainError):
         chain.run_deck(tmp_path / "broken", "divider", body, header, netlist)
+
+
+# WINDOW RUN
+
+def write_window_run(folder, window_p, window_n, idle_p, idle_n, vint, step=10e-12):
+    """window_wave.txt and window_points.txt of the window deck for rings of known frequencies."""
+    period, start, levels = PERIOD, chain.T_WINDOW_START, len(vint)
+    time = np.arange(0, (levels + 1) * period + start - 10e-9, step)
+    conversion = (time // period).astype(int)
+    opened = (conversion >= 1) & (conversion <= levels) & (time - conversion * period >= start)
+    columns = {"time": time}
+    level_of = np.clip(conversion - 1, 0, levels - 1)
+    for ring, window, idle, first in (("p", window_p, idle_p, 2.2), ("n", window_n, idle_n, 6.1)):
+        rate = np.where(opened, np.asarray(window)[level_of], idle)
+        phase = first + chain.LEVELS * np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+        for tap, voltage in enumerate(tap_voltages(phase)):
+            columns[f"v(p{ring}{tap})"] = voltage
+        columns[f"v(r{ring})"] = np.full_like(time, SWING)
+    held = np.asarray(vint)[level_of]
+    columns["v(intp)"] = 0.6 + held / 2
+    columns["v(intn)"] = 0.6 - held / 2
+    names = list(columns)
+    with open(folder / "window_wave.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.12g")
+    (folder / "window_points.txt").write_text(
+        f"period {period:g}\nwindow_start {start:g}\nlevels {levels}\nsupply 1.8\n")
+
+
+def test_window_figures_known_answer(tmp_path):
+    vint = np.linspace(-0.03, 0.03, 7)
+    window_p = 189e6 + 330e6 * vint + 2e9 * vint ** 2
+    window_n = 189.5e6 - 320e6 * vint
+    write_window_run(tmp_path, window_p, window_n, 33.2e6, 33.0e6, vint)
+    figures = chain.window_figures(tmp_path)
+    assert figures["f_idle_p"] == pytest.approx(33.2e6, rel=1e-4)
+    assert figures["f_idle_n"] == pytest.approx(33.0e6, rel=1e-4)
+    assert figures["f_p"] == pytest.approx(window_p, rel=2e-4)
+    assert figures["f_n"] == pytest.approx(window_n, rel=2e-4)
+    assert figures["vint"] == pytest.approx(vint, abs=1e-5)
+
+
+def test_window_figures_see_a_swapped_pair(tmp_path):
+    vint = np.linspace(-0.03, 0.03, 7)
+    write_window_run(tmp_path, 189e6 - 330e6 * vint, 189e6 + 330e6 * vint, 33.1e6, 33.1e6, vint)
+    figures = chain.window_figures(tmp_path)
+    assert np.polyfit(figures["vint"], figures["f_p"] - figures["f_n"], 1)[0] == pytest.approx(-660e6, rel=1e-3)
+
+
+def test_window_figures_fail_on_a_missing_column(tmp_path):
+    vint = np.linspace(-0.03, 0.03, 3)
+    write_window_run(tmp_path, 189e6 + 0 * vint, 189e6 + 0 * vint, 33e6, 33e6, vint, step=50e-12)
+    text = (tmp_path / "window_wave.txt").read_text().replace("v(pn4)", "v(pn5)", 1)
+    (tmp_path / "window_wave.txt").write_text(text)
+    with pytest.raises(chain.ChainError, match="pn4"):
+        chain.window_figures(tmp_path)
+
+
+def test_project_includes_are_inlined(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "inner.inc").write_text("R1 a b 1k\n")
+    (tmp_path / "benches" / "outer.inc").write_text(".include $ROOT/benches/inner.inc\nR2 b 0 2k\n")
+    monkeypatch.setattr(chain, "ROOT", tmp_path)
+    assert chain.inline("V1 a 0 1\n.include $ROOT/benches/outer.inc\n") == "V1 a 0 1\nR1 a b 1k\n\nR2 b 0 2k\n"
+    with pytest.raises(chain.ChainError, match="missing.inc"):
+        chain.inline(".include $ROOT/benches/missing.inc\n")

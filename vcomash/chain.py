@@ -57,6 +57,22 @@ class Run(NamedTuple):
 
 # RUNS
 
+def inline(text, depth=0):
+    """The body with each `.include $ROOT/...` of the project replaced by that file, as signoff reads
+    its decks: an included file's own includes would not find $ROOT."""
+    if depth > 4:
+        raise ChainError("project includes nested deeper than four levels")
+
+    def expand(found):
+        path = Path(found[1].replace("$ROOT", str(ROOT)))
+        try:
+            return inline(path.read_text(), depth + 1)
+        except OSError as error:
+            raise ChainError(f"{path}: {error.strerror}") from error
+
+    return re.sub(r"(?im)^\.include\s+(\$ROOT/\S+)\s*$", expand, text).replace("$ROOT", str(ROOT))
+
+
 def write_deck(folder, name, body, header, netlist, reltol=None, params=None):
     """Deck NAME.sp in FOLDER: the body's title line, the corner's header and netlist, then the body.
     reltol, when given, replaces the body's own on its .option lines, and each of PARAMS the value
@@ -71,7 +87,7 @@ def write_deck(folder, name, body, header, netlist, reltol=None, params=None):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise ChainError(f"{path}: no such file")
-    text = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    text = inline("\n".join(lines[1:]))
     if reltol is not None:
         text, count = re.subn(r"(?im)^(\.options?\b.*?\breltol=)\S+", rf"\g<1>{reltol:g}", text)
         if count == 0:
@@ -414,6 +430,59 @@ def chain_figures(folder):
         "vin": vin, "residue_sampled": sampled, "residue": residue, "vint": vint,
         "ring_supply": float(np.mean(supply)),
     }
+
+
+# WINDOW RUN
+# Each ring's advance between instants late in consecutive idles, less its idle rate over the idle
+# part, gives the effective frequency over the 75 ns window: the window's opening and closing are in it.
+
+WINDOW_DECK = ROOT / "benches" / "model_window.sp"
+IDLE_SETTLE = 20e-9           # after a window closes, before the idle rate is timed
+READ_BEFORE = 15e-9           # reference instants this long before each window opens
+
+
+def window_figures(folder):
+    """Effective window frequency of each ring at each Vint level, idle frequencies (Hz), Vint (V)."""
+    folder = Path(folder)
+    points = read_points(folder / "window_points.txt", ("period", "window_start", "levels", "supply"))
+    try:
+        wave = readout.read_columns(folder / "window_wave.txt")
+        readout.require_columns(wave, [f"v(p{ring}{tap})" for ring in "pn" for tap in range(TAPS)]
+                                + ["v(rp)", "v(rn)", "v(intp)", "v(intn)"])
+    except (OSError, readout.ReadoutError) as error:
+        raise ChainError(str(error)) from None
+    period, start, levels = points["period"], points["window_start"], int(points["levels"])
+    if levels < 3 or levels != points["levels"]:
+        raise ChainError(f"{points['levels']:g} Vint levels")
+    time = wave["time"]
+    instants = [k * period + start - READ_BEFORE for k in range(1, levels + 2)]
+    if instants[-1] > time[-1]:
+        raise ChainError(f"the run ends at {time[-1] * 1e9:.3f} ns, before {instants[-1] * 1e9:.3f} ns")
+    result = {}
+    for ring in "pn":
+        threshold = phase_threshold(time, wave[f"v(r{ring})"], instants)
+        times, states = ring_events(time, [wave[f"v(p{ring}{tap})"] for tap in range(TAPS)], threshold)
+        phase = [ring_phase(times, states, at) for at in instants]
+        # idle rate from whole periods between tap 0's rising crossings inside each idle stretch
+        anchors = times[states == 0]
+        periods, duration = 0, 0.0
+        for k in range(2, levels + 2):
+            inside = anchors[(anchors >= k * period + IDLE_SETTLE) & (anchors <= k * period + start)]
+            if len(inside) >= 2:
+                periods += len(inside) - 1
+                duration += inside[-1] - inside[0]
+        if periods < levels:
+            raise ChainError(f"ring {ring}: {periods} whole idle periods, fewer than {levels}")
+        f_idle = periods / duration
+        advance = np.diff(phase)
+        result["f_" + ring] = (advance - LEVELS * f_idle * (period - T_WINDOW)) / (LEVELS * T_WINDOW)
+        result["f_idle_" + ring] = f_idle
+    vint = wave["v(intp)"] - wave["v(intn)"]
+    windows = [k * period + start for k in range(1, levels + 1)]
+    result["vint"] = np.array([np.mean(vint[(time >= at) & (time <= at + T_WINDOW)]) for at in windows])
+    if np.any(np.diff(result["vint"]) <= 0):
+        raise ChainError("Vint does not rise from level to level")
+    return result
 
 
 # NOISE ESTIMATES

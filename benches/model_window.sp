@@ -1,0 +1,68 @@
+* model window: each ring's phase advance over the logic's 75 ns window, one conversion at each of seven Vint levels
+
+.include $ROOT/benches/vco_blocks.inc
+.include $ROOT/benches/vco_sampler_loads.inc
+
+* SCHEDULE
+* one conversion a level, 200 ns: idle, then the window in cycles 10-15 as the logic runs it. The
+* first conversion lets the rings start; Vint moves early in each idle, 10 ns after the last window
+.param period=200n window_start=125n vint_max=30m levels=7
+.param v1={-vint_max} v2={-vint_max*2/3} v3={-vint_max/3} v4=0 v5={vint_max/3} v6={vint_max*2/3} v7={vint_max}
+.param t_stop={(levels+1)*period+window_start-10n}
+.csparam period={period}
+.csparam window_start={window_start}
+.csparam levels={levels}
+.csparam supply={vdd}
+
+* WINDOW ENABLE
+* 100 ps edges from a 50 Ohm source into a control driver with its wire, as the core drives the gm stage
+Ven en_gen 0 pulse(0 {vdd} {period+window_start} 100p 100p 74.9n {period})
+Ren en_gen en_src 50
+Xden en_src en vdd 0 ctrl_driver
+Cwen en 0 5f
+
+* INTEGRATOR NODES
+* Vint = intp - intn around 0.6 V, each side through 1 kOhm onto a C2 stand-in (0.8 pF MIM)
+Vip ip_src 0 PWL(0 {0.6+v1/2} {2*period+10n} {0.6+v1/2} {2*period+10.1n} {0.6+v2/2} {3*period+10n} {0.6+v2/2}
++ {3*period+10.1n} {0.6+v3/2} {4*period+10n} {0.6+v3/2} {4*period+10.1n} {0.6+v4/2} {5*period+10n} {0.6+v4/2}
++ {5*period+10.1n} {0.6+v5/2} {6*period+10n} {0.6+v5/2} {6*period+10.1n} {0.6+v6/2} {7*period+10n} {0.6+v6/2}
++ {7*period+10.1n} {0.6+v7/2})
+Vin in_src 0 PWL(0 {0.6-v1/2} {2*period+10n} {0.6-v1/2} {2*period+10.1n} {0.6-v2/2} {3*period+10n} {0.6-v2/2}
++ {3*period+10.1n} {0.6-v3/2} {4*period+10n} {0.6-v3/2} {4*period+10.1n} {0.6-v4/2} {5*period+10n} {0.6-v4/2}
++ {5*period+10.1n} {0.6-v5/2} {6*period+10n} {0.6-v5/2} {6*period+10.1n} {0.6-v6/2} {7*period+10n} {0.6-v6/2}
++ {7*period+10.1n} {0.6-v7/2})
+Rip ip_src intp 1k
+Rin in_src intn 1k
+Xc2p intp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xc2n intn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* the ring phases are timed to a fraction of a level over 75 ns: the vco bench's tolerance
+.options klu
+.tran 50p {t_stop}
+.save v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) i(Vdd_core)
+
+.control
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata window_wave.txt v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4)
+echo "period $&period" > window_points.txt
+echo "window_start $&window_start" >> window_points.txt
+echo "levels $&levels" >> window_points.txt
+echo "supply $&supply" >> window_points.txt
+
+* power of the gm stage and rings, in the last idle and the last window
+let t_idle = levels*period+20n
+let t_idle_end = levels*period+window_start-5n
+let t_window = (levels-1)*period+window_start+20n
+let t_window_end = levels*period-2n
+meas tran i_idle avg i(Vdd_core) from=$&t_idle to=$&t_idle_end
+meas tran i_window avg i(Vdd_core) from=$&t_window to=$&t_window_end
+let p_idle = i_idle*supply*1e6
+let p_window = i_window*supply*1e6
+echo "power_idle_uw_core = $&p_idle"
+echo "power_window_uw_core = $&p_window"
+.endc
+.end

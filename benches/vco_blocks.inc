@@ -1,0 +1,38 @@
+* SUPPLIES AND REFERENCE
+Vdd vdd 0 {vdd}
+* ammeters a block group
+Vdd_bias vdd vdd_bias 0
+Vdd_core vdd vdd_core 0
+Vdd_buf vdd vdd_buf 0
+Vdd_cnt vdd vdd_cnt 0
+Vref vref_src 0 {vref}
+Rref vref_src vref 100
+
+* DEVICE UNDER TEST
+Xbias vref vcm vbp vbpi vbb 0 vdd_bias 0 bias
+Xgm intp intn en vbp rp rn vdd_core 0 gm_stage
+Xrp rp vbpi pp0 pp1 pp2 pp3 pp4 vdd_core 0 ring_vco
+Xrn rn vbpi pn0 pn1 pn2 pn3 pn4 vdd_core 0 ring_vco
+
+* a defined start: the rings leave their operating point in a few ns instead of 150 ns at ff_hot
+.ic v(pp0)=0 v(pn0)=0
+
+* PHASE BUFFERS
+* tap 0 of each ring has two: one to its sampler, one clocking its counter
+Xbp0 pp0 bp0 vbb vdd_buf 0 phase_buffer
+Xbp1 pp1 bp1 vbb vdd_buf 0 phase_buffer
+Xbp2 pp2 bp2 vbb vdd_buf 0 phase_buffer
+Xbp3 pp3 bp3 vbb vdd_buf 0 phase_buffer
+Xbp4 pp4 bp4 vbb vdd_buf 0 phase_buffer
+Xbpc pp0 cp vbb vdd_buf 0 phase_buffer
+Xbn0 pn0 bn0 vbb vdd_buf 0 phase_buffer
+Xbn1 pn1 bn1 vbb vdd_buf 0 phase_buffer
+Xbn2 pn2 bn2 vbb vdd_buf 0 phase_buffer
+Xbn3 pn3 bn3 vbb vdd_buf 0 phase_buffer
+Xbn4 pn4 bn4 vbb vdd_buf 0 phase_buffer
+Xbnc pn0 cn vbb vdd_buf 0 phase_buffer
+
+* COUNTERS
+Xcp cp q0p q1p r0p r1p vdd_cnt 0 ring_counter
+Xcn cn q0n q1n r0n r1n vdd_cnt 0 ring_counter
+

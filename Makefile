@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
-.PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded
+.PHONY: all build rtl adc flow test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded
 
 all: adc
 
@@ -29,6 +29,11 @@ build/gds/cap_array.gds: layout/cap_array.py
 adc: build
 	signoff sim signoff/vco_mash.toml adc --corner tt
 	@cat build/signoff/vco_mash.sim.adc/spec/table.md
+
+# LOGIC FLOW
+# stock OpenROAD flow of the logic on sky130hd, outputs under build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 # TESTS
 test: build unit signoff pending cpu

@@ -42,7 +42,8 @@ built yet.
 | vco_idle_margin_low_supply: the same at 1.62 V (project row) | >= 75.8 mV | | | 127.3 mV | schematic | met |
 | review_stale_count, review_mean_lock (project rows, logic in Icarus) | 0 failed checks | 0, 0 | | | logic | met |
 | sndr, gain_estimate, gain_agreement | model rows | | | | | pending: the model is not built |
-| logic_bench, logic_reset, flow_* | logic rows | | | | | pending: bench, reset row and flow not built |
+| flow_violations, flow_setup_slack, flow_hold_slack: routed logic, worst of the slow and fast Liberty corners with a 5 % derate | 0, >= 0 ns, >= 0 ns | 0, +0.23 ns, +0.10 ns | | | routed logic (`signoff sim ... flow`, 2026-12-20) | met |
+| logic_bench, logic_reset | logic rows | | | | | pending: bench and reset row not built |
 
 The array's own configuration, signoff/cap_array.toml, ends in SIGNOFF PASS in the same CI run: no
 errors in KLayout's or Magic's DRC, a netgen LVS match, and its planted fault (dummy top plates left
@@ -89,6 +90,9 @@ For the record, from the same CI run:
 - vco bench (schematic): K = +492 levels/V at tt, +499 at ss_cold and +378 at ff_hot (+315 at ff_hot
   and 1.62 V); window centre 189 MHz and idle 33 MHz at tt; no counter errors. The comparator's
   integration-pair gain g is 5.04 at tt, 4.78 at ss_cold and 5.10 at ff_hot.
+- sampler bench (schematic, `signoff sim`, 2026-12-20, not in that CI run): the logic's ph_clk pin to a
+  phase sampler's output through its ctrl_driver, 1.33 ns at ss_cold, 0.75 ns at tt and 0.54 ns at
+  ff_hot. It sets the logic's input budget for the sampled phases.
 - The comparator noise (1.6 mV rms at tt, 2.35 mV at ff_hot) is an estimate from a .noise run made
   while sizing, which is not kept as a bench; it is not a transient figure.
 
@@ -111,6 +115,12 @@ a1dc2fe, on a busier machine, is in the last column:
 | comparator | 3 | 0.2 | 0.08 | 0.2 |
 | cap_array matrix | 3 | 0.0 | 0.00 | 0.0 |
 | all ngspice runs of the spec checks | 43 | 101.1 | | 114.3 |
+
+The flow bench came after that CI run: the stock OpenROAD flow of the logic, its three OpenSTA sessions
+and its gate-level activity run take 9.9 core-minutes and 6.5 minutes on two threads (`signoff sim
+signoff/vco_mash.toml flow --corner tt`, 2026-12-20). The note "Conversion logic: layout and timing"
+in doc/ holds its figures: 1061 cells, 11,235 um^2 of cells in a 160 x 160 um block, and 1.18 mW at tt
+from the routed netlist's own activity, seven times the converter's 164.6 uW.
 
 The whole CI, every process that `.ci/run` started (the review bench in Icarus, the array's
 extraction, DRC and LVS, the planted faults and pytest included), used 102.8 core-minutes (102 min
@@ -142,6 +152,7 @@ Checks that were reduced, with their reason:
 | command | what it does |
 |---|---|
 | `make` | main job: builds the logic and the drawn array, and runs the whole converter (adc bench) at the typical corner, then prints its table |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd into build/flow, then OpenSTA at the slow, fast and typical corners; prints violations, slacks, area and power |
 | `make test` | what CI runs: the project's own tests (pytest, Icarus), `signoff run` on every configuration in signoff/, then prints signoff/pending and each bench's core-minutes |
 
 Both work on a fresh machine of this kind; `.ci/run` installs what is missing and calls `make test`.
@@ -151,7 +162,8 @@ whole converter at the worst crossing) and `make -j2 vco_loaded` (the vco bench 
 samplers).
 
 The project needs `signoff` (the sign-off command on PATH), ngspice 45 with XSPICE d_cosim, Icarus
-Verilog 13, Magic, netgen and KLayout for the drawn array, the sky130A kit under `$PDK_ROOT`, and
+Verilog 13, Magic, netgen and KLayout for the drawn array, OpenROAD, Yosys and OpenROAD-flow-scripts
+under `$FLOW_HOME` for the logic's flow, the sky130A kit under `$PDK_ROOT`, and
 Python 3 with numpy, pytest and gdstk. signoff's last line is its verdict: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
@@ -162,12 +174,13 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | circuits/ | one hand-written SPICE subcircuit a block; `vco_mash_core.spice` is the top; `cap_array.spice` is written by `cap_array.py` |
 | layout/ | `cap_array.py`, the gdstk script that draws the capacitor array (build/gds/cap_array.gds, not committed) and prints its gradient check |
 | rtl/ | conversion logic (SystemVerilog) and its d_cosim wrapper |
+| flow/ | the logic's stock-flow configuration, constraints, post-tree repair, OpenSTA script, activity testbench and the script that runs them |
 | benches/ | ngspice decks, one a row of the specification, their post-processing, and the crossed-corner configuration |
 | vcomash/ | Python product code: design constants, code combination, frequency and linearity measurement |
 | sizing/ | gm/Id, current-density, gain and inverter-delay tables from ngspice, and their generator |
 | signoff/ | the locked limits, the converter's and the array's configurations, and the pending list |
 | tests/ | pytest and Icarus tests; self-written inputs in tests/cases/; planted faults in tests/faults/ |
-| doc/ | design review table, design failures, crossed corners, the array's picture and its script |
+| doc/ | design review table, design failures, crossed corners, the logic's flow note, the pictures of the array and the routed logic and their scripts |
 
 ![drawn capacitor array](doc/cap_array.png)
 

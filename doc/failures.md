@@ -157,3 +157,40 @@ Figures from the adc bench on the schematic, 2026-12-20: `signoff sim signoff/vc
   the first rejected time point after a clock event, because the oscillator's events are scheduled
   ahead of the analog solution. Fix: none; the clock stays an analog source through the bridge.
 
+
+## Logic flow
+
+Figures from `python3 flow/flow.py` (stock OpenROAD flow on sky130hd, then OpenSTA on the routed
+block at each corner alone, kit RC rules), 2026-12-20, unless a line names the flow's own report.
+
+- **Reset release delayed by six delay cells.** The flow's hold repair put six dlygate4sd3 cells
+  (about 6 ns at ss_cold) on sync_rst_n. Cause: OpenSTA infers a clock-gating check on the NAND of clk
+  and sync_rst_n that opens the enable latches, and sync_rst_n rises while clk is high. The latches
+  hold 0 on either side of that edge, because every enable is low at the release. Fix: a hold false
+  path through that NAND pin, found from the latches' gate pins, with its reason in the SDC.
+- **Strobes 3.1 ns behind clk, phase inputs -1.6 ns.** The tree builder balanced the four strobe AND
+  gates against the registers with 16 delay buffers, and the port buffer was a clkdlybuf4s15_1
+  (0.6 ns, 0.47 ns slew). Fix: `-no_insertion_delay` for the tree (`-delay_buffer_derate 0` changed
+  nothing) and buf_4 port buffers. ph_clk now leaves 1.3 ns after clk at ss_cold.
+- **Phase inputs -0.11 ns at ss_cold with the comparator's budget.** The samplers were first given
+  the comparator's 4.3 ns. They see 0.6 V or more of overdrive, and the sampler bench measures 1.33 ns
+  from the ph_clk pin at ss_cold (0.54 ns at ff_hot), so their budget is 2.0 ns; the worst setup
+  slack is now the comparator's own path into the SAR register (+0.23 ns).
+- **Hold buffers on the switch outputs.** With the switch controls timed against the comparator
+  strobe, the flow inserted 13 to 22 hold buffers on vco_en and its neighbours. Cause: with both
+  corners in one session, a generated clock's latency came from the slow corner against fast data;
+  each corner alone met hold. Fix: the switch controls count from clk; no switch edge moves a node
+  that a strobe of the same clock edge samples.
+- **Flow's own report at -0.29 ns.** The stock flow's final report (both corners in one session)
+  shows d[3] at -0.29 ns: its strobe latency is the fast corner's against slow data. At the slow
+  corner alone that path has +0.66 ns. The flow's numbers are not used; flow.py times each corner
+  alone.
+- **Flow at 11 core-minutes.** The router's pin access ran twice, in the global route step and again
+  in detailed routing, about 2.5 core-minutes each. Fix: detailed routing with `-no_pin_access` keeps
+  the global route step's access points, and nothing changes the netlist after that step
+  (SKIP_INCREMENTAL_REPAIR): 9.3 and 9.9 core-minutes in two runs, against 11.2 without it, with the
+  same slacks. The plan's 5 is still not met.
+- **Logic power 1.18 mW at tt.** Gate-level activity over 32 conversions gives 1.18 mW: the clock
+  tree 0.51 mW and the flip-flops' clock pins most of the 0.60 mW of sequential power, at 80 MHz into
+  174 flip-flops. Data switching is 75 uW. Not fixed in the flow: most registers load once a
+  conversion and could sit behind clock gates in the RTL.

@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
-.PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded chain chain_tight \
+.PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded flow chain chain_tight \
 	sine datasheet
 
 all: adc
@@ -30,6 +30,11 @@ build/gds/cap_array.gds: layout/cap_array.py
 adc: build
 	signoff sim signoff/vco_mash.toml adc --corner tt
 	@cat build/signoff/vco_mash.sim.adc/spec/table.md
+
+# LOGIC FLOW
+# stock OpenROAD flow of the logic on sky130hd, outputs under build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 # TESTS
 test: build unit signoff pending cpu

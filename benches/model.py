@@ -169,7 +169,7 @@ def main():
 
     k_tuning = design.LEVELS_PER_CYCLE * design.T_WINDOW * np.polyfit(curve["vint"], curve["f_p"] - curve["f_n"], 1)[0]
     ring_variance = ring_phase_noise(curve, corner)
-    vco_variance = ring_variance + (k_tuning * gm_window) ** 2
+    vco_variance = ring_variance + (k_tuning * gm_window) ** 2 + curve["scatter"] ** 2
 
     params = model.Params(
         temp_c=corner["temp"], vref=corner["vref"],
@@ -181,7 +181,7 @@ def main():
         unit_sigma=unit_sigma, cmp_offset_sigma=cmp_sigma, pair_offset_sigma=pair_sigma, ring_sigma=0.0017,
         sources={"bit_caps": EXTRACTED, "c_unit": KIT, "c1": EXTRACTED, "c2": EXTRACTED, "alpha": EXTRACTED,
                  "s": EXTRACTED, "p": EXTRACTED, "g": SCHEMATIC, "cmp_noise": ESTIMATE, "tuning": SCHEMATIC,
-                 "vco_noise": ESTIMATE, "unit_sigma": KIT, "cmp_offset_sigma": ESTIMATE,
+                 "vco_noise": ESTIMATE + " and " + SCHEMATIC, "unit_sigma": KIT, "cmp_offset_sigma": ESTIMATE,
                  "pair_offset_sigma": ESTIMATE, "ring_sigma": ESTIMATE})
     (folder / "params.json").write_text(params.to_json())
 
@@ -205,7 +205,9 @@ def main():
     print(f"f_idle_p_mhz = {params.f_idle_p / 1e6:.3f}   ({SCHEMATIC})")
     print(f"f_idle_n_mhz = {params.f_idle_n / 1e6:.3f}   ({SCHEMATIC})")
     print(f"ring_jitter_levels_estimate = {math.sqrt(ring_variance):.4f}   ({ESTIMATE}: both rings, a conversion)")
-    print(f"vco_noise_levels_estimate = {params.vco_noise:.4f}   ({ESTIMATE}: ring jitter and gm-stage .noise)")
+    print(f"window_scatter_levels = {curve['scatter']:.4f}   ({SCHEMATIC}, window deck: each window's advance "
+          "about the fitted curve, taken as noise)")
+    print(f"vco_noise_levels = {params.vco_noise:.4f}   (ring jitter and gm-stage .noise, estimates; window scatter)")
     print(f"unit_sigma_pct = {100 * params.unit_sigma:.4f}   ({KIT} mismatch coefficient)")
     print(f"gm_pair_offset_sigma_mv_estimate = {1e3 * pair_sigma:.3f}   ({ESTIMATE}, kit coefficient)")
     print(f"comparator_offset_sigma_mv_estimate = {1e3 * cmp_sigma:.3f}   ({ESTIMATE}, kit coefficient)")

@@ -36,8 +36,9 @@ Rin in_src intn 1k
 Xc2p intp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xc2n intn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* the ring phases are timed to a fraction of a level over 75 ns: the vco bench's tolerance
-.options klu
+* each window's advance is timed to a hundredth of a level: at the configuration's reltol of 1e-3 the
+* tap crossings moved by up to 0.2 level from window to window
+.options reltol=1e-4
 .tran 50p {t_stop}
 .save v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) i(Vdd_core)
 

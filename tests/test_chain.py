@@ -517,3 +517,16 @@ def test_project_includes_are_inlined(tmp_path, monkeypatch):
     assert chain.inline("V1 a 0 1\n.include $ROOT/benches/outer.inc\n") == "V1 a 0 1\nR1 a b 1k\n\nR2 b 0 2k\n"
     with pytest.raises(chain.ChainError, match="missing.inc"):
         chain.inline(".include $ROOT/benches/missing.inc\n")
+
+
+def test_window_scatter_known_answer(tmp_path):
+    # a window advance 0.2 level off, alternating in sign, on an otherwise quadratic curve
+    vint = np.linspace(-0.03, 0.03, 7)
+    offset = 0.2 * np.array([1, -1, 1, -1, 1, -1, 1]) / (chain.LEVELS * chain.T_WINDOW)
+    write_window_run(tmp_path, 189e6 + 330e6 * vint + offset, 189e6 - 330e6 * vint, 33.1e6, 33.1e6, vint)
+    figures = chain.window_figures(tmp_path)
+    residue = 0.2 * np.array([1, -1, 1, -1, 1, -1, 1], dtype=float)
+    residue -= np.polyval(np.polyfit(vint, residue, 2), vint)
+    assert figures["scatter"] == pytest.approx(np.sqrt(np.sum(residue ** 2) / 4), rel=0.02)
+    write_window_run(tmp_path, 189e6 + 330e6 * vint, 189e6 - 330e6 * vint, 33.1e6, 33.1e6, vint)
+    assert chain.window_figures(tmp_path)["scatter"] < 0.005

@@ -482,6 +482,11 @@ def window_figures(folder):
     result["vint"] = np.array([np.mean(vint[(time >= at) & (time <= at + T_WINDOW)]) for at in windows])
     if np.any(np.diff(result["vint"]) <= 0):
         raise ChainError("Vint does not rise from level to level")
+
+    # each window's advance of ring p less ring n about a quadratic in Vint, in levels
+    difference = LEVELS * T_WINDOW * (result["f_p"] - result["f_n"])
+    residue = difference - np.polyval(np.polyfit(result["vint"], difference, 2), result["vint"])
+    result["scatter"] = float(np.sqrt(np.sum(residue ** 2) / (levels - 3))) if levels > 3 else 0.0
     return result
 
 

@@ -60,6 +60,9 @@ def amplitude_plot(all_params):
     for corner, params in all_params.items():
         converter, gain = calibrated(params)
         values = [model.sndr(converter, gain, amplitude=10 ** (level / 20)) for level in AMPLITUDES_DB]
+        best = int(np.argmax(values))
+        print(f"sndr {corner}: {values[AMPLITUDES_DB.tolist().index(-3.0)]:.2f} dB at -3 dBFS, "
+              f"peak {values[best]:.2f} dB at {AMPLITUDES_DB[best]:.0f} dBFS")
         axes.plot(AMPLITUDES_DB, values, marker=".", label=corner)
     axes.axhline(64, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input amplitude (dBFS)")
@@ -79,12 +82,31 @@ def tuning_plot(all_params):
         axes.plot(vint, np.array(params.f_n) / 1e6, marker="x", color=line.get_color(), linestyle=":",
                   label=f"{corner} ring n")
     axes.set_xlabel("differential Vint (mV)")
-    axes.set_ylabel("ring frequency in the window (MHz)")
-    axes.set_title("VCO tuning curves (schematic, vco deck of the model bench)", fontsize=9)
+    axes.set_ylabel("frequency over the 75 ns window (MHz)")
+    axes.set_title("Effective window frequency of each ring (schematic, window deck of the model bench)", fontsize=9)
     axes.legend(fontsize=7, ncol=3)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "vco_tuning.png", dpi=110)
+
+
+def dc_sweep(all_params):
+    """Linear input range: no over-range flag and within 0.2 % FS of the line fitted over +/-0.5 FS."""
+    inputs = np.round(np.arange(-1.05, 1.0501, 0.01), 4)
+    for corner, params in all_params.items():
+        converter, gain = calibrated(params)
+        means, flags = model.dc_transfer(converter, gain, inputs)
+        core = np.abs(inputs) <= 0.5
+        slope, offset = np.polyfit(inputs[core], means[core], 1)
+        good = (flags == 0) & (np.abs(means - (slope * inputs + offset)) < 0.002)
+        low = high = int(np.argmin(np.abs(inputs)))
+        while low > 0 and good[low - 1]:
+            low -= 1
+        while high < len(inputs) - 1 and good[high + 1]:
+            high += 1
+        print(f"dc {corner}: monotonic {bool(np.all(np.diff(means) >= 0))}, gain {slope:.5f}, "
+              f"offset {100 * offset:.3f} % FS, linear {inputs[low]:+.2f} to {inputs[high]:+.2f} FS, "
+              f"flagged at -1.05 and +1.05 FS: {bool(flags[0] > 0)}, {bool(flags[-1] > 0)}")
 
 
 def main(argv=None):
@@ -97,6 +119,7 @@ def main(argv=None):
     print(f"spectrum at {args.worst}: SNDR {sndr:.2f} dB")
     amplitude_plot(all_params)
     tuning_plot(all_params)
+    dc_sweep(all_params)
     return 0
 
 

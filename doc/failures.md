@@ -241,3 +241,43 @@ block at each corner alone, kit RC rules), 2026-12-20, unless a line names the f
   tree 0.51 mW and the flip-flops' clock pins most of the 0.60 mW of sequential power, at 80 MHz into
   174 flip-flops. Data switching is 75 uW. Not fixed in the flow: most registers load once a
   conversion and could sit behind clock gates in the RTL.
+
+## Model bench: gain against the chain
+
+Figures from `signoff sim signoff/vco_mash.toml model --corner CORNER` runs, 2026-12-20; the model
+is vcomash/model.py with parameters from that run's own decks, and G_t comes from the chain deck.
+
+- **kT/C of charge sharing counted as a tie to a source.** The first model added kT/(C1 + C2) to Vint
+  after ns1, and kT/(Ctop + C1) after ns0, which gave 66.7 dB at ff_hot with the other noise off, 3 dB
+  under the plan's budget. Cause: two floating plates that share charge keep their total charge, so
+  only the loop between them takes kT Cseries. Fix: kT Cseries / C^2 on each plate; kT/C stays on the
+  sampled top plate and on C1 at its reset.
+- **Readout error not white with noiseless rings.** With ideal blocks the in-band noise came out 1.6
+  to 2.4 dB over the textbook second-order figure, depending on the noise seed. Cause: two noiseless
+  rings floored to a level repeat their fractions with the signal, so the readout error has in-band
+  tones. It is not a fault of the circuit, whose rings have jitter; the model test keeps 0.03 level
+  of ring noise a conversion and then agrees within 1 dB.
+- **Gain estimate and agreement off at ss_cold and ff_hot (three attempts).** The gain_estimate row
+  asks for G from 5000 zero-input conversions within 3 % of the transistor chain's G_t.
+  - Attempt 1: K from the vco deck's tuning curve, the window held on. G_t came out 3.5 % (ss_cold)
+    and 4.2 % (ff_hot) under K (1 - p) s: gain_estimate 6.72 % and 5.98 %, gain_agreement 5.52 % and
+    5.86 %, against 0.25 % and 0.19 % at tt.
+  - Attempt 2: K from a window deck that runs the gm stage and rings with the logic's 75 ns window
+    at seven Vint levels, so the window's opening and closing are in each ring's advance (configuration
+    reltol 1e-3): gain_estimate 5.96 % and 3.01 %, gain_agreement 5.12 % and 3.52 %.
+  - Attempt 3: the window deck at reltol 1e-4, its scatter about the fitted curve taken into the
+    model as VCO-stage noise: gain_estimate 3.34 % and 3.93 %, gain_agreement 4.18 % and 3.80 %; at
+    tt 1.10 % and 0.31 %.
+  - Cause, as far as the runs show: each window's advance departs from a smooth curve in Vint by 0.14
+    to 0.22 level rms in the window deck and 0.02 to 0.30 level in the chain, the same at reltol 1e-5
+    (0.13 to 0.22 level), so it comes from the circuit: the ring's phase at the window's opening
+    sets part of each advance. The chain fits G_t over three windows, which leaves G_t about 1.5 % to
+    4 % uncertain, and the window deck's K differs from the chain's by +3.7 % (ss_cold), +2.2 %
+    (ff_hot) and -1.2 % (tt). A G_t held to 1 % would take about four times the chain's windows, some
+    12 more core-minutes a corner, which CI's budget does not have.
+  - The gain_estimate row stays open at ss_cold and ff_hot with its best figures, 3.34 % (attempt 3)
+    and 3.01 % (attempt 2); gain_agreement is met at every corner in attempt 3.
+- **The window scatter costs SNDR.** Taken as noise, the 0.20 level rms of the window deck at ff_hot
+  brings the model from 68.2 to 64.4 dB there (70.1 to 68.5 dB at tt). Not fixed: a ring that starts
+  its window at a defined phase, or a gm stage whose tail stays on at a low current through the idle
+  so that the ring supply does not slew at the window's edges, would be the places to look.

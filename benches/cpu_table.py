@@ -1,4 +1,6 @@
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +21,28 @@ def run_seconds(log):
         raise CpuError(str(error)) from None
 
 
+def command_minutes(log):
+    """CPU a command bench prints of its own runs (`cpu_NAME_s = seconds`, `cpu_core_min = minutes`),
+    in core-minutes, or None when it prints none."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise CpuError(f"{log}: {error.strerror}") from None
+    found = re.findall(r"^(cpu_(?:\w+_s|core_min)) = (\S+)", text, re.M)
+    if not found:
+        return None
+    minutes = 0.0
+    for name, value in found:
+        try:
+            number = float(value)
+        except ValueError:
+            raise CpuError(f"{log}: {name} = {value} is not a number") from None
+        if not math.isfinite(number) or number < 0:
+            raise CpuError(f"{log}: {name} = {value}")
+        minutes += number if name == "cpu_core_min" else number / 60
+    return minutes
+
+
 def bench_table(folder):
     """Runs, total and largest run in core-minutes for each bench under FOLDER/spec."""
     benches = sorted(path for path in (Path(folder) / "spec").glob("*") if path.is_dir())
@@ -28,17 +52,20 @@ def bench_table(folder):
     for bench in benches:
         logs = sorted(bench.glob("*/run.log"))
         if not logs:
-            if sorted(bench.glob("*/command.log")):
-                table[bench.name] = None        # a command bench: its time is not ngspice's alone
-                continue
-            raise CpuError(f"{bench}: no run logs")
+            commands = sorted(bench.glob("*/command.log"))
+            if not commands:
+                raise CpuError(f"{bench}: no run logs")
+            minutes = [command_minutes(log) for log in commands]
+            # a command bench that prints no CPU of its own runs is timed only in CI's total
+            table[bench.name] = None if None in minutes else (len(minutes), sum(minutes), max(minutes))
+            continue
         minutes = [run_seconds(log) / 60 for log in logs]
         table[bench.name] = (len(minutes), sum(minutes), max(minutes))
     return table
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Core-minutes of each bench of a signoff run, from ngspice's logs.")
+    parser = argparse.ArgumentParser(description="Core-minutes of each bench of a signoff run, from ngspice's logs and the CPU that command benches print.")
     parser.add_argument("folders", nargs="+", help="signoff output folders, e.g. build/signoff/vco_mash")
     args = parser.parse_args(argv)
     total = 0.0
@@ -54,7 +81,7 @@ def main(argv=None):
     except CpuError as error:
         print(f"cpu_table: {error}", file=sys.stderr)
         return 1
-    print(f"ngspice total: {total:.1f} core-min")
+    print(f"total of the timed benches: {total:.1f} core-min")
     return 0
 
 

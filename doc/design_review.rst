@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below was shown with a failing case; the plan was fixed and no requirement was eased.
 A second review of the plan added R2-1 and R2-2, and a review of the first cut added R3-1 to R3-7.
-The last column names the test or run that covers each finding, or the part of the work that will
-cover it where that part is not built yet.
+The last column names the test or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +26,7 @@ cover it where that part is not built yet.
        cost of 3 of the 20 levels of range.
      - adc bench: dsar and dvco ranges, the share of dsar codes at the upper value and the mean
        dvco at zero input (R3-1); tests/rtl/tb_phases.sv checks that bt follows smp; the model's
-       sndr row once the model is built. The transistor runs also showed that btp must step after
+       sndr row, met at every corner (model bench). The transistor runs also showed that btp must step after
        the sampling switches open (Design failures, "Termination unit timing").
    * - DR2
      - The top-plate parasitic attenuates DAC steps but not the input: 15 fF gives 1.17 % FS at
@@ -41,15 +40,18 @@ cover it where that part is not built yet.
        SNDR falls to 45 dB while the transfer rows still pass.
      - serious
      - gm pair cross-coupled (intn drives ring p); K is taken with its sign from the vco bench.
-     - vco bench prints K with its sign; the swapped-output fault comes with the model (pending).
+     - vco bench prints K with its sign; the planted fault gm_outputs_swapped fails the sndr_typical
+       row (model bench); tests/test_model.py holds a K of the wrong sign and a K twice too large
+       against the rows.
    * - DR4
      - At zero input d_sar is a period-2 cycle, so the readout error is deterministic and the gain
        estimate errs by -3.2 to +8.5 %.
      - serious
      - ph_clk on an LFSR-chosen idle cycle whitens the readout; the known readout variance is removed
        in the calibration.
-     - tests/rtl/tb_slots.sv (slot use over a whole LFSR period); the gain_estimate row and a model
-       test over ring-phase draws come with the model (pending).
+     - tests/rtl/tb_slots.sv (slot use over a whole LFSR period); tests/test_model.py calibrates over
+       200 ring-phase draws (every one within 3 %); the gain_estimate row, met at tt and open at
+       ss_cold and ff_hot (signoff/pending).
    * - DR5
      - The tuning gain of a 100 MHz ring with gm/Id 5 reaches only K = 375/V; the quantization line of
        the budget was half its two-ring value.
@@ -61,20 +63,24 @@ cover it where that part is not built yet.
        stage alone limits SNDR to 52.7 dB.
      - serious
      - A 2-bit cycle count per ring (40 states, +/-20 levels), unwrapped around a running mean.
-     - tests/rtl/tb_decode.sv (all 40 states); adc bench dvco range; model sndr with offsets (pending).
+     - tests/rtl/tb_decode.sv (all 40 states); adc bench dvco range; the model's sndr row with
+       fixed-seed gm-pair, comparator and ring offsets.
    * - DR7
      - Above 0.975 FS the SAR saturates, Vint climbs and d_vco wraps: non-monotonic codes.
      - serious
      - The count absorbs the residue just past the SAR range; y is clamped and flagged (ovr) at
        over-range; the datasheet states the linear input range.
-     - tests/rtl/tb_mean.sv (over-range flag); model DC sweep to +/-1.05 FS (pending).
+     - tests/rtl/tb_mean.sv (over-range flag); tests/rtl/tb_logic.sv against its reference model;
+       tests/test_model.py sweeps DC to +/-1.05 FS (monotonic, flagged at both ends); the datasheet
+       states the linear range from the same sweep (-0.97 to +0.98 FS at tt).
    * - DR8
      - C1 and C2 near 0 V at power-up make the integration pair's gain 12-22 and the loop unstable for
        the first conversions.
      - serious
      - C1 reset to vcm each conversion, C2 reset to vcm while rst_n is low, valid low for two
        conversions.
-     - adc bench starts from rst_n with no .ic; tests/rtl/tb_reset.sv.
+     - adc bench starts from rst_n with no .ic; tests/rtl/tb_reset.sv; the logic_reset row (reset
+       asserted in every cycle and both clock phases).
    * - DR9
      - pfet_01v8 has |Vt| of 0.95 to 1.1 V, so a regular PMOS pair at 0.6 V common mode needs 1.9 to
        2.2 V.
@@ -87,7 +93,8 @@ cover it where that part is not built yet.
      - serious
      - Budget at cap low; p landed within 0.005 and estimated in the calibration; DAC line as the
        90th percentile; the model's seed fixed before its first result.
-     - ntf_zero row (8 mismatch samples a corner); sndr at ff_hot once the model is built.
+     - ntf_zero row (8 mismatch samples a corner); the sndr row at ff_hot (64.4 dB, model); the
+       model bench prints the p and alpha it uses.
    * - DR11
      - The CPU estimate counted only the adc runs; the whole run is 157 core-minutes.
      - minor
@@ -116,20 +123,21 @@ cover it where that part is not built yet.
      - serious
      - The plan states the as-built behaviour (DR1 corrected); the model steps the SAR as built and
        is checked against the adc bench's zero-input pattern.
-     - adc bench prints dsar_upper_share and dvco_mean at every corner; the model test against that
-       pattern and the gain_estimate row come with the model (pending).
+     - adc bench prints dsar_upper_share and dvco_mean at every corner; tests/test_model.py holds the
+       model's zero-input pattern to those figures at each corner; the gain_estimate row.
    * - R3-2
      - A joint fit of p and G returns p from 0.77 to 1.00, and G up to 19 % off.
      - serious
      - Only G is estimated; p is taken from the corner's ntf run on the extracted array.
-     - ntf bench prints the zero on the extracted array at every corner; the model's sndr and
-       gain_estimate rows (pending).
+     - ntf bench prints the zero on the extracted array at every corner; the model bench takes p
+       from its own ntf run; the sndr and gain_estimate rows.
    * - R3-3
      - Subtracting only the readout variance biases the gain estimate by +3.3 % at tt and +5.5 % at
        ff_hot once the rings' thermal noise is present.
      - serious
      - A second short record with ns0 held off measures the VCO stage's own variance.
-     - gain_estimate row at every corner (pending, with the model).
+     - gain_estimate row at every corner (met at tt, open at ss_cold and ff_hot for another cause:
+       the chain's window scatter); tests/test_model.py shows the bias without the ns0-off record.
    * - R3-4
      - The first cut's CI used about 275 core-minutes with the later parts still to come, so a
        2-core machine would pass CI's 120-minute stop.
@@ -145,7 +153,9 @@ cover it where that part is not built yet.
      - serious
      - The .noise deck uses the sparse solver; the G_t chain holds Vint to 0.05 mV, shown by one
        tighter rerun.
-     - model bench and the gain_agreement row (pending, with the model).
+     - model bench: the comparator's .noise deck uses the sparse solver; the chain at reltol 1e-4 and
+       its rerun at 1e-5 give G_t 76.81 and 76.93 at tt (note "Model chain"); gain_agreement row, met
+       at every corner.
    * - R3-6
      - The capm spacing puts the four single units 2.4 um off centre, so a 0.01 % weight-shift test
        fails by design.

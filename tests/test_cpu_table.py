@@ -39,4 +39,18 @@ def test_garbled_missing_and_empty_fail(tmp_path):
 
 def test_total_printed(capsys):
     assert cpu_table.main([str(CASES / "cpu_run")]) == 0
-    assert "ngspice total: 6.0 core-min" in capsys.readouterr().out
+    assert "total of the timed benches: 6.0 core-min" in capsys.readouterr().out
+
+
+def test_command_benches_sum_the_cpu_they_print():
+    table = cpu_table.bench_table(CASES / "cpu_command")
+    assert table["model"] == (2, pytest.approx(723.0 / 60), pytest.approx(420.0 / 60))
+    assert table["flow"] == (1, pytest.approx(9.9), pytest.approx(9.9))
+
+
+def test_command_bench_cpu_garbled_fails(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("cpu_chain_s = nan\n")
+    with pytest.raises(cpu_table.CpuError):
+        cpu_table.bench_table(tmp_path)

@@ -8,14 +8,13 @@ corner's alpha and p.
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from vcomash import combine, design, model, spectrum  # noqa: E402
+from vcomash import chain, combine, design, model, spectrum  # noqa: E402
 
 KEYS = ("fin_hz", "amplitude_fs", "t_fall1", "t_fall2", "t_fall3")
 RECORDED = 128                  # conversions compared, the last ones of the run
@@ -27,21 +26,10 @@ class CompareError(ValueError):
 
 
 def read_sine(path):
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise CompareError(f"{path}:{number}: expected `name value`")
-        try:
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise CompareError(f"{path}:{number}: {fields[1]} is not a number") from None
-    missing = [key for key in KEYS if key not in values or not math.isfinite(values[key])]
-    if missing:
-        raise CompareError(f"{path}: no {', '.join(missing)}")
-    return values
+    try:
+        return chain.read_points(path, KEYS)
+    except chain.ChainError as error:
+        raise CompareError(str(error)) from None
 
 
 def sampling_instants(sine, count):

@@ -21,30 +21,43 @@ y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 
 ## Results
 
-Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit 2a1169a,
-2026-12-20; a run on commit a1dc2fe, with the same circuits and benches, gave every figure the same),
-unless its line names another run. The source column says what was simulated:
-"schematic" is every block as transistors from the kit with estimated wire loads; "extracted array"
-is the same with the drawn capacitor array as Magic extracts it (capacitance only) in place of its
-schematic, which signoff still labels "on the schematic" because the other blocks are not drawn;
-"extracted" is the drawn array alone. Nothing here comes from a model, because the model is not
-built yet.
+Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit
+CI_COMMIT, 2026-12-20), unless its line names another run. The source column says what was
+simulated: "schematic" is every block as transistors from the kit with estimated wire loads;
+"extracted array" is the same with the drawn capacitor array as Magic extracts it (capacitance only)
+in place of its schematic, which signoff still labels "on the schematic" because the other blocks
+are not drawn; "extracted" is the drawn array alone; "model" is the numpy model with its parameters
+from the model bench's transistor runs at the same corner; "logic" and "routed logic" are the RTL in
+Icarus and the stock flow's routed block. The datasheet (doc/datasheet.md) gives the same figures
+with their plots.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
+| sndr: -3 dBFS sine, 250 kHz, after calibration | >= 64 dB | 68.5 dB | 66.9 dB | 64.4 dB | model | met (70 dB stretch missed) |
+| sndr_typical (project row, carries the gm-output fault) | >= 64 dB | 68.5 dB | | | model | met |
+| gain_estimate: G from 5000 zero-input conversions against G_t | <= 3 % | 1.10 % | 3.34 % | 3.93 % | model, G_t on the extracted array | open at ss_cold and ff_hot (signoff/pending) |
+| gain_agreement: K (1 - p) s against G_t | <= 5 % | 0.31 % | 4.18 % | 3.80 % | model, G_t on the extracted array | met |
 | transfer_typical: combined-code error at -0.5, 0, +0.5 FS, before trim | <= 1 % FS | 0.214 % | | | extracted array | met |
 | transfer: the same at every corner | <= 1 % FS | 0.214 % | 0.161 % | 0.421 % | extracted array | met |
 | power from vdd and vref (tt, 1.8 V, 27 C) | <= 500 uW | 164.6 uW | | | extracted array | met (also the 300 uW stretch) |
 | comparator_delay at 1 mV, worst polarity | <= 4 ns | 1.22 ns | 2.36 ns | 0.89 ns | schematic | met |
 | vco_nonlinearity over +/-30 mV | <= 1 % | 0.089 % | 0.113 % | 0.089 % | schematic | met |
 | ntf_zero, 8 fixed-seed mismatch samples a corner | 0.78-0.82 | 0.7997-0.8012 | 0.7995-0.8004 | 0.7992-0.8021 | extracted array | met |
+| logic_bench: the logic against its reference model (2585 results) and the reset test | 0 failed checks | 0 | | | logic | met |
+| logic_reset: output bits unknown on any clock edge of 49 resets | 0 | 0 | | | logic | met |
+| flow_violations, flow_setup_slack, flow_hold_slack: worst of the slow and fast Liberty corners, 5 % derate | 0, >= 0 ns, >= 0 ns | FLOW_FIGURES | | | routed logic | met |
 | vco_idle_margin: idle ring's high level less the buffers' trip point (project row) | >= 68.6 mV | | | 103.9 mV | schematic | met |
 | vco_idle_margin_low_supply: the same at 1.62 V (project row) | >= 75.8 mV | | | 127.3 mV | schematic | met |
 | review_stale_count, review_mean_lock (project rows, logic in Icarus) | 0 failed checks | 0, 0 | | | logic | met |
-| sndr, gain_estimate, gain_agreement | model rows | | | | | pending: the model is not built |
-| logic_bench: the logic against its reference model (2585 results) and the reset test (49 resets) | 0 failed checks | 0 | | | logic | met in `signoff sim ... logic --corner tt`, not yet in a CI run |
-| logic_reset: output bits unknown on any clock edge of the reset test | 0 | 0 | | | logic | met in the same run |
-| flow_violations, flow_setup_slack, flow_hold_slack: routed logic, worst of the slow and fast Liberty corners with a 5 % derate | 0, >= 0 ns, >= 0 ns | 0, +0.23 ns, +0.10 ns | | | routed logic (`signoff sim ... flow`, 2026-12-20) | met |
+
+The gain_estimate row is the only one open. G_t, the transistor chain's gain, is a fit over three
+75 ns windows, and each window's phase advance departs from a smooth curve by 0.14 to 0.30 level,
+set by the ring's phase at the window's opening. That leaves G_t 1.5 to 4 % uncertain at ss_cold and
+ff_hot. Three attempts are recorded in the design failures ("Model bench: gain against the chain").
+
+The planted faults are caught in the same run: the comparator's latch wired to the wrong side
+(comparator_delay), the gm stage's outputs swapped (sndr_typical: 43.7 dB, K = -486), dummy top
+plates left floating (LVS of the array) and the logic's count copies swapped (logic_bench).
 
 The array's own configuration, signoff/cap_array.toml, ends in SIGNOFF PASS in the same CI run: no
 errors in KLayout's or Magic's DRC, a netgen LVS match, and its planted fault (dummy top plates left
@@ -91,11 +104,19 @@ For the record, from the same CI run:
 - vco bench (schematic): K = +492 levels/V at tt, +499 at ss_cold and +378 at ff_hot (+315 at ff_hot
   and 1.62 V); window centre 189 MHz and idle 33 MHz at tt; no counter errors. The comparator's
   integration-pair gain g is 5.04 at tt, 4.78 at ss_cold and 5.10 at ff_hot.
-- sampler bench (schematic, `signoff sim`, 2026-12-20, not in that CI run): the logic's ph_clk pin to a
-  phase sampler's output through its ctrl_driver, 1.33 ns at ss_cold, 0.75 ns at tt and 0.54 ns at
-  ff_hot. It sets the logic's input budget for the sampled phases.
-- The comparator noise (1.6 mV rms at tt, 2.35 mV at ff_hot) is an estimate from a .noise run made
-  while sizing, which is not kept as a bench; it is not a transient figure.
+- sampler bench (schematic): the logic's ph_clk pin to a phase sampler's output through its
+  ctrl_driver, 1.33 ns at ss_cold, 0.75 ns at tt and 0.54 ns at ff_hot. It sets the logic's input
+  budget for the sampled phases.
+- Model bench (its own transistor runs at each corner): K from the window deck +486, +500 and +370
+  levels/V at tt, ss_cold and ff_hot (the chain's fit +492, +482, +362); each window's advance
+  scatters about the fitted curve by 0.14, 0.22 and 0.20 level rms (schematic), which the model takes
+  as VCO-stage noise; G_t 76.8, 75.5 and 56.3 levels/V (chain deck, extracted array); p 0.7997,
+  0.8004 and 0.7988 and alpha 0.9828, 0.9850 and 0.9798 from its ntf run; g 5.03, 4.78 and 5.09.
+  Estimates: comparator noise 1.33, 0.86 and 1.84 mV rms (.noise weighted by the integration time),
+  gm-stage noise 95, 83 and 115 uV rms over a window, ring jitter 0.05 to 0.06 level a conversion,
+  gm-pair and comparator offsets 10.9 and 15.0 mV sigma from the kit's threshold coefficient (fixed
+  seed). The model's DC sweep is monotonic to +/-1.05 FS and flags over-range at both ends; its
+  linear range is -0.97 to +0.98 FS at tt.
 
 The crossed corners (ff at 1.62 V, ss at 1.98 V, passives crossed against transistors, sf and fs)
 were run once outside CI; the note "Crossed corners" in doc/ holds every figure. Nothing failed there. The
@@ -157,10 +178,16 @@ Checks that were reduced, with their reason:
 | `make test` | what CI runs: the project's own tests (pytest, Icarus), `signoff run` on every configuration in signoff/, then prints signoff/pending and each bench's core-minutes |
 
 Both work on a fresh machine of this kind; `.ci/run` installs what is missing and calls `make test`.
-Records too long for CI are make targets whose results are kept in the note "Crossed corners":
-`make -j2 crossed` (comparator, vco and ntf at seven crossed corners), `make -j2 crossed_adc` (the
-whole converter at the worst crossing) and `make -j2 vco_loaded` (the vco bench with the real phase
-samplers).
+Records too long for CI are make targets whose results are kept in the notes of doc/:
+
+| command | record |
+|---|---|
+| `make -j2 crossed`, `make -j2 crossed_adc`, `make -j2 vco_loaded` | comparator, vco and ntf at seven crossed corners, the whole converter at the worst crossing, the vco bench with the real samplers ("Crossed corners") |
+| `make chain`, `make chain_tight` | the model bench's chain, comparator and gm-noise decks at the three corners, and the chain at reltol 1e-5 ("Model chain") |
+| `make sine` | the whole converter on transistors and the model on one coherent -3 dBFS sine at tt, about an hour of one core (datasheet, "The model against the transistors") |
+| `make datasheet` | the datasheet's plots from the model bench's parameter files of the last `make test` |
+
+`make sine` and `make datasheet` draw with matplotlib, which they need beside the packages below.
 
 The project needs `signoff` (the sign-off command on PATH), ngspice 45 with XSPICE d_cosim, Icarus
 Verilog 13, Magic, netgen and KLayout for the drawn array, OpenROAD, Yosys and OpenROAD-flow-scripts
@@ -177,11 +204,11 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | rtl/ | conversion logic (SystemVerilog) and its d_cosim wrapper |
 | flow/ | the logic's stock-flow configuration, constraints, post-tree repair, OpenSTA script, activity testbench and the script that runs them |
 | benches/ | ngspice decks, one a row of the specification, their post-processing, and the crossed-corner configuration |
-| vcomash/ | Python product code: design constants, code combination, frequency and linearity measurement |
+| vcomash/ | Python product code: design constants, code combination, frequency and linearity measurement, the model (`model.py`), its spectrum measurement and the model bench's transistor runs (`chain.py`) |
 | sizing/ | gm/Id, current-density, gain and inverter-delay tables from ngspice, and their generator |
 | signoff/ | the locked limits, the converter's and the array's configurations, and the pending list |
 | tests/ | pytest and Icarus tests; self-written inputs in tests/cases/; planted faults in tests/faults/ |
-| doc/ | design review table, design failures, crossed corners, the logic's flow note, the pictures of the array and the routed logic and their scripts |
+| doc/ | the datasheet and its plots, design review table, design failures, crossed corners, the model chain and the logic's flow notes, the pictures of the array and the routed logic and their scripts |
 
 ![drawn capacitor array](doc/cap_array.png)
 

@@ -94,7 +94,8 @@ adac [lsmp lc1r lc2r lns0 lns1 lcmp len lph lbt ld4 ld3 ld2 ld1 ld0]
 * reset, two conversions before the first valid code, four settling and 128 recorded, one spare
 .tran 200p 27.6u
 .save v(smp)
-.csparam fin_hz={fin}
+.csparam cycles_n={cycles}
+.csparam conversions_n={conversions}
 .csparam half_vdd={vdd/2}
 .csparam amplitude_fs={amplitude}
 
@@ -104,7 +105,9 @@ rusage time
 meas tran t_fall1 when v(smp)=$&half_vdd fall=1
 meas tran t_fall2 when v(smp)=$&half_vdd fall=2
 meas tran t_fall3 when v(smp)=$&half_vdd fall=3
-echo "fin_hz $&fin_hz" > sine.txt
+* the frequency goes out as its two integers: echo keeps six digits
+echo "cycles $&cycles_n" > sine.txt
+echo "conversions $&conversions_n" >> sine.txt
 echo "amplitude_fs $&amplitude_fs" >> sine.txt
 echo "t_fall1 $&t_fall1" >> sine.txt
 echo "t_fall2 $&t_fall2" >> sine.txt

@@ -8,6 +8,7 @@ corner's alpha and p.
 """
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -16,7 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from vcomash import chain, combine, design, model, spectrum  # noqa: E402
 
-KEYS = ("fin_hz", "amplitude_fs", "t_fall1", "t_fall2", "t_fall3")
+KEYS = ("cycles", "conversions", "amplitude_fs", "t_fall1", "t_fall2", "t_fall3")
 RECORDED = 128                  # conversions compared, the last ones of the run
 OFFSETS = range(0, 7)           # model conversion of transistor row 0, candidates
 
@@ -26,10 +27,15 @@ class CompareError(ValueError):
 
 
 def read_sine(path):
+    """The deck's sine: its frequency from whole periods over whole conversions."""
     try:
-        return chain.read_points(path, KEYS)
+        values = chain.read_points(path, KEYS)
     except chain.ChainError as error:
         raise CompareError(str(error)) from None
+    if values["conversions"] < 1 or values["cycles"] < 1:
+        raise CompareError(f"{path}: {values['cycles']:g} periods in {values['conversions']:g} conversions")
+    values["fin_hz"] = values["cycles"] * design.F_S / values["conversions"]
+    return values
 
 
 def sampling_instants(sine, count):
@@ -67,9 +73,14 @@ def compare(rows, sine, params, plot=None):
     count = len(rows) + max(OFFSETS) + 1
     vin = sine["amplitude_fs"] * design.FULL_SCALE * np.sin(2 * np.pi * sine["fin_hz"] * sampling_instants(sine, count))
 
+    # the transistor run has no mismatch and, as every transient, no noise: the model is compared
+    # code by code as the same converter, and its spectrum with its noise and fixed-seed mismatch
     converter = model.Converter(params, seed=1)
     gain, _ = model.calibrate(converter, phase_seed=1)
-    record = converter.run(vin)
+    nominal = model.Converter(dataclasses.replace(params, unit_sigma=0.0, cmp_offset_sigma=0.0,
+                                                  pair_offset_sigma=0.0, ring_sigma=0.0))
+    record = nominal.run(vin, quiet=True)
+    noisy = converter.run(vin)
     dsar = np.array([row.dsar for row in rows])
     dvco = np.array([row.dvco for row in rows])
     offset, scores = align(dsar, record.dsar)
@@ -79,6 +90,7 @@ def compare(rows, sine, params, plot=None):
     transistor_record = model.Record(dsar, dvco, np.zeros(len(rows), bool), np.zeros(len(rows)), np.zeros(len(rows)))
     y_t = model.combine(transistor_record, params.alpha, params.p, gain)[window.start - 1:window.stop - 1]
     y_m = model.combine(record, params.alpha, params.p, gain)[modelled.start - 1:modelled.stop - 1]
+    y_noisy = model.combine(noisy, params.alpha, params.p, gain)[modelled.start - 1:modelled.stop - 1]
     x = vin[modelled]
 
     result = {
@@ -90,6 +102,7 @@ def compare(rows, sine, params, plot=None):
         "y_rms_error_model_pct_fs": float(100 * np.sqrt(np.mean((y_m - x) ** 2)) / design.FULL_SCALE),
         "sndr_transistor_db": spectrum.sndr_db(y_t, cycles, design.F_S, model.BANDWIDTH),
         "sndr_model_db": spectrum.sndr_db(y_m, cycles, design.F_S, model.BANDWIDTH),
+        "sndr_model_with_noise_db": spectrum.sndr_db(y_noisy, cycles, design.F_S, model.BANDWIDTH),
         "gain_estimate": gain,
     }
     if plot:

@@ -1,3 +1,4 @@
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -15,15 +16,17 @@ CONVERSIONS = 136
 
 
 def sine_values(cycles=3):
-    return {"fin_hz": cycles * design.F_S / 128, "amplitude_fs": 10 ** (-3 / 20), "t_fall1": 0.21e-6,
-            "t_fall2": 0.4312e-6, "t_fall3": 0.6312e-6}
+    return {"cycles": cycles, "conversions": 128, "fin_hz": cycles * design.F_S / 128,
+            "amplitude_fs": 10 ** (-3 / 20), "t_fall1": 0.21e-6, "t_fall2": 0.4312e-6, "t_fall3": 0.6312e-6}
 
 
 def synthetic_rows(params, sine, first):
-    """Rows as the logic logs them, made by the model itself from conversion FIRST on."""
+    """Rows as the logic logs them, made by the model itself, noiseless and without mismatch as a
+    transient of the transistors is, from conversion FIRST on."""
     instants = sine_compare.sampling_instants(sine, CONVERSIONS + first)
     vin = sine["amplitude_fs"] * design.FULL_SCALE * np.sin(2 * np.pi * sine["fin_hz"] * instants)
-    record = model.Converter(params, seed=1).run(vin)
+    quiet = dataclasses.replace(params, unit_sigma=0.0, cmp_offset_sigma=0.0, pair_offset_sigma=0.0, ring_sigma=0.0)
+    record = model.Converter(quiet).run(vin, quiet=True)
     return [combine.Row(n, int(record.dsar[first + n]), int(record.dvco[first + n]), 0) for n in range(CONVERSIONS)]
 
 
@@ -36,6 +39,7 @@ def test_the_model_against_itself_agrees_exactly():
     assert result["dvco_rms_difference_levels"] == 0.0
     assert result["y_rms_difference_pct_fs"] == 0.0
     assert result["sndr_transistor_db"] == result["sndr_model_db"] > 50
+    assert result["sndr_model_with_noise_db"] < result["sndr_model_db"]
 
 
 def test_a_code_one_level_off_shows():
@@ -71,7 +75,16 @@ def test_a_short_record_fails():
         sine_compare.compare(rows, sine, params)
 
 
-@pytest.mark.parametrize("text", ["fin_hz 1e5\n", "fin_hz 1e5\namplitude_fs x\n", "fin_hz\n"])
+GOOD = "cycles 3\nconversions 128\namplitude_fs 0.7079\nt_fall1 2.2e-07\nt_fall2 2.6e-07\nt_fall3 4.6e-07\n"
+
+
+def test_the_sine_file_gives_its_frequency(tmp_path):
+    (tmp_path / "sine.txt").write_text(GOOD)
+    assert sine_compare.read_sine(tmp_path / "sine.txt")["fin_hz"] == 117187.5
+
+
+@pytest.mark.parametrize("text", [GOOD.replace("cycles 3", "cycles x"), GOOD.replace("conversions 128\n", ""),
+                                  GOOD.replace("cycles 3", "cycles 0"), "cycles\n"])
 def test_a_garbled_sine_file_fails(tmp_path, text):
     (tmp_path / "sine.txt").write_text(text)
     with pytest.raises(sine_compare.CompareError):

@@ -215,11 +215,12 @@ class Converter:
         self.kt_share = 2 * kt * top_p / (params.c1 * (top_p + params.c1))
         self.kt_dump = 2 * kt * params.c1 / (params.c2 * (params.c1 + params.c2))
 
-    def run(self, vin, seed=2, ns0=True, phase_seed=None):
+    def run(self, vin, seed=2, ns0=True, phase_seed=None, quiet=False):
         """Convert the differential inputs vin (V), one a conversion, from reset.
 
         seed draws the noise; phase_seed, if given, draws the rings' phases at the start, so that
         calibration runs can vary the readout pattern alone. ns0 = False holds the residue off C1.
+        quiet = True leaves out every noise source, as a transient run of the transistors does.
         """
         params = self.params
         noise = np.random.default_rng(seed)
@@ -230,7 +231,7 @@ class Converter:
         phase_p, phase_n = phases
 
         # one row of draws a conversion, so a longer run repeats a shorter one's noise
-        draws = noise.standard_normal((count, 11))
+        draws = noise.standard_normal((count, 11)) * (not quiet)
         sample_noise = math.sqrt(self.kt_sample) * draws[:, 0]
         c1_noise = math.sqrt(self.kt_c1) * draws[:, 1]
         share_noise = math.sqrt(self.kt_share) * draws[:, 2]

@@ -122,7 +122,31 @@ The plots come from `make datasheet` (doc/datasheet_plots.py on the model bench'
 128 conversions, 117.2 kHz) and the model on the same input samples, then compares them code by code
 and by spectrum (benches/sine_compare.py).
 
-SINE_RESULTS
+The run of 2026-12-20 (transistors: schematic blocks with the extracted array, 27.6 us, 166 CPU
+minutes on a loaded machine; model: the parameter file of the model bench's tt run) gave:
+
+| figure | transistors | model |
+|---|---|---|
+| SNDR over the 6 in-band bins of 128 conversions | 59.0 dB | 75.6 dB noiseless, 65.8 dB with its noise and mismatch |
+| rms of y less the input, whole band | 1.50 % FS | 0.86 % FS (noiseless) |
+| conversions with equal dsar, model noiseless and without mismatch | 82 % | |
+| rms difference of dvco | 2.39 levels | |
+| rms difference of y, whole band | 1.85 % FS | |
+
+The codes line up at an offset of two conversions (82 % equal dsar against 24 % at the next best
+offset). Out of band, where the VCO's shaped quantization noise dominates, both spectra lie at -50 to
+-60 dBFS a bin. In band the transistors show a second harmonic at about -66 dBFS (bin 6, 234 kHz) and
+bins at -70 to -75 dBFS that the model does not have, so the model is about 7 dB optimistic at tt
+on this record. This is a failure of the model against the transistors: the model has no
+distortion of the sampling switch, the DAC or the gm stage beyond the ring's fitted curvature, and the
+source of the second harmonic was not found here. With 6 in-band bins a record of 128 conversions
+measures SNDR to a few dB only; a longer run costs about an hour of one core a hundred conversions.
+
+![model against transistors](sine_compare.png)
+
+The sine deck echoed its frequency to six digits (117188 Hz); the comparison takes the two integers of
+the deck, 3 periods in 128 conversions, which the deck now writes. For this run they were added to
+its sine.txt from its deck by hand.
 
 ## Noise and error budget in the model
 

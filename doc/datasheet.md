@@ -145,8 +145,8 @@ measures SNDR to a few dB only; a longer run costs about an hour of one core a h
 ![model against transistors](sine_compare.png)
 
 The sine deck echoed its frequency to six digits (117188 Hz); the comparison takes the two integers of
-the deck, 3 periods in 128 conversions, which the deck now writes. For this run they were added to
-its sine.txt from its deck by hand.
+the deck, 3 periods in 128 conversions, which the deck now writes. For this run they were read from
+its deck and appended to its sine.txt.
 
 ## Noise and error budget in the model
 

@@ -281,3 +281,10 @@ is vcomash/model.py with parameters from that run's own decks, and G_t comes fro
   brings the model from 68.2 to 64.4 dB there (70.1 to 68.5 dB at tt). Not fixed: a ring that starts
   its window at a defined phase, or a gm stage whose tail stays on at a low current through the idle
   so that the ring supply does not slew at the window's edges, would be the places to look.
+- **The model is optimistic against the transistors on a sine.** `make sine` at tt (128 conversions,
+  -3 dBFS, 117 kHz) gave 59.0 dB on transistors against 65.8 dB from the model with its noise and
+  75.6 dB noiseless; the transistors show a second harmonic near -66 dBFS and in-band bins at -70 to
+  -75 dBFS. Not fixed: the model holds no distortion of the sampling switch, the DAC or the gm stage
+  beyond the ring's fitted curvature, and the source of the second harmonic is not found.
+- **The sine deck's frequency lost digits.** ngspice's echo printed 117187.5 Hz as 117188, and the
+  comparison refused the record as not coherent. Fix: the deck writes the periods and conversions.

@@ -8,6 +8,8 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/vco_mash_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
+# the RTL's OPENROAD_CLKGATE instances become the kit's clock gate, dlclkp_1
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
 export VCO_MASH_SDC = $(SDC_FILE)
 
@@ -36,8 +38,10 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 # CLOCK TREE
 # No delay buffers to balance the strobe gates against the registers, so the forwarded
-# strobes leave from next to the root.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+# strobes leave from next to the root. Small tree buffers: the default pick, clkbuf_16, burns
+# 14 uW each at 80 MHz (typical Liberty) in a tree of some 30 sinks.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+  -root_buf sky130_fd_sc_hd__clkbuf_4 -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
 
 # GLOBAL ROUTE
 # no repair after global routing: with both corners in one session the strobes' latency is taken

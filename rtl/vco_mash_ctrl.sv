@@ -52,14 +52,28 @@ module vco_mash_ctrl (
   logic [2:0] conversions;                       // started since reset, stops at 4
 
   always_ff @(posedge clk or negedge sync_rst_n)
-    if (!sync_rst_n) begin
-      cycle       <= 4'd15;
-      conversions <= 3'd0;
-    end else begin
-      cycle <= cycle + 4'd1;
-      if (cycle == 4'd15 && conversions != 3'd4)
-        conversions <= conversions + 3'd1;
+    if (!sync_rst_n) cycle <= 4'd15;
+    else             cycle <= cycle + 4'd1;
+
+  // STAGE CLOCKS
+  // Registers that load once a conversion take clk through a clock gate of their own (the
+  // flow's OPENROAD_CLKGATE, the kit's dlclkp: the enable latched while clk is low, ANDed with
+  // clk), so stage_clk[n] rises only as cycle n ends. fall_rst_n in the enable keeps the edge
+  // that ends reset from them.
+  localparam logic [15:0] STAGES = 16'b1111_1110_0000_0011;   // cycles 0, 1 and 9-15 load
+  logic [15:0] stage_clk;
+
+  for (genvar n = 0; n < 16; n++) begin : stage
+    if (STAGES[n]) begin : gated
+      OPENROAD_CLKGATE gate (.CK(clk), .E(fall_rst_n && cycle == 4'(n)), .GCK(stage_clk[n]));
+    end else begin : idle
+      assign stage_clk[n] = 1'b0;
     end
+  end
+
+  always_ff @(posedge stage_clk[15] or negedge sync_rst_n)
+    if (!sync_rst_n)              conversions <= 3'd0;
+    else if (conversions != 3'd4) conversions <= conversions + 3'd1;
 
   // READOUT SLOT
   // A 15-bit maximal-length LFSR, three steps a conversion, picks the cycle of ph_clk among
@@ -72,9 +86,9 @@ module vco_mash_ctrl (
     return {state[13:0], state[14] ^ state[13]};
   endfunction
 
-  always_ff @(posedge clk or negedge sync_rst_n)
-    if (!sync_rst_n)        lfsr <= 15'h2b4d;
-    else if (cycle == 4'd9) lfsr <= lfsr_step(lfsr_step(lfsr_step(lfsr)));
+  always_ff @(posedge stage_clk[9] or negedge sync_rst_n)
+    if (!sync_rst_n) lfsr <= 15'h2b4d;
+    else             lfsr <= lfsr_step(lfsr_step(lfsr_step(lfsr)));
 
   assign slot = (lfsr[2:0] == 3'd0) ? 4'd1 : {1'b0, lfsr[2:0]} + 4'd2;
 
@@ -108,32 +122,24 @@ module vco_mash_ctrl (
   assign ph_clk  = clk & ph_latch;
 
   // CYCLE FLAGS
-  // Registered decodes of the cycle number. Falling-edge flops use only these, so their
-  // half-cycle paths hold a gate or two.
+  // Decodes of the cycle number for the falling-edge flops, settled half a cycle before they
+  // are taken.
   logic first_cycle;                             // cycle 0
   logic closing_cycle;                           // cycle 2
-  logic readout_cycle;                           // the cycle of ph_clk
   logic [4:0] trial;                             // bit under trial, cycles 3-7
 
-  always_ff @(posedge clk or negedge sync_rst_n)
-    if (!sync_rst_n) begin
-      first_cycle   <= 1'b0;
-      closing_cycle <= 1'b0;
-      readout_cycle <= 1'b0;
-      trial         <= 5'b00000;
-    end else begin
-      first_cycle   <= (cycle == 4'd15);
-      closing_cycle <= (cycle == 4'd1);
-      readout_cycle <= ph_enable;
-      case (cycle)
-        4'd2:    trial <= 5'b10000;
-        4'd3:    trial <= 5'b01000;
-        4'd4:    trial <= 5'b00100;
-        4'd5:    trial <= 5'b00010;
-        4'd6:    trial <= 5'b00001;
-        default: trial <= 5'b00000;
-      endcase
-    end
+  assign first_cycle   = (cycle == 4'd0);
+  assign closing_cycle = (cycle == 4'd2);
+
+  always_comb
+    case (cycle)
+      4'd3:    trial = 5'b10000;
+      4'd4:    trial = 5'b01000;
+      4'd5:    trial = 5'b00100;
+      4'd6:    trial = 5'b00010;
+      4'd7:    trial = 5'b00001;
+      default: trial = 5'b00000;
+    endcase
 
   // SAMPLING
   // smp rises with cycle 0 and falls on the falling edge of cycle 2. It is the AND of a
@@ -177,15 +183,16 @@ module vco_mash_ctrl (
 
   // PHASE SAMPLES
   // The phase samplers fire on the rising edge of ph_clk and hold; their outputs are taken
-  // on its falling edge.
+  // on its falling edge. Their clock is gated to that high phase of clk, so it falls there alone.
   logic [4:0] php_sample, phn_sample;
   logic [3:0] cntp_sample, cntn_sample;
+  logic       sample_clk;
 
-  always_ff @(negedge clk or negedge fall_rst_n)
-    if (!fall_rst_n)
-      {php_sample, phn_sample, cntp_sample, cntn_sample} <= '0;
-    else if (readout_cycle)
-      {php_sample, phn_sample, cntp_sample, cntn_sample} <= {php, phn, cntp, cntn};
+  OPENROAD_CLKGATE sample_gate (.CK(clk), .E(ph_enable), .GCK(sample_clk));
+
+  always_ff @(negedge sample_clk or negedge fall_rst_n)
+    if (!fall_rst_n) {php_sample, phn_sample, cntp_sample, cntn_sample} <= '0;
+    else             {php_sample, phn_sample, cntp_sample, cntn_sample} <= {php, phn, cntp, cntn};
 
   // PHASE DECODING
   // Inverting the odd taps turns the ring into a thermometer code, and the code with its
@@ -243,36 +250,40 @@ module vco_mash_ctrl (
   //   13  advance phi[n+1] - phi[n] (mod 40)
   //   14  dsar[n] and dvco[n] (the window of conversion n) issued with valid
   //   15-2  running mean stepped, clamped and rounded for the next conversion
-  // The values change as the named cycle begins.
+  // The values change as the named cycle begins, on stage_clk of the cycle before.
   logic [4:0] php_held, phn_held;
   logic [3:0] cntp_held, cntn_held;
   logic [5:0] phase_p, phase_n;
   logic [5:0] phase_now, phase_last, advance;
   logic [4:0] code_now, code_last;
 
-  always_ff @(posedge clk or negedge sync_rst_n)
+  always_ff @(posedge stage_clk[9] or negedge sync_rst_n)
     if (!sync_rst_n) begin
       {php_held, phn_held, cntp_held, cntn_held} <= '0;
-      {phase_p, phase_n, phase_now, phase_last, advance} <= '0;
       {code_now, code_last} <= '0;
-    end else
-      case (cycle)
-        4'd9: begin
-          {php_held, phn_held, cntp_held, cntn_held} <= {php_sample, phn_sample, cntp_sample, cntn_sample};
-          code_now  <= sar;
-          code_last <= code_now;
-        end
-        4'd10: begin
-          phase_p <= ring_phase(php_held, cntp_held);
-          phase_n <= ring_phase(phn_held, cntn_held);
-        end
-        4'd11: begin
-          phase_now  <= modulo40($signed({2'b00, phase_p}) - $signed({2'b00, phase_n}));
-          phase_last <= phase_now;
-        end
-        4'd12: advance <= modulo40($signed({2'b00, phase_now}) - $signed({2'b00, phase_last}));
-        default: ;
-      endcase
+    end else begin
+      {php_held, phn_held, cntp_held, cntn_held} <= {php_sample, phn_sample, cntp_sample, cntn_sample};
+      code_now  <= sar;
+      code_last <= code_now;
+    end
+
+  always_ff @(posedge stage_clk[10] or negedge sync_rst_n)
+    if (!sync_rst_n) {phase_p, phase_n} <= '0;
+    else begin
+      phase_p <= ring_phase(php_held, cntp_held);
+      phase_n <= ring_phase(phn_held, cntn_held);
+    end
+
+  always_ff @(posedge stage_clk[11] or negedge sync_rst_n)
+    if (!sync_rst_n) {phase_now, phase_last} <= '0;
+    else begin
+      phase_now  <= modulo40($signed({2'b00, phase_p}) - $signed({2'b00, phase_n}));
+      phase_last <= phase_now;
+    end
+
+  always_ff @(posedge stage_clk[12] or negedge sync_rst_n)
+    if (!sync_rst_n) advance <= '0;
+    else             advance <= modulo40($signed({2'b00, phase_now}) - $signed({2'b00, phase_last}));
 
   // RUNNING MEAN
   // dvco is unwrapped into the 40 levels around the mean m, a first-order average of dvco
@@ -293,34 +304,56 @@ module vco_mash_ctrl (
   assign ready     = (conversions == 3'd4);
 
   always_ff @(posedge clk or negedge sync_rst_n)
+    if (!sync_rst_n) valid <= 1'b0;
+    else             valid <= (cycle == 4'd13) && ready;
+
+  // The issue of conversion 0 holds no result, only the pipeline's reset contents (code 0
+  // and phase 0), so its flag is not kept.
+  always_ff @(posedge stage_clk[13] or negedge sync_rst_n)
     if (!sync_rst_n) begin
-      dsar       <= 5'd0;
-      dvco       <= 6'sd0;
-      valid      <= 1'b0;
-      ovr        <= 1'b0;
-      mean       <= 13'sd0;
-      mean_step  <= 13'sd0;
-      mean_sum   <= 13'sd0;
-      mean_level <= 5'sd0;
+      dsar <= 5'd0;
+      dvco <= 6'sd0;
+      ovr  <= 1'b0;
     end else begin
-      valid <= (cycle == 4'd13) && ready;
-      case (cycle)
-        // The issue of conversion 0 holds no result, only the pipeline's reset contents (code 0
-        // and phase 0), so its flag is not kept.
-        4'd13: begin
-          dsar <= code_last;
-          dvco <= level;
-          ovr  <= end_code && (ovr || beyond) && (conversions >= 3'd2);
-        end
-        4'd14: mean_step <= (valid && dsar != 5'd0 && dsar != 5'd31)
-                            ? (13'(dvco) <<< FRACTION) - mean : 13'sd0;
-        // The step is rounded toward zero, so m settles without bias either side.
-        4'd15: mean_sum <= mean + ((mean_step + (mean_step < 0 ? 13'sd15 : 13'sd0)) >>> 4);
-        4'd0:  mean <= (mean_sum > 13'(MEAN_LIMIT))  ? 13'(MEAN_LIMIT)
-                     : (mean_sum < -13'(MEAN_LIMIT)) ? -13'(MEAN_LIMIT) : mean_sum;
-        4'd1:  mean_level <= 5'((mean + 13'sd32) >>> FRACTION);
-        default: ;
-      endcase
+      dsar <= code_last;
+      dvco <= level;
+      ovr  <= end_code && (ovr || beyond) && (conversions >= 3'd2);
     end
 
+  // ready stands for valid here: both hold through cycle 14, and ready does not change as it ends.
+  always_ff @(posedge stage_clk[14] or negedge sync_rst_n)
+    if (!sync_rst_n) mean_step <= 13'sd0;
+    else             mean_step <= (ready && dsar != 5'd0 && dsar != 5'd31)
+                                  ? (13'(dvco) <<< FRACTION) - mean : 13'sd0;
+
+  // The step is rounded toward zero, so m settles without bias either side.
+  always_ff @(posedge stage_clk[15] or negedge sync_rst_n)
+    if (!sync_rst_n) mean_sum <= 13'sd0;
+    else             mean_sum <= mean + ((mean_step + (mean_step < 0 ? 13'sd15 : 13'sd0)) >>> 4);
+
+  always_ff @(posedge stage_clk[0] or negedge sync_rst_n)
+    if (!sync_rst_n) mean <= 13'sd0;
+    else             mean <= (mean_sum > 13'(MEAN_LIMIT))  ? 13'(MEAN_LIMIT)
+                           : (mean_sum < -13'(MEAN_LIMIT)) ? -13'(MEAN_LIMIT) : mean_sum;
+
+  always_ff @(posedge stage_clk[1] or negedge sync_rst_n)
+    if (!sync_rst_n) mean_level <= 5'sd0;
+    else             mean_level <= 5'((mean + 13'sd32) >>> FRACTION);
+
 endmodule
+
+`ifndef SYNTHESIS
+// Clock gate for simulation; synthesis takes the flow's own, which is the kit's dlclkp.
+module OPENROAD_CLKGATE (
+  input  logic CK,
+  input  logic E,
+  output logic GCK
+);
+  logic enable;
+
+  always_latch
+    if (!CK) enable = E;
+
+  assign GCK = CK & enable;
+endmodule
+`endif

@@ -241,3 +241,23 @@ block at each corner alone, kit RC rules), 2026-12-20, unless a line names the f
   tree 0.51 mW and the flip-flops' clock pins most of the 0.60 mW of sequential power, at 80 MHz into
   174 flip-flops. Data switching is 75 uW. Not fixed in the flow: most registers load once a
   conversion and could sit behind clock gates in the RTL.
+- **Setup slack 0.00 with a latch gating the phase samples.** The first gate of the phase samples'
+  falling-edge clock latched readout_cycle while clk was high. Data launched on the rising edge always
+  arrives while such a latch is open, so OpenSTA borrows time and reports 0.00 ns as the worst setup
+  slack. Fix: the kit's clock gate, which latches its enable while clk is low (below).
+- **Gate-level codes differ from the RTL's with hand-built stage gates.** With one latch of the count
+  and an AND per stage, the routed netlist's activity run logged an extra result, then wrong dvco.
+  Causes: synthesis merged clk into the count's decode (a nand3 of clk and two count bits, then NORs),
+  which made full-rate clock nets of their own, each with a tree; a stage clock rose on the edge that
+  ends reset, together with the release of its registers' reset; and a reset value in the count's
+  latch let it pass part of a changing count as the NAND of clk and sync_rst_n closed it. Fix: the
+  flow's OPENROAD_CLKGATE (the kit's dlclkp_1, VERILOG_DEFINES = -D OPENROAD_CLKGATE) for every stage
+  clock, with the decode only in its enable, and fall_rst_n in each enable.
+- **Detailed route stopped on an antenna diode.** With a clkbuf_4 as the tree's root, the wire from the
+  clk pin exceeded the antenna limit after routing; the repair added a diode, and the second detailed
+  route, run with -no_pin_access, had no access to its pin (DRT-0218). A clkbuf_16 root avoided the
+  diode but the tree builder then took clkbuf_16 throughout (382 uW).
+- **SAR clock gate broke the DAC outputs' timing.** A clock gate on the SAR register (it loads in six
+  cycles of 16) put 0.6 ns of gate and tree before its clock at ss_cold: d[1] at -0.43 ns against
+  the comparator strobe, and the comparator input path repaired with a chain of 20 buffers (-1.10 ns).
+  Fix: the SAR stays on clk.

@@ -239,8 +239,10 @@ block at each corner alone, kit RC rules), 2026-12-20, unless a line names the f
   same slacks. The plan's 5 is still not met.
 - **Logic power 1.18 mW at tt.** Gate-level activity over 32 conversions gives 1.18 mW: the clock
   tree 0.51 mW and the flip-flops' clock pins most of the 0.60 mW of sequential power, at 80 MHz into
-  174 flip-flops. Data switching is 75 uW. Not fixed in the flow: most registers load once a
-  conversion and could sit behind clock gates in the RTL.
+  174 flip-flops. Data switching is 75 uW. Fix: ten kit clock gates (dlclkp_1) on the 150
+  registers that load once a conversion, cycle decodes for the SAR in place of eight flag registers,
+  and clkbuf_2/clkbuf_4 tree buffers in place of clkbuf_16: 282 uW (`signoff sim ... flow`, out
+  build/power/flow). The plan's 60 uW is still not met.
 - **Setup slack 0.00 with a latch gating the phase samples.** The first gate of the phase samples'
   falling-edge clock latched readout_cycle while clk was high. Data launched on the rising edge always
   arrives while such a latch is open, so OpenSTA borrows time and reports 0.00 ns as the worst setup
@@ -256,8 +258,9 @@ block at each corner alone, kit RC rules), 2026-12-20, unless a line names the f
 - **Detailed route stopped on an antenna diode.** With a clkbuf_4 as the tree's root, the wire from the
   clk pin exceeded the antenna limit after routing; the repair added a diode, and the second detailed
   route, run with -no_pin_access, had no access to its pin (DRT-0218). A clkbuf_16 root avoided the
-  diode but the tree builder then took clkbuf_16 throughout (382 uW).
+  diode but the tree builder then took clkbuf_16 throughout (382 uW). The layout kept has a clkbuf_4
+  root and needed no diode; a change that brings the diode back needs the router's own pin access.
 - **SAR clock gate broke the DAC outputs' timing.** A clock gate on the SAR register (it loads in six
-  cycles of 16) put 0.6 ns of gate and tree before its clock at ss_cold: d[1] at -0.43 ns against
+  cycles of 16) put 0.8 ns of gate and tree before its clock at the slow corner: d[1] at -0.43 ns against
   the comparator strobe, and the comparator input path repaired with a chain of 20 buffers (-1.10 ns).
   Fix: the SAR stays on clk.

@@ -8,32 +8,37 @@ the kit's RC rules, and take the power from a gate-level run of the routed netli
 `flow` runs the same script and holds its three figures to the specification's rows.
 
 Every figure below comes from `signoff sim signoff/vco_mash.toml flow --corner tt --out
-build/flow_sim` on 2026-12-20, on the routed layout ("extracted" in the table means OpenRCX on that
-layout, not Magic).
+build/power/flow` on 2026-12-20, on the routed layout of the clock-gated RTL ("extracted" in the
+table means OpenRCX on that layout, not Magic). The figures of the first, ungated RTL (same command,
+out build/flow_sim, the same day) are in the last column where they differ.
 
 ## Results
 
-| figure | value | source |
-|---|---|---|
-| detailed-route violations (flow_violations) | 0 | router's last count, equal to its DRC report |
-| worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | +0.23 ns, slow (cmp into the SAR register) | OpenSTA, extracted |
-| worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | +0.10 ns, fast (sync_rst_n into the enable latches) | OpenSTA, extracted |
-| setup and hold slack at the typical corner (record) | +1.07 ns, +0.21 ns | OpenSTA, extracted |
-| standard cells (no fill, tap or decap) | 1061 | routed layout |
-| cell area | 11,235 um^2 | routed layout |
-| core area, die area | 24,462 um^2, 25,670 um^2 (160 x 160 um) | routed layout |
-| power at tt, 1.8 V, 25 C (record) | 1.18 mW | OpenSTA, extracted, activity of the gate-level run |
-| flow wall time, CPU | 6.5 min, 9.9 core-minutes (two threads) | `time` of the signoff run |
+| figure | value | source | ungated RTL |
+|---|---|---|---|
+| detailed-route violations (flow_violations) | 0 | router's last count, equal to its DRC report | 0 |
+| worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | +0.07 ns, slow (cmp into the SAR register) | OpenSTA, extracted | +0.23 ns |
+| worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | +0.12 ns, fast (sync_rst_n release into the cycle counter, removal) | OpenSTA, extracted | +0.10 ns |
+| setup and hold slack at the typical corner (record) | +0.99 ns, +0.22 ns | OpenSTA, extracted | +1.07 ns, +0.21 ns |
+| standard cells (no fill, tap or decap) | 920 | routed layout | 1061 |
+| cell area | 9,612 um^2 | routed layout | 11,235 um^2 |
+| core area, die area | 21,220 um^2, 22,388 um^2 (150 x 150 um) | routed layout | 24,462 um^2, 25,670 um^2 |
+| power at tt, 1.8 V, 25 C (record) | 282 uW | OpenSTA, extracted, activity of the gate-level run | 1.18 mW |
+| flow wall time, CPU | 5.9 min, 8.3 core-minutes (two threads) | `time` of the signoff run | 6.5 min, 9.9 |
 
-The converter's own power is 164.6 uW at tt (specification row, transistors), so the logic takes
-seven times as much. The clock tree (0.51 mW) and the flip-flops' clock pins (most of the 0.60 mW of
-sequential power) set it: 80 MHz into 174 flip-flops, most of which load once a conversion. Data
-switching is 75 uW. Clock gates on the registers that load once a conversion would cut it, which
-is an RTL change.
+Power at tt by group: flip-flops and latches 115 uW, clock tree and clock gates 111 uW,
+combinational logic 56 uW. The converter's own power is 164.6 uW at tt (specification row,
+transistors), so the logic still takes 1.7 times as much; the plan's 60 uW is not met. At 80 MHz
+each flip-flop on clk costs about 3.5 uW and each clock-tree buffer 3.5 to 12 uW (typical Liberty).
+Of the 166 flip-flops, 16 stay on clk: the cycle counter, the reset synchroniser, the SAR register
+(a gate put 0.8 ns before its clock and broke the DAC outputs' timing) and the registered control
+outputs. The other 150 sit behind ten clock gates (the kit's dlclkp_1): one for each cycle whose end
+loads a pipeline stage (cycles 9-15, 0 and 1), and one for the phase samples in the readout cycle.
 
 ![routed logic block](logic_layout.png)
 
-The picture shows the routed block (li1 to met4) from build/flow, drawn by doc/logic_layout_png.py.
+The picture shows the routed block (li1 to met4) of the clock-gated RTL from build/flow, drawn by
+doc/logic_layout_png.py.
 
 ## Corners
 
@@ -56,7 +61,9 @@ from the slow one. The same path has +0.66 ns at the slow corner alone.
 ## Clocks and port budgets
 
 clk is 12.5 ns (80 MHz). The falling-edge flip-flops (sar, the phase samples, sample_open and
-fall_rst_n) take half-cycle paths, timed by the clock's waveform with no exception. The four gated
+fall_rst_n) take half-cycle paths, timed by the clock's waveform with no exception. The stage and
+phase-sample clocks come from the kit's clock gate (dlclkp_1), whose enable checks OpenSTA takes
+from its Liberty; the tree builder gives each gated clock a tree of its own. The four gated
 outputs (cmp_clk, ns0, ns1, ph_clk, each clk AND a latch) are generated clocks on their ports, so
 the core's pins count from the strobe that the core actually sees. After the tree is built the SDC
 is read again with the clocks propagated (SKIP_CTS_REPAIR_TIMING and POST_CTS_TCL), and the repair
@@ -85,7 +92,8 @@ and stops if it does not find exactly one.
 |---|---|---|
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, as above | the flow repairs both corners |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold repair with margin at the fast corner |
-| CTS_ARGS | stock, with -no_insertion_delay | no delay buffers ahead of the strobe gates |
+| VERILOG_DEFINES | -D OPENROAD_CLKGATE | the RTL's OPENROAD_CLKGATE instances become the kit's dlclkp_1 (the flow's own map) |
+| CTS_ARGS | stock, with -no_insertion_delay, clkbuf_4 root, clkbuf_2 and clkbuf_4 buffers | no delay buffers ahead of the strobe gates; the default clkbuf_16 burns 14 uW each at 80 MHz |
 | BUFFER_PORTS_ARGS | -buffer_cell buf_4 | the default pick, clkdlybuf4s15_1, added 0.6 ns to each strobe |
 | SKIP_INCREMENTAL_REPAIR | 1 | the repair after global routing chased the mixed-corner latency above |
 | SYNTH_HDL_FRONTEND, SYNTH_ARGS | slang, -noabc | SystemVerilog front end; the flow's own abc pass maps |
@@ -106,7 +114,9 @@ so data switching is a lower bound; the clock power does not depend on it.
 
 ## CPU
 
-Of the 9.9 core-minutes, global routing takes 3.6 (its pin access most of it) and detailed routing
-4.3. Synthesis, placement, tree, fill, reports and the GDS take 1.3 together, and the three OpenSTA
-sessions, the two Icarus runs and signoff the rest. The same flow with the router's own pin access
-took 11.2 core-minutes. The plan's 5 core-minutes for the logic and its flow is not met.
+Of the 8.3 core-minutes of the clock-gated RTL, global routing takes 3.4 (its pin access most of it)
+and detailed routing 2.7. Synthesis, placement, tree, fill, reports and the GDS take 1.2 together, and
+the three OpenSTA sessions, the two Icarus runs and signoff the rest. The ungated RTL took 9.9, and
+11.2 with the router's own pin access. The plan's 5 core-minutes for the logic and its flow is not
+met. With -no_pin_access a diode that the antenna repair adds after detailed routing cannot be
+reached (DRT-0218): one run with a clkbuf_4 tree root stopped so, and this layout needed no diode.

@@ -261,6 +261,6 @@ block at each corner alone, kit RC rules), 2026-12-20, unless a line names the f
   diode but the tree builder then took clkbuf_16 throughout (382 uW). The layout kept has a clkbuf_4
   root and needed no diode; a change that brings the diode back needs the router's own pin access.
 - **SAR clock gate broke the DAC outputs' timing.** A clock gate on the SAR register (it loads in six
-  cycles of 16) put 0.8 ns of gate and tree before its clock at the slow corner: d[1] at -0.43 ns against
-  the comparator strobe, and the comparator input path repaired with a chain of 20 buffers (-1.10 ns).
-  Fix: the SAR stays on clk.
+  cycles of 16) put 0.8 ns of gate and tree before its clock at the slow corner: d[1] at -0.43 ns
+  against the comparator strobe, and the comparator input path repaired with a chain of 20 buffers
+  (-1.10 ns). Fix: the SAR stays on clk.

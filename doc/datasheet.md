@@ -80,12 +80,14 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) 
 | VCO gain K, window deck | 486 | 500 | 370 | levels/V | transistors (schematic) |
 | comparator noise | 1.33 mV | 0.86 mV | 1.84 mV | | estimate (.noise) |
 | power of the analog core, vdd and vref | 164.6 uW | 110.9 uW | 401.6 uW | <= 500 uW at tt | transistors |
-| power of the logic (routed, 80 MHz) | 1.18 mW | | | | routed logic, tt |
+| power of the logic (routed, clock-gated, 80 MHz) | 282 uW | | | | routed logic, tt |
 | area of the drawn capacitor array | 8861 um2 | | | | extracted |
-| area of the routed logic | 25,670 um2 | | | | routed logic |
+| area of the routed logic (150 x 150 um) | 22,388 um2 | | | | routed logic |
 
 The power row of the specification is the analog core at tt. The ss_cold and ff_hot power figures
-come from the same adc runs at zero input, and the logic's power is listed apart, from its flow.
+come from the same adc runs at zero input, and the logic's power is listed apart, from its flow: at
+tt the converter with its logic draws about 447 uW, of which the logic's clock tree and registers
+take most (doc/logic_flow.md).
 
 Two rows miss their limit: the gain estimate at ss_cold and ff_hot. The transistor gain G_t is a fit
 over three windows of the chain deck, and each window's phase advance carries a circuit error of

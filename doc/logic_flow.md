@@ -38,7 +38,7 @@ loads a pipeline stage (cycles 9-15, 0 and 1), and one for the phase samples in 
 ![routed logic block](logic_layout.png)
 
 The picture shows the routed block (li1 to met4) of the clock-gated RTL from build/flow, drawn by
-doc/logic_layout_png.py.
+doc/layout_png.py (`-rd picture=logic_layout`).
 
 ## Corners
 

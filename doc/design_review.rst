@@ -99,7 +99,8 @@ The last column names the test or run that covers each finding.
      - The CPU estimate counted only the adc runs; the whole run is 157 core-minutes.
      - minor
      - A budget for each bench; faults aimed at short benches.
-     - CI time recorded in the README.
+     - CI time and core-minutes recorded in the README (254.6 core-minutes in the last run, over
+       the budget).
    * - R2-1
      - One cycle count per ring changes one flip-flop delay after tap 0's edge; a ring sampled in that
        delay reads 10 levels off, and about 1.1 % of samples per ring add 1.0e-7 V^2 in band.
@@ -144,9 +145,12 @@ The last column names the test or run that covers each finding.
      - serious
      - Whole CI held to 150 core-minutes; adc and ntf decks shortened without changing what they
        measure; each bench's core-minutes recorded.
-     - the README's CPU table, from the CI run. The ntf deck is within its share; the adc deck is
-       not (8.5 to 12.0 core-minutes a point in two CI runs against 6), because ngspice runs the
-       co-simulated converter at a truncation tolerance of 1 and a looser one corrupts the loop.
+     - the README's CPU table, from the CI runs. The CI run with the model, the logic bench and the
+       flow used 254.6 core-minutes, over the 150, on a machine that ran the unchanged decks at half
+       the speed of the earlier run (about 130 core-minutes at that speed, an estimate); the adc deck
+       misses its share (8.5 to 12.0 core-minutes a point then, 18.1 to 22.2 now, against 6), because
+       ngspice runs the co-simulated converter at a truncation tolerance of 1 and a looser one
+       corrupts the loop.
    * - R3-5
      - The configuration's KLU stops .noise, and at reltol 1e-3 a gain from 6 mV Vint steps errs by
        10 to 16 %.

@@ -22,7 +22,7 @@ y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 ## Results
 
 Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit
-CI_COMMIT, 2026-12-20), unless its line names another run. The source column says what was
+02498dc, 2026-12-20; the commits after it change only documents), unless its line names another run. The source column says what was
 simulated: "schematic" is every block as transistors from the kit with estimated wire loads;
 "extracted array" is the same with the drawn capacitor array as Magic extracts it (capacitance only)
 in place of its schematic, which signoff still labels "on the schematic" because the other blocks
@@ -43,9 +43,9 @@ with their plots.
 | comparator_delay at 1 mV, worst polarity | <= 4 ns | 1.22 ns | 2.36 ns | 0.89 ns | schematic | met |
 | vco_nonlinearity over +/-30 mV | <= 1 % | 0.089 % | 0.113 % | 0.089 % | schematic | met |
 | ntf_zero, 8 fixed-seed mismatch samples a corner | 0.78-0.82 | 0.7997-0.8012 | 0.7995-0.8004 | 0.7992-0.8021 | extracted array | met |
-| logic_bench: the logic against its reference model (2585 results) and the reset test | 0 failed checks | 0 | | | logic | met |
+| logic_bench: the logic against its reference model (2585 results, 1,020,628 checks) and the reset test | 0 failed checks | 0 | | | logic | met |
 | logic_reset: output bits unknown on any clock edge of 49 resets | 0 | 0 | | | logic | met |
-| flow_violations, flow_setup_slack, flow_hold_slack: worst of the slow and fast Liberty corners, 5 % derate | 0, >= 0 ns, >= 0 ns | FLOW_FIGURES | | | routed logic | met |
+| flow_violations, flow_setup_slack, flow_hold_slack: worst of the slow and fast Liberty corners, 5 % derate | 0, >= 0 ns, >= 0 ns | 0, +0.073 ns, +0.117 ns | | | routed logic | met |
 | vco_idle_margin: idle ring's high level less the buffers' trip point (project row) | >= 68.6 mV | | | 103.9 mV | schematic | met |
 | vco_idle_margin_low_supply: the same at 1.62 V (project row) | >= 75.8 mV | | | 127.3 mV | schematic | met |
 | review_stale_count, review_mean_lock (project rows, logic in Icarus) | 0 failed checks | 0, 0 | | | logic | met |
@@ -104,9 +104,13 @@ For the record, from the same CI run:
 - vco bench (schematic): K = +492 levels/V at tt, +499 at ss_cold and +378 at ff_hot (+315 at ff_hot
   and 1.62 V); window centre 189 MHz and idle 33 MHz at tt; no counter errors. The comparator's
   integration-pair gain g is 5.04 at tt, 4.78 at ss_cold and 5.10 at ff_hot.
-- sampler bench (schematic): the logic's ph_clk pin to a phase sampler's output through its
+- sampler bench (schematic, `signoff sim signoff/vco_mash.toml sampler`, 2026-12-20; CI does not run
+  it, because no row uses it): the logic's ph_clk pin to a phase sampler's output through its
   ctrl_driver, 1.33 ns at ss_cold, 0.75 ns at tt and 0.54 ns at ff_hot. It sets the logic's input
   budget for the sampled phases.
+- Routed logic (flow bench): 920 cells, 9,612 um^2 of cells in a 150 x 150 um block, 282 uW at tt
+  from the routed netlist's own activity, with ten of the kit's clock gates on the registers that load
+  once a conversion ("Conversion logic: layout and timing").
 - Model bench (its own transistor runs at each corner): K from the window deck +486, +500 and +370
   levels/V at tt, ss_cold and ff_hot (the chain's fit +492, +482, +362); each window's advance
   scatters about the fitted curve by 0.14, 0.22 and 0.20 level rms (schematic), which the model takes
@@ -125,34 +129,34 @@ idle-margin rows above.
 
 ## CPU
 
-Core-minutes of each bench in the CI run on commit 2a1169a, on 8 cores with up to eight runs at
-once, summed from ngspice's analysis time of each run (`make cpu`, benches/cpu_table.py); the run on
-a1dc2fe, on a busier machine, is in the last column:
+Core-minutes of each bench in the CI run on commit 02498dc, on 8 cores with up to eight runs at
+once (`make cpu`, benches/cpu_table.py: ngspice's analysis time of each run, and the CPU that the
+model and flow benches print of their own runs), beside the CI run on commit 2a1169a of the day
+before the model, logic bench and flow came:
 
-| bench | runs | core-min | largest run | core-min (a1dc2fe) |
+| bench | runs | core-min | largest run | core-min (2a1169a) |
 |---|---|---|---|---|
-| adc | 9 | 84.1 | 10.4 | 98.5 |
-| ntf | 24 | 13.3 | 0.65 | 12.0 |
-| vco | 4 | 3.4 | 0.95 | 3.6 |
-| comparator | 3 | 0.2 | 0.08 | 0.2 |
+| adc | 9 | 182.3 | 22.2 | 84.1 |
+| ntf | 24 | 21.5 | 1.13 | 13.3 |
+| model (caps, ntf, window, chain, comparator and gm-noise decks, numpy) | 3 | 23.5 | 8.26 | |
+| flow (stock OpenROAD flow, OpenSTA, gate-level activity) | 1 | 8.0 | 8.0 | |
+| vco | 4 | 6.4 | 1.71 | 3.4 |
+| comparator | 3 | 0.4 | 0.16 | 0.2 |
 | cap_array matrix | 3 | 0.0 | 0.00 | 0.0 |
-| all ngspice runs of the spec checks | 43 | 101.1 | | 114.3 |
+| planted faults: the model at tt (gm outputs), comparator (3 corners), logic bench, layout | | about 9 | 7.9 | |
 
-The flow bench came after that CI run: the stock OpenROAD flow of the logic, its three OpenSTA sessions
-and its gate-level activity run take 9.9 core-minutes and 6.5 minutes on two threads (`signoff sim
-signoff/vco_mash.toml flow --corner tt`, 2026-12-20). The note "Conversion logic: layout and timing"
-in doc/ holds its figures: 1061 cells, 11,235 um^2 of cells in a 160 x 160 um block, and 1.18 mW at tt
-from the routed netlist's own activity, seven times the converter's 164.6 uW.
+The whole CI, every process that `.ci/run` started, used 254.6 core-minutes (252 min 59 s user,
+1 min 39 s system) and took 2870 s on 8 cores. That misses the plan's 150 core-minutes, and a
+2-core machine would need about 127 minutes, over CI's 120-minute stop.
 
-The whole CI, every process that `.ci/run` started (the review bench in Icarus, the array's
-extraction, DRC and LVS, the planted faults and pytest included), used 102.8 core-minutes (102 min
-3 s user, 46 s system) and took 1112 s on 8 cores (1326 s for the run on a1dc2fe). That is within the
-plan's 150 core-minutes, so a 2-core machine needs about 52 minutes.
-
-The adc deck misses its share of the plan (6 core-minutes a point): it takes 8.5 to 12.0 under CI's
-load. With the logic co-simulated, ngspice runs the whole converter at a truncation tolerance of 1,
-and every looser setting that was tried corrupted the loop's codes (Design failures, "Whole-converter
-bench"). The ntf deck is within its share (0.50 to 0.55 core-minutes a run on average).
+The decks that did not change took 1.6 to 2.2 times the CPU of the earlier CI run (ntf 21.5 against
+13.3, vco 6.4 against 3.4, comparator 0.4 against 0.2), and the comparator deck alone on the idle
+machine after this run took 7.8 s against about 4 s a run in the earlier one: the machine ran at
+about half its earlier speed. Scaled by that factor the run would be about 130 core-minutes; that
+figure is an estimate, not a measurement, and no run on a 2-core machine was made. Of the new parts
+the model bench takes 7.4 to 8.3 core-minutes a corner here against its share of 6, the chain deck
+4.6 to 5.4 of it, and the flow 8.0 against the plan's 5 for the logic and its flow together. The adc
+deck takes 18.1 to 22.2 core-minutes a point against its share of 6.
 
 Checks that were reduced, with their reason:
 
@@ -168,6 +172,9 @@ Checks that were reduced, with their reason:
   coupling to a top plate would be a DAC weight error, are held to 0.093 fF. The top-to-top couplings
   are linear and fixed, so they are part of the extracted p and alpha that the ntf and adc benches
   measure.
+- The chain deck fits G_t over three windows, because each conversion costs about a core-minute; with
+  the window scatter that leaves G_t 1.5 to 4 % uncertain, and the gain_estimate row open.
+- `make sine` compares 128 conversions, 6 bins in band: SNDR is measured there to a few dB only.
 
 ## Commands
 

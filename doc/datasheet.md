@@ -84,8 +84,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) 
 | area of the drawn capacitor array | 8861 um2 | | | | extracted |
 | area of the routed logic (150 x 150 um) | 22,388 um2 | | | | routed logic |
 
-The power row of the specification is the analog core at tt. The ss_cold and ff_hot power figures
-come from the same adc runs at zero input, and the logic's power is listed apart, from its flow: at
+The power row of the specification is the analog core at tt, the largest of the three inputs (161.0
+uW at zero input). The ss_cold and ff_hot power figures come from the same adc runs at zero input, and the logic's power is listed apart, from its flow: at
 tt the converter with its logic draws about 447 uW, of which the logic's clock tree and registers
 take most (doc/logic_flow.md).
 

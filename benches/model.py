@@ -80,8 +80,8 @@ def kit_coefficient(header, name):
     raise BenchError(f"no {name} in the kit's global parameters")
 
 
-def pair_area(netlist, cell, gates):
-    """W L m of the input devices of a cell whose gates are on the named nets (um^2, one side)."""
+def pair_area(netlist, cell, gate):
+    """W L m of the input devices of a cell whose gates are on the named net (um^2, one side)."""
     text = Path(netlist).read_text()
     found = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
     if not found:
@@ -89,12 +89,12 @@ def pair_area(netlist, cell, gates):
     area = 0.0
     for line in found[0].splitlines():
         fields = line.split()
-        if len(fields) > 5 and fields[0][0] in "MmXx" and fields[2] == gates[0]:
+        if len(fields) > 5 and fields[0][0] in "MmXx" and fields[2] == gate:
             values = dict(item.split("=") for item in fields[6:] if "=" in item)
             values = {key.lower(): value for key, value in values.items()}
             area += float(values["w"]) * float(values["l"]) * float(values.get("m", 1))
     if area <= 0:
-        raise BenchError(f"no input device on {gates[0]} in {cell}")
+        raise BenchError(f"no input device on {gate} in {cell}")
     return area
 
 
@@ -163,11 +163,11 @@ def main():
     mim = kit_coefficient(header, "sw_mm_cmim")
     unit_sigma = mim / (3.3 + 0.15)
     lvt = kit_coefficient(header, "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt")
-    pair_sigma = lvt * math.sqrt(2 / pair_area(netlist, "gm_stage", ["intn"]))
-    cmp_sigma = lvt * math.sqrt(2 / pair_area(netlist, "comparator", ["inp"]))
+    pair_sigma = lvt * math.sqrt(2 / pair_area(netlist, "gm_stage", "intn"))
+    cmp_sigma = lvt * math.sqrt(2 / pair_area(netlist, "comparator", "inp"))
     gm_window = measured["gm_noise_estimate_window_v_rms"][0]
 
-    k_tuning = design.LEVELS_PER_CYCLE * design.T_WINDOW * np.polyfit(curve["vint"], curve["f_p"] - curve["f_n"], 1)[0]
+    k_tuning = model.tuning_gain(curve["vint"], curve["f_p"], curve["f_n"])
     ring_variance = ring_phase_noise(curve, corner)
     vco_variance = ring_variance + (k_tuning * gm_window) ** 2 + curve["scatter"] ** 2
 

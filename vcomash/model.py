@@ -7,7 +7,7 @@ from dataclasses import asdict, dataclass, field, fields
 
 import numpy as np
 
-from vcomash import design
+from vcomash import design, readout, spectrum
 
 BOLTZMANN = 1.380649e-23
 T_CYCLE = 1 / design.F_CLK
@@ -84,8 +84,7 @@ class Params:
     @property
     def k(self):
         """K = 10 T_w d(f_p - f_n)/dVint, levels per volt, with its sign (straight-line fit)."""
-        slope = np.polyfit(self.vint, np.subtract(self.f_p, self.f_n), 1)[0]
-        return design.LEVELS_PER_CYCLE * design.T_WINDOW * slope
+        return tuning_gain(self.vint, self.f_p, self.f_n)
 
     @property
     def gain(self):
@@ -125,6 +124,12 @@ class Params:
         if not isinstance(values, dict):
             raise ParamsError("parameters must be a JSON object")
         return cls.from_dict(values)
+
+
+def tuning_gain(vint, f_p, f_n):
+    """K of a tuning curve: straight-line slope of f_p - f_n over the window, levels per volt."""
+    slope, _ = readout.line_fit(vint, np.subtract(f_p, f_n))
+    return readout.gain_levels_per_volt(slope, design.T_WINDOW)
 
 
 @dataclass
@@ -364,7 +369,6 @@ def sine(samples, amplitude, signal_bin, settle=64):
 
 def sine_record(converter, gain, amplitude=SINE_AMPLITUDE, samples=SINE_SAMPLES, seed=20, settle=64):
     """y over a coherent sine, the settling conversions and the first code left out."""
-    from vcomash import spectrum
     signal_bin = spectrum.coherent_bin(samples, design.F_S, SINE_TARGET)
     record = converter.run(sine(samples, amplitude, signal_bin, settle + 1), seed=seed)
     y = combine(record, converter.params.alpha, converter.params.p, gain)
@@ -372,7 +376,6 @@ def sine_record(converter, gain, amplitude=SINE_AMPLITUDE, samples=SINE_SAMPLES,
 
 
 def sndr(converter, gain, amplitude=SINE_AMPLITUDE, samples=SINE_SAMPLES, seed=20):
-    from vcomash import spectrum
     y, signal_bin, _ = sine_record(converter, gain, amplitude, samples, seed)
     return spectrum.sndr_db(y, signal_bin, design.F_S, BANDWIDTH)
 

@@ -22,8 +22,10 @@ y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 ## Results
 
 Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit
-02498dc, 2026-12-20), unless its line names another run. The commits after it change only README.md
-and doc/: its notes and the script that draws the layout pictures. The source column says what was
+02498dc, 2026-12-20), unless its line names another run. The commits after it change README.md and
+doc/ (its notes and the script that draws the layout pictures), and one refactor of the model and its
+bench (K computed once, from the readout's line fit) that the unit tests ran and CI did not; it
+gives the tt parameter file of that CI run the same K, 486.22. The source column says what was
 simulated: "schematic" is every block as transistors from the kit with estimated wire loads;
 "extracted array" is the same with the drawn capacitor array as Magic extracts it (capacitance only)
 in place of its schematic, which signoff still labels "on the schematic" because the other blocks

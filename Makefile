@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
 .PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded flow chain chain_tight \
-	sine datasheet
+	sine datasheet piece
 
 all: adc
 
@@ -111,6 +111,20 @@ sine: build
 	signoff sim signoff/vco_mash.toml model --corner tt --out build/sine/model
 	signoff sim benches/sine.toml sine --corner tt --samples 0 --out build/sine/tran
 	$(PYTHON) benches/sine_compare.py $(SINE_RUN) $(SINE_MODEL) --plot doc/sine_compare.png
+
+# STAGE ERRORS INSIDE THE CONVERTER
+# sixteen conversions of the sine deck at tt, at the configuration's settings and at reltol 1e-4 with
+# bypass off and a 50 ps step, side by side (one ngspice thread each); then each run's stage errors
+PIECE_RUNS := build/piece/piece build/piece/piece_tight
+
+piece: build
+	$(MAKE) $(addsuffix .log,$(PIECE_RUNS))
+	$(PYTHON) benches/stage_errors.py $(foreach run,$(PIECE_RUNS),$(run)/spec/$(notdir $(run))/tt)
+
+build/piece/%.log:
+	mkdir -p build/piece
+	-signoff sim benches/piece.toml $* --corner tt --samples 0 --out build/piece/$* > $@.part 2>&1
+	mv $@.part $@
 
 # the datasheet's plots from the model bench's runs of the last `make test` (matplotlib)
 datasheet:

@@ -189,7 +189,16 @@ def test_readout_known_answer(base):
     error = dvco - dphi
     assert result["terms"]["e_q_levels"] == pytest.approx(error - np.mean(error), abs=2e-3)
     assert result["figures"]["e_q_mean_levels"] == pytest.approx(np.mean(error), abs=2e-3)
-    assert result["figures"]["readout_rms_levels"] == pytest.approx(np.std(error, ddof=1) / math.sqrt(2), rel=1e-2)
+    figures = result["figures"]
+    assert figures["readout_rms_levels"] == pytest.approx(np.std(error, ddof=1) / math.sqrt(2), rel=1e-2)
+    # the reading's own error, white, through (1 - z^-1)(1 - p z^-1) / G
+    gain = K * (1 - design.P) * design.S
+    assert figures["readout_y_rms_uv"] == pytest.approx(figures["readout_rms_levels"] / gain * 1e6, rel=1e-3)
+    assert figures["readout_inband_factor"] == pytest.approx(2.85e-4, rel=0.01)
+    assert figures["readout_inband_v2"] == pytest.approx((figures["readout_y_rms_uv"] * 1e-6) ** 2 * 2.846e-4,
+                                                         rel=1e-3)
+    assert figures["w_inband_factor"] == pytest.approx(0.0066, rel=0.01)
+    assert figures["e_r_inband_factor"] == figures["e_i_inband_factor"] == pytest.approx(0.1)
 
 
 def test_uneven_crossings_leave_the_timed_phase(base):

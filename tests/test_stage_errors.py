@@ -441,3 +441,21 @@ def test_short_wave_fails(run_folder, tmp_path):
     (folder / se.WAVE).write_text("\n".join(cut) + "\n")
     with pytest.raises(se.StageError):
         se.stage_errors(se.read_run(folder))
+
+
+def test_comparison_stops_at_the_first_differing_code(base):
+    result = base[5]
+    other = {"figures": dict(result["figures"]), "conversion_times": list(result["conversion_times"]),
+             "table": [dict(entry) for entry in result["table"]],
+             "terms": {name: np.array(values, dtype=float) for name, values in result["terms"].items()}}
+    other["table"][3]["dsar"] += 1
+    other["terms"]["w_levels"][1] += 0.3          # before the differing code
+    other["terms"]["w_levels"][5] += 2.0          # after it, on another trajectory
+    _, changes = se.comparison(result, other)
+    assert changes["same_code_conversions"] == 3
+    assert changes["w_levels_same_codes_change_rms"] == pytest.approx(0.3 / math.sqrt(3))
+    assert changes["w_levels_change_rms"] == pytest.approx(math.sqrt((0.09 + 4.0) / ROWS))
+    # in the other order the same
+    _, changes = se.comparison(other, result)
+    assert changes["same_code_conversions"] == 3
+    assert changes["w_levels_same_codes_change_rms"] == pytest.approx(0.3 / math.sqrt(3))

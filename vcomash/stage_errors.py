@@ -478,21 +478,32 @@ def figure_lines(figures, prefix=""):
 
 def comparison(first, second):
     """Figures of two runs side by side, and for each term the rms of its change from one run to
-    the other over the conversions both record (matched by sampling instant within 1 ns)."""
+    the other: over the conversions both record (matched by sampling instant within 1 ns), and over
+    those before the first whose SAR code differs, where both runs still follow one trajectory (a
+    code that differs feeds a different residue back; dvco feeds nothing back)."""
     lines = [f"{'figure':<28} {'run 1':>12} {'run 2':>12} {'run 2 - run 1':>14}"]
     for name, value in first["figures"].items():
         other = second["figures"].get(name)
         if other is None:
             continue
         lines.append(f"{name:<28} {value:>12.5g} {other:>12.5g} {other - value:>14.5g}")
-    changes = {}
     pairs = [(i, j) for i, a in enumerate(first["conversion_times"])
              for j, b in enumerate(second["conversion_times"]) if abs(a - b) < 1e-9]
     if len(pairs) < 2:
         raise StageError(f"the two runs share {len(pairs)} recorded conversions")
+    same = 0
+    while same < len(pairs) and first["table"][pairs[same][0]]["dsar"] == second["table"][pairs[same][1]]["dsar"]:
+        same += 1
+    changes = {}
     for term in first["terms"]:
-        a = np.array([first["terms"][term][i] for i, _ in pairs])
-        b = np.array([second["terms"][term][j] for _, j in pairs])
-        changes[f"{term}_change_rms"] = float(np.sqrt(np.mean((b - a) ** 2)))
+        change = np.array([second["terms"][term][j] - first["terms"][term][i] for i, j in pairs])
+        changes[f"{term}_change_rms"] = float(np.sqrt(np.mean(change ** 2)))
+        if same:
+            changes[f"{term}_same_codes_change_rms"] = float(np.sqrt(np.mean(change[:same] ** 2)))
+    for quantity in ("d_levels", "vint_mv", "r_mv"):
+        change = np.array([second["table"][j][quantity] - first["table"][i][quantity] for i, j in pairs[:same]])
+        if same:
+            changes[f"{quantity}_same_codes_change_rms"] = float(np.sqrt(np.mean(change ** 2)))
     changes["shared_conversions"] = len(pairs)
+    changes["same_code_conversions"] = same
     return lines, changes

@@ -311,3 +311,35 @@ is vcomash/model.py with parameters from that run's own decks, and G_t comes fro
   beyond the ring's fitted curvature, and the source of the second harmonic is not found.
 - **The sine deck's frequency lost digits.** ngspice's echo printed 117187.5 Hz as 117188, and the
   comparison refused the record as not coherent. Fix: the deck writes the periods and conversions.
+
+## Stage errors
+
+Figures from `python3 benches/stage_errors.py` on the two piece runs at tt (`make piece`: the whole
+converter on the extracted array, logic in Icarus, twelve recorded conversions of the -3 dBFS sine,
+2026-12-20): the configuration's settings (reltol 1e-3, device bypass, 200 ps; 661 s of analysis
+CPU) and reltol 1e-4, bypass off, 50 ps (2339 s). No other corner was run. Both runs take the same
+SAR codes for six conversions and part after that.
+
+- **w inside the converter is three to four times its budget.** w = 0.27 level rms at the
+  configuration's settings and 0.20 level at the tighter ones, against 0.07; alone it allows 66.1 and
+  68.4 dB (K fitted over the windows 474.9 and 458.4 levels/V). Over the six shared conversions Vint
+  agrees within 0.02 mV rms, yet each window's timed advance moves by 0.49 level rms and K by -3.5 %:
+  at the configuration's settings w is mostly the solver's. The tighter run's 0.20 level matches the
+  window deck's scatter (0.14 to 0.22 level, the same at reltol 1e-5), so that much is the
+  circuit's; no tighter piece was run to confirm it. Cause of the circuit's part, as in the window
+  deck: the rings' periods settle over the first 15 ns of each window (4.4, 4.6, 5.1, 5.2 ns against
+  5.26 ns, configuration's run), and the kick depends on each ring's phase at the opening. Not fixed:
+  the levers are the gm stage's and the logic's ("Architecture and budgets", VCO-stage error). With
+  all four terms taken as white the piece allows 63.2 dB (configuration's settings) and 63.8 dB
+  (tighter), 64.6 and 65.7 dB with the residue's gain and delay taken out, before any noise.
+- **The readout misses the phase-quantization budget.** Each reading's own error is 0.54 and
+  0.64 level rms against 0.41 for two rings truncated to a level; through (1 - z^-1)(1 - p z^-1)/G
+  its in-band power is 1.5e-8 and 2.3e-8 V^2 against the 7.4e-9 V^2 budgeted. Cause: the excess is
+  the level widths and the samplers' decisions; twelve readings leave each rms about 20 % uncertain.
+  Not fixed: widths within +/-10 %, or a code-density table in the decoder.
+- **Measurement: a gain error taken for a sampling delay.** The first cut fitted the residue error
+  against the input's slope alone and gave a 5.0 ns delay. Over this piece the input and its slope
+  vary together, so the residue's gain error (e_r correlates 0.94 with x) went into the delay. Fix:
+  one fit of e_r on a constant, x and the slope: gain +0.14 % and +0.17 %, delay 1.5 and 0.6 ns, what
+  is left 248 and 300 uV rms. The delay is not well fixed by twelve conversions (it moves by 0.9 ns
+  between runs while each e_r moves by 19 uV rms).

@@ -324,9 +324,9 @@ SAR codes for six conversions and part after that.
   configuration's settings and 0.20 level at the tighter ones, against 0.07; alone it allows 66.1 and
   68.4 dB (K fitted over the windows 474.9 and 458.4 levels/V). Over the six shared conversions Vint
   agrees within 0.02 mV rms, yet each window's timed advance moves by 0.49 level rms and K by -3.5 %:
-  at the configuration's settings w is mostly the solver's. The tighter run's 0.20 level matches the
-  window deck's scatter (0.14 to 0.22 level, the same at reltol 1e-5), so that much is the
-  circuit's; no tighter piece was run to confirm it. Cause of the circuit's part, as in the window
+  at the configuration's settings w is mostly the solver's. The tighter run's 0.20 level is near the
+  window deck's scatter (0.14 level at tt, 0.13 to 0.22 over the corners, the same at reltol 1e-5),
+  so most of it is likely the circuit's; no tighter piece was run to confirm it. Cause of the circuit's part, as in the window
   deck: the rings' periods settle over the first 15 ns of each window (4.4, 4.6, 5.1, 5.2 ns against
   5.26 ns, configuration's run), and the kick depends on each ring's phase at the opening. Not fixed:
   the levers are the gm stage's and the logic's ("Architecture and budgets", VCO-stage error). With

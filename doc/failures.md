@@ -311,3 +311,55 @@ is vcomash/model.py with parameters from that run's own decks, and G_t comes fro
   beyond the ring's fitted curvature, and the source of the second harmonic is not found.
 - **The sine deck's frequency lost digits.** ngspice's echo printed 117187.5 Hz as 117188, and the
   comparison refused the record as not coherent. Fix: the deck writes the periods and conversions.
+
+## Readout level widths
+
+Figures from the readout widths deck (`benches/readout_widths.sp`, schematic, idle after each window
+at zero-centred Vint, buffer outputs against vcm = 0.6 V) or from a copy of it with the phase samplers
+replaced by their 2 fF stand-ins and the buffer under test renamed ("scratch"), configuration
+settings (reltol 1e-3), 2026-12-20. A width of 1.00 is a tenth of the idle ring period; the worst
+deviation is over both rings and all ten levels, 25-125 ns after the window closes (around readout
+slots 3-9) unless named; "early" is 5-25 ns (around slot 1, the only earlier slot the logic uses).
+
+- **Present buffer: widths far from even.** Deck with the real samplers, tt, ring p: 0.73 1.26 0.66
+  1.17 0.76 1.11 0.66 1.13 0.66 1.86 (86 %; early 85 %); scratch, ss_cold 0.98 0.99 0.85 0.98 0.91 0.94 0.84 0.97 0.84 1.70 (70 %), ff_hot
+  0.33 1.65 0.42 1.39 0.56 1.35 0.47 1.30 0.44 2.10 (110 %). Two causes. (1) The trip point sits
+  above the level where the taps' rising and falling crossings are evenly spaced: from the taps alone
+  that level is 0.45 V at tt and 0.35 V at ff_hot, 0.65 of the idle high level at both, and the
+  buffer trips at 0.535 V and 0.421 V (trip deck below); its falling-input delay (1.21 ns at the
+  window's rate against 0.34 ns rising, tt) makes up only part of it. (2) Tap 0 drives two buffers
+  (its sampler's and its counter's) and the other taps one: its edges are slower, and levels 9 and
+  0 (which it ends and begins) take 1.3 against 0.9 even at the best threshold. Not fixed.
+- **Counter clocked from tap 0's sampled buffer (core change, scratch only).** With the counter's
+  buffer removed and the counter on bufp0/bufn0, every tap carries one buffer: tap widths become a pure
+  alternation, 1.01/0.99 at 0.35 V (ff_hot) and 0.99/1.01 at 0.45 V (tt), and +/-10 % holds for a
+  threshold within about +/-15 mV (ff_hot) to +/-20 mV (tt) of that level. Through the present buffer
+  the widths are then 0.67-0.78/1.23-1.33 at tt (33 %) and 0.45-0.52/1.48-1.55 at ff_hot (55 %): the
+  trip point remains. The core is not this part's to change; the change is reported.
+- **Attempt 1: first stage on a local rail from a self-biased replica, then a level shifter.** Trip
+  set by the replica's NMOS current density, away from the tap. Trip deck (a slow ramp into each
+  variant, schematic): with 2 to 8 replica copies the trip came out 0.52-0.58 V at tt and 0.63-0.68 V
+  at ss_cold, higher than the present buffer's 0.535 and 0.569 V, and at ff_hot the local rail was
+  0.47-0.81 V, too low for the level shifter, which did not switch with 8 copies. Cause: narrow lvt
+  NMOS (W 0.42-1 um) have a higher threshold than the present W 2 um device, and the rail falls with
+  temperature faster than the ring's own supply. Dropped.
+- **Attempt 2: pull-up series device shortened (W 0.42 L 0.15 for L 1).** Scratch, tt: 0.33 1.67 0.40
+  1.47 0.50 1.41 0.43 1.41 0.41 1.97 (97 %), buffer power 54 uW in the idle against 25 uW. Cause: the
+  stronger pull-up raises the trip point and lets the whole 3 uA flow while a tap is high. Dropped.
+- **Attempt 3: pull-up series device removed, input NMOS W 3 um.** Less input capacitance (tap 0's
+  second buffer matters less) and a trip about 15 mV lower. Scratch: tt 0.79 1.28 0.82 1.04 0.93 0.97
+  0.85 0.97 0.83 1.53 (53 %); ff_hot 1.05 1.08 0.98 0.88 1.14 0.82 1.01 0.78 1.00 1.26 (26 %). Buffer
+  power (average over a conversion) 91 uW at tt and 182 uW at ff_hot against 50 and 152 uW; the idle
+  ring runs 7 % faster at tt (39.3 against 36.7 MHz), so K would move. Better, still out of the
+  budget, and not taken: its power and its shift of K need the owner of the ring and gm stage.
+- **Attempt 4: as attempt 3 with 2 uA of pull-up (m = 2).** Scratch, tt: 1.25 0.84 1.22 0.64 1.33
+  0.57 1.24 0.58 1.23 1.12 (43 %), 60 uW. The slower rise of the first stage now over-corrects: the
+  levels that a rising tap begins, short at 3 uA, come out long at 2 uA. Between the two the tt
+  widths would even out, but ff_hot asks for at least 3 uA: a pull-up current set from the bias
+  does not follow the ring's edges over the corners. Not taken.
+- **What would reach +/-10 %.** Equal loads on the five taps (the counter clocked from tap 0's
+  buffered output, or a dummy buffer input on taps 1-4) and a trip point held at 0.65 of the ring's
+  idle high level within about 15 mV, with a buffer delay that is the same for both edges. A
+  threshold that follows the ring so closely needs a reference from the ring's own supply (its tail
+  node, which the buffer does not reach); the alternative named in the architecture, a code-density
+  map of the ten states in the decoder, needs no analog change.

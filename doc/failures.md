@@ -321,15 +321,24 @@ settings (reltol 1e-3), 2026-12-20. A width of 1.00 is a tenth of the idle ring 
 deviation is over both rings and all ten levels, 25-125 ns after the window closes (around readout
 slots 3-9) unless named; "early" is 5-25 ns (around slot 1, the only earlier slot the logic uses).
 
-- **Present buffer: widths far from even.** Deck with the real samplers, tt, ring p: 0.73 1.26 0.66
-  1.17 0.76 1.11 0.66 1.13 0.66 1.86 (86 %; early 85 %); scratch, ss_cold 0.98 0.99 0.85 0.98 0.91 0.94 0.84 0.97 0.84 1.70 (70 %), ff_hot
-  0.33 1.65 0.42 1.39 0.56 1.35 0.47 1.30 0.44 2.10 (110 %). Two causes. (1) The trip point sits
-  above the level where the taps' rising and falling crossings are evenly spaced: from the taps alone
+- **Present buffer: widths far from even.** Deck with the real samplers, ring p, late slots: tt 0.73
+  1.26 0.66 1.17 0.76 1.11 0.66 1.13 0.66 1.86 (86 %; early 85 %), ss_cold 0.98 1.00 0.84 0.99 0.91
+  0.94 0.83 0.97 0.84 1.69 (70 %; early 74 %), ff_hot 0.33 1.65 0.42 1.39 0.56 1.35 0.47 1.29 0.44
+  2.10 (110 %; early 108 %); ring n within 0.05 of ring p. The samplers add nothing that shows: their
+  aperture delay on rising and on falling buffer edges differs by -55 to +48 ps at the three corners,
+  under 2 % of a level, and no decision away from an edge was wrong. Two causes. (1) The trip point
+  sits above the level where the taps' rising and falling crossings are evenly spaced: from the taps alone
   that level is 0.45 V at tt and 0.35 V at ff_hot, 0.65 of the idle high level at both, and the
   buffer trips at 0.535 V and 0.421 V (trip deck below); its falling-input delay (1.21 ns at the
   window's rate against 0.34 ns rising, tt) makes up only part of it. (2) Tap 0 drives two buffers
   (its sampler's and its counter's) and the other taps one: its edges are slower, and levels 9 and
   0 (which it ends and begins) take 1.3 against 0.9 even at the best threshold. Not fixed.
+- **Present buffer: slower than a level in the window.** From a tap's crossing of the trip point to
+  its buffer's crossing of vcm, in the window: 0.34 ns for a rising tap and 1.21 ns for a falling one
+  at tt (0.47 and 1.99 ns at ss_cold, 0.27 and 0.88 ns at ff_hot), against a level of about 0.53 ns
+  at the window's rate at tt. The buffer outputs leave the ring's order there (tap 3's rising output
+  before tap 2's falling one, 1.8 ns after a window opens, tt). Cause: the 3 uA starved rise of the
+  first stage's output. Not fixed; the readout in the idle is not reached by it.
 - **Counter clocked from tap 0's sampled buffer (core change, scratch only).** With the counter's
   buffer removed and the counter on bufp0/bufn0, every tap carries one buffer: tap widths become a pure
   alternation, 1.01/0.99 at 0.35 V (ff_hot) and 0.99/1.01 at 0.45 V (tt), and +/-10 % holds for a

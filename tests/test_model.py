@@ -214,3 +214,105 @@ def test_missing_parameter_fails():
 def test_unparsable_parameters_fail():
     with pytest.raises(model.ParamsError):
         model.Params.from_json('{"p": 0.8,')
+
+
+# READOUT LEVEL WIDTHS (R4-5)
+
+def test_even_widths_read_as_the_floor():
+    starts = model.boundaries((1.0,) * 10)
+    for phase in (0.0, 0.999, 1.0, 9.5, 10.0, 37.2, -0.5, -10.01):
+        assert model.state(phase, starts) == math.floor(phase)
+
+
+def test_uneven_widths_move_the_state_boundaries():
+    # widths 0.6 and 1.4 in turn: states begin at 0, 0.6, 2.0, 2.6, 4.0 ... of each period
+    starts = model.boundaries((0.6, 1.4) * 5)
+    assert starts[:4] == pytest.approx([0.0, 0.6, 2.0, 2.6])
+    assert model.state(0.59, starts) == 0 and model.state(0.61, starts) == 1
+    assert model.state(1.99, starts) == 1 and model.state(2.01, starts) == 2
+    assert model.state(10.61, starts) == 11 and model.state(-9.39, starts) == -9
+    # swapped order: the narrow level comes second
+    swapped = model.boundaries((1.4, 0.6) * 5)
+    assert model.state(0.61, swapped) == 0 and model.state(1.41, swapped) == 1
+
+
+def test_uneven_widths_bias_the_calibration():
+    # the review's case: widths of 0.6 and 1.4 level put G^ about 1.8 % low at tt; even widths do not
+    params = nominal(vco_noise=0.1)
+    errors = {}
+    for widths in ((1.0,) * 10, (0.6, 1.4) * 5):
+        converter = model.Converter(dataclasses.replace(params, widths_p=widths, widths_n=widths))
+        errors[widths[0]] = np.mean([model.calibrate(converter, seed=10 + 3 * draw, phase_seed=draw)[0]
+                                     / params.gain - 1 for draw in range(20)])
+    assert abs(errors[1.0]) < 0.003
+    assert -0.025 < errors[0.6] < -0.013
+
+
+# WINDOW TRANSIENT
+
+def test_kick_fit_recovers_a_known_kick():
+    draw = np.random.default_rng(5)
+    phase_p, phase_n = draw.uniform(0, 10, 40), draw.uniform(0, 10, 40)
+    truth = (0.12, -0.05, 0.03, 0.02)
+    w = model.kick(truth, phase_p) - model.kick(truth, phase_n) + 0.01 * draw.standard_normal(40)
+    fitted, left = model.fit_kick(phase_p, phase_n, w)
+    assert fitted == pytest.approx(truth, abs=0.01)
+    assert 0.005 < left < 0.02
+    # a kick twice as large, and the rings exchanged, are told apart
+    doubled, _ = model.fit_kick(phase_p, phase_n, 2 * w)
+    assert doubled[0] == pytest.approx(0.24, abs=0.02)
+    exchanged, _ = model.fit_kick(phase_n, phase_p, w)
+    assert exchanged[0] == pytest.approx(-0.12, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["short", "unequal", "nan"])
+def test_kick_fit_refuses_bad_tables(case):
+    phase = np.linspace(0, 9, 12)
+    w = np.zeros(12)
+    if case == "short":
+        phase, w = phase[:6], w[:6]
+    elif case == "unequal":
+        w = w[:11]
+    else:
+        w[3] = float("nan")
+    with pytest.raises(model.ParamsError):
+        model.fit_kick(phase, phase[::-1].copy() if case != "unequal" else phase, w)
+
+
+def test_kick_costs_in_band_as_its_size():
+    # w through (1 - p z^-1)/G: a kick of 0.1 level costs several dB of the quiet model, 0.2 level more
+    quiet = ideal(vco_noise=0.03)
+    figures = {}
+    for size in (0.0, 0.1, 0.2):
+        params = dataclasses.replace(quiet, kick=(size, 0.0, 0.0, 0.0))
+        figures[size] = model.sndr(model.Converter(params), params.gain)
+    assert figures[0.0] > figures[0.1] + 1 > figures[0.2] + 2
+
+
+# SPLIT BY TERM AND SEEDS
+
+def test_split_puts_kt_c_where_the_budget_does():
+    # kT/C alone: 2.76 kT / Cdac in band, within 30 % (a factor of 2 fails); the other terms off add nothing
+    params = nominal(cmp_noise=0.0, vco_noise=0.0, unit_sigma=0.0)
+    split = model.split_by_term(params, params.gain)
+    cdac = sum(params.bit_caps_p) / params.alpha
+    expected = 2.76 * model.BOLTZMANN * (params.temp_c + 273.15) / cdac
+    assert split["kT/C"] == pytest.approx(expected, rel=0.3)
+    for name in ("DAC mismatch", "comparator", "VCO thermal", "window transient w", "readout widths"):
+        assert abs(split[name]) < 0.1 * expected
+
+
+def test_seed_sweep_is_repeatable_and_seeds_differ():
+    params = nominal(vco_noise=0.1)
+    first = model.seed_sweep(params, [1, 2, 3])
+    again = model.seed_sweep(params, [3, 2, 1])
+    assert first == pytest.approx(again[::-1])
+    assert len(set(np.round(first, 6))) == 3
+
+
+@pytest.mark.parametrize("change", [
+    {"widths_p": (1.0,) * 9}, {"widths_n": (0.0,) + (10 / 9,) * 9}, {"widths_p": (1.1,) * 10},
+    {"kick": (0.1, 0.0)}, {"w_noise": -0.1}])
+def test_garbled_readout_and_window_parameters_fail(change):
+    with pytest.raises(model.ParamsError):
+        nominal(**change)

@@ -3,7 +3,7 @@ readout, reconstruction and the zero-input calibration of the inter-stage gain."
 
 import json
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import asdict, dataclass, field, fields, replace
 
 import numpy as np
 
@@ -18,6 +18,7 @@ SAMPLED_CODE = 0b10000                      # the MSB trial is on the DAC while 
 LINEAR = 15                                 # levels either side of the running mean
 MEAN_LIMIT = 8 << 6                         # the running mean, 6 fraction bits, within +/-8 levels
 LFSR_SEED = 0x2B4D
+KICK_HARMONICS = 2                          # harmonics of the opening phase in a ring's window kick
 
 
 class ParamsError(ValueError):
@@ -49,6 +50,10 @@ class Params:
     cmp_offset_sigma: float    # V (estimate)
     pair_offset_sigma: float   # V (estimate)
     ring_sigma: float          # relative frequency (estimate)
+    widths_p: tuple = (1.0,) * 10   # level widths of ring p through buffer and sampler, in idle
+    widths_n: tuple = (1.0,) * 10
+    kick: tuple = (0.0,) * 4   # levels: a1 b1 a2 b2 of a ring's phase kick against its opening phase
+    w_noise: float = 0.0       # levels rms, window transient beyond the kick's fit
     sources: dict = field(default_factory=dict, compare=False)
 
     def __post_init__(self):
@@ -76,9 +81,18 @@ class Params:
             raise ParamsError("tuning curve: Vint must rise")
         if min(self.f_p + self.f_n) <= 0:
             raise ParamsError("tuning curve: frequencies must be positive")
-        for name in ("cmp_noise", "vco_noise", "unit_sigma", "cmp_offset_sigma", "pair_offset_sigma", "ring_sigma"):
+        for name in ("cmp_noise", "vco_noise", "unit_sigma", "cmp_offset_sigma", "pair_offset_sigma", "ring_sigma",
+                     "w_noise"):
             if getattr(self, name) < 0:
                 raise ParamsError(f"{name} must not be negative")
+        for name in ("widths_p", "widths_n"):
+            widths = getattr(self, name)
+            if len(widths) != design.LEVELS_PER_CYCLE or min(widths) <= 0:
+                raise ParamsError(f"{name}: ten positive level widths")
+            if abs(sum(widths) - design.LEVELS_PER_CYCLE) > 1e-6 * design.LEVELS_PER_CYCLE:
+                raise ParamsError(f"{name}: the widths must add up to a ring period of ten levels")
+        if len(self.kick) != 2 * KICK_HARMONICS:
+            raise ParamsError(f"kick: {2 * KICK_HARMONICS} coefficients (cosine and sine of each harmonic)")
 
     # DERIVED
     @property
@@ -172,6 +186,54 @@ def lfsr_slots(count, seed=LFSR_SEED):
     return slots
 
 
+def boundaries(widths):
+    """Phase within a ring period, in levels, at which each of the ten states begins."""
+    widths = np.asarray(widths, dtype=float)
+    return np.concatenate(([0.0], np.cumsum(widths[:-1]))) * design.LEVELS_PER_CYCLE / widths.sum()
+
+
+def state(phase, starts):
+    """Tap state and count of a ring at PHASE (levels): the state whose span holds the phase."""
+    cycle = math.floor(phase / design.LEVELS_PER_CYCLE)
+    inside = phase - cycle * design.LEVELS_PER_CYCLE
+    return design.LEVELS_PER_CYCLE * cycle + int(np.searchsorted(starts, inside, side="right")) - 1
+
+
+# WINDOW TRANSIENT
+# Each ring's advance over a window moves with its phase when the window opens: h(phi), a short
+# Fourier series over the ring period. Both rings are the same circuit, so one h serves both, and a
+# window's error in the difference is w = h(phi_p) - h(phi_n).
+
+def kick_terms(phase):
+    """Cosine and sine of each harmonic of the opening phase (levels), as columns."""
+    angle = 2 * np.pi * np.asarray(phase, dtype=float)[..., None] / design.LEVELS_PER_CYCLE
+    harmonics = np.arange(1, KICK_HARMONICS + 1)
+    return np.stack((np.cos(harmonics * angle), np.sin(harmonics * angle)), axis=-1).reshape(
+        *np.shape(phase), 2 * KICK_HARMONICS)
+
+
+def kick(coefficients, phase):
+    """h(phi): one ring's phase kick in levels at its opening phase."""
+    return kick_terms(phase) @ np.asarray(coefficients, dtype=float)
+
+
+def fit_kick(phase_p, phase_n, w):
+    """Least-squares h from windows' opening phases and errors: coefficients and the rms left over,
+    with the fit's degrees of freedom taken out."""
+    phase_p, phase_n, w = (np.asarray(a, dtype=float) for a in (phase_p, phase_n, w))
+    if not len(phase_p) == len(phase_n) == len(w):
+        raise ParamsError("kick fit: opening phases and errors of unequal length")
+    terms = kick_terms(phase_p) - kick_terms(phase_n)
+    free = len(w) - terms.shape[1]
+    if free < terms.shape[1]:
+        raise ParamsError(f"kick fit: {len(w)} windows, too few for {terms.shape[1]} coefficients")
+    if not np.all(np.isfinite(terms)) or not np.all(np.isfinite(w)):
+        raise ParamsError("kick fit: a phase or an error is not finite")
+    coefficients = np.linalg.lstsq(terms, w, rcond=None)[0]
+    left = w - terms @ coefficients
+    return tuple(float(c) for c in coefficients), float(math.sqrt(np.sum(left ** 2) / free))
+
+
 def centred40(value):
     wrapped = value % design.STATES
     return wrapped - design.STATES if wrapped >= design.STATES // 2 else wrapped
@@ -225,7 +287,8 @@ class Converter:
 
         seed draws the noise; phase_seed, if given, draws the rings' phases at the start, so that
         calibration runs can vary the readout pattern alone. ns0 = False holds the residue off C1.
-        quiet = True leaves out every noise source, as a transient run of the transistors does.
+        quiet = True leaves out every noise source, as a transient run of the transistors does; the
+        window transient stays, because the transistors make it without noise.
         """
         params = self.params
         noise = np.random.default_rng(seed)
@@ -243,6 +306,8 @@ class Converter:
         dump_noise = math.sqrt(self.kt_dump) * draws[:, 3]
         decision_noise = params.cmp_noise * draws[:, 4:9]
         ring_noise = params.vco_noise / math.sqrt(2) * draws[:, 9:11]
+        # the part of w that the kick's fit leaves, a stream of its own that quiet keeps
+        window_error = params.w_noise / math.sqrt(2) * np.random.default_rng([seed, 1]).standard_normal((count, 2))
 
         dsar = np.zeros(count, dtype=int)
         dvco = np.zeros(count, dtype=int)
@@ -255,9 +320,16 @@ class Converter:
         idle_p, idle_n = params.f_idle_p * self.ring_p, params.f_idle_n * self.ring_n
 
         levels = self.levels
+        starts_p, starts_n = boundaries(params.widths_p), boundaries(params.widths_n)
+        kicked = any(params.kick)
+        harmonics = [(m + 1, params.kick[2 * m], params.kick[2 * m + 1]) for m in range(KICK_HARMONICS)]
+
+        def ring_kick(phase):
+            angle = 2 * math.pi * phase / design.LEVELS_PER_CYCLE
+            return sum(a * math.cos(m * angle) + b * math.sin(m * angle) for m, a, b in harmonics)
 
         def read():
-            return (math.floor(phase_p) - math.floor(phase_n)) % design.STATES
+            return (state(phase_p, starts_p) - state(phase_n, starts_n)) % design.STATES
 
         # phases advance in idle up to the first readout
         last_read = slots[0] * T_CYCLE
@@ -287,12 +359,16 @@ class Converter:
             window = WINDOW_START - slots[n] * T_CYCLE
             after = T_CONVERSION - WINDOW_START + slots[n + 1] * T_CYCLE
             tuned = vint + self.pair_offset
-            phase_p += design.LEVELS_PER_CYCLE * (idle_p * (window + after - design.T_WINDOW)
+            phase_p += design.LEVELS_PER_CYCLE * idle_p * window
+            phase_n += design.LEVELS_PER_CYCLE * idle_n * window
+            if kicked:
+                phase_p, phase_n = phase_p + ring_kick(phase_p), phase_n + ring_kick(phase_n)
+            phase_p += design.LEVELS_PER_CYCLE * (idle_p * (after - design.T_WINDOW)
                                                   + self.ring_p * self.curve_p(tuned) * design.T_WINDOW)
-            phase_n += design.LEVELS_PER_CYCLE * (idle_n * (window + after - design.T_WINDOW)
+            phase_n += design.LEVELS_PER_CYCLE * (idle_n * (after - design.T_WINDOW)
                                                   + self.ring_n * self.curve_n(tuned) * design.T_WINDOW)
-            phase_p += ring_noise[n, 0]
-            phase_n += ring_noise[n, 1]
+            phase_p += ring_noise[n, 0] + window_error[n, 0]
+            phase_n += ring_noise[n, 1] + window_error[n, 1]
             now = read()
             advance = (now - difference) % design.STATES
             difference = now
@@ -409,3 +485,58 @@ def evaluate(params, gain_t, seed=1, phase_seed=1):
         "zero_upper_share": float(upper[16] / len(main.dsar)),
         "zero_dvco_mean": float(np.mean(main.dvco)),
     }
+
+
+# SNDR BY TERM
+# Each term is switched on alone over a model with no noise, no mismatch, even level widths and no
+# window transient, and its in-band power is what it adds there. What stays in that model is the
+# readout's quantization (with the offsets and the tuning curve's bend); the gain error is what the
+# calibrated G^ adds over the model's own G with every term on.
+
+SIGNAL_POWER = (SINE_AMPLITUDE * design.FULL_SCALE) ** 2 / 2
+
+
+def without_errors(params):
+    return replace(params, temp_c=-273.15, cmp_noise=0.0, vco_noise=0.0, unit_sigma=0.0,
+                   widths_p=(1.0,) * design.LEVELS_PER_CYCLE, widths_n=(1.0,) * design.LEVELS_PER_CYCLE,
+                   kick=(0.0,) * (2 * KICK_HARMONICS), w_noise=0.0)
+
+
+def term_switches(params):
+    """Each term as the parameters that switch it on over the error-free model."""
+    return {
+        "kT/C": dict(temp_c=params.temp_c),
+        "DAC mismatch": dict(unit_sigma=params.unit_sigma),
+        "comparator": dict(cmp_noise=params.cmp_noise),
+        "VCO thermal": dict(vco_noise=params.vco_noise),
+        "window transient w": dict(kick=params.kick, w_noise=params.w_noise),
+        "readout widths": dict(widths_p=params.widths_p, widths_n=params.widths_n),
+    }
+
+
+def in_band_error(params, gain, seed=1):
+    """In-band noise and distortion power (V^2) of the -3 dBFS sine, from its SNDR."""
+    return SIGNAL_POWER / 10 ** (sndr(Converter(params, seed=seed), gain) / 10)
+
+
+def split_by_term(params, gain_hat, seed=1):
+    """In-band power of each term (V^2), with the quantization, gain error and total beside them."""
+    clean = without_errors(params)
+    base = in_band_error(clean, params.gain, seed)
+    split = {"quantization": base}
+    for name, switch in term_switches(params).items():
+        split[name] = in_band_error(replace(clean, **switch), params.gain, seed) - base
+    every = in_band_error(params, params.gain, seed)
+    split["total"] = in_band_error(params, gain_hat, seed)
+    split["gain error"] = split["total"] - every
+    return split
+
+
+def seed_sweep(params, seeds, phase_seed=1):
+    """SNDR after calibration for each DAC-mismatch and offset seed."""
+    result = []
+    for seed in seeds:
+        converter = Converter(params, seed=seed)
+        gain_hat, _ = calibrate(converter, phase_seed=phase_seed)
+        result.append(sndr(converter, gain_hat))
+    return np.array(result)

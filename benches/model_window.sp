@@ -1,17 +1,22 @@
-* model window: each ring's phase advance over the logic's 75 ns window, one conversion at each of seven Vint levels
+* model window: each ring's phase advance over the logic's 75 ns window, four windows at each of five Vint levels
 
 .include $ROOT/benches/vco_blocks.inc
 .include $ROOT/benches/vco_sampler_loads.inc
 
 * SCHEDULE
-* one conversion a level, 200 ns: idle, then the window in cycles 10-15 as the logic runs it. The
-* first conversion lets the rings start; Vint moves early in each idle, 10 ns after the last window
-.param period=200n window_start=125n vint_max=30m levels=7
-.param v1={-vint_max} v2={-vint_max*2/3} v3={-vint_max/3} v4=0 v5={vint_max/3} v6={vint_max*2/3} v7={vint_max}
-.param t_stop={(levels+1)*period+window_start-10n}
+* one conversion a window, 200 ns: idle, then the window in cycles 10-15 as the logic runs it. The
+* first conversion lets the rings start; Vint moves early in each idle, 10 ns after the last window.
+* Five levels, each in four windows, in a mixed order: the rings' phases at the window's opening
+* differ from window to window (the deck records them), and each level follows several others
+.param period=200n window_start=125n vint_max=30m levels=5 windows=20
+.param v1={-vint_max} v2={-vint_max/2} v3=0 v4={vint_max/2} v5={vint_max}
+.param u1={v3} u2={v1} u3={v5} u4={v2} u5={v4} u6={v4} u7={v2} u8={v1} u9={v3} u10={v5} u11={v5}
++ u12={v3} u13={v2} u14={v4} u15={v1} u16={v1} u17={v4} u18={v3} u19={v5} u20={v2}
+.param t_stop={(windows+1)*period+window_start-10n}
 .csparam period={period}
 .csparam window_start={window_start}
 .csparam levels={levels}
+.csparam windows={windows}
 .csparam supply={vdd}
 
 * WINDOW ENABLE
@@ -23,14 +28,44 @@ Cwen en 0 5f
 
 * INTEGRATOR NODES
 * Vint = intp - intn around 0.6 V, each side through 1 kOhm onto a C2 stand-in (0.8 pF MIM)
-Vip ip_src 0 PWL(0 {0.6+v1/2} {2*period+10n} {0.6+v1/2} {2*period+10.1n} {0.6+v2/2} {3*period+10n} {0.6+v2/2}
-+ {3*period+10.1n} {0.6+v3/2} {4*period+10n} {0.6+v3/2} {4*period+10.1n} {0.6+v4/2} {5*period+10n} {0.6+v4/2}
-+ {5*period+10.1n} {0.6+v5/2} {6*period+10n} {0.6+v5/2} {6*period+10.1n} {0.6+v6/2} {7*period+10n} {0.6+v6/2}
-+ {7*period+10.1n} {0.6+v7/2})
-Vin in_src 0 PWL(0 {0.6-v1/2} {2*period+10n} {0.6-v1/2} {2*period+10.1n} {0.6-v2/2} {3*period+10n} {0.6-v2/2}
-+ {3*period+10.1n} {0.6-v3/2} {4*period+10n} {0.6-v3/2} {4*period+10.1n} {0.6-v4/2} {5*period+10n} {0.6-v4/2}
-+ {5*period+10.1n} {0.6-v5/2} {6*period+10n} {0.6-v5/2} {6*period+10.1n} {0.6-v6/2} {7*period+10n} {0.6-v6/2}
-+ {7*period+10.1n} {0.6-v7/2})
+Vip ip_src 0 PWL(0 {0.6+u1/2} {2*period+10n} {0.6+u1/2} {2*period+10.1n} {0.6+u2/2}
++ {3*period+10n} {0.6+u2/2} {3*period+10.1n} {0.6+u3/2}
++ {4*period+10n} {0.6+u3/2} {4*period+10.1n} {0.6+u4/2}
++ {5*period+10n} {0.6+u4/2} {5*period+10.1n} {0.6+u5/2}
++ {6*period+10n} {0.6+u5/2} {6*period+10.1n} {0.6+u6/2}
++ {7*period+10n} {0.6+u6/2} {7*period+10.1n} {0.6+u7/2}
++ {8*period+10n} {0.6+u7/2} {8*period+10.1n} {0.6+u8/2}
++ {9*period+10n} {0.6+u8/2} {9*period+10.1n} {0.6+u9/2}
++ {10*period+10n} {0.6+u9/2} {10*period+10.1n} {0.6+u10/2}
++ {11*period+10n} {0.6+u10/2} {11*period+10.1n} {0.6+u11/2}
++ {12*period+10n} {0.6+u11/2} {12*period+10.1n} {0.6+u12/2}
++ {13*period+10n} {0.6+u12/2} {13*period+10.1n} {0.6+u13/2}
++ {14*period+10n} {0.6+u13/2} {14*period+10.1n} {0.6+u14/2}
++ {15*period+10n} {0.6+u14/2} {15*period+10.1n} {0.6+u15/2}
++ {16*period+10n} {0.6+u15/2} {16*period+10.1n} {0.6+u16/2}
++ {17*period+10n} {0.6+u16/2} {17*period+10.1n} {0.6+u17/2}
++ {18*period+10n} {0.6+u17/2} {18*period+10.1n} {0.6+u18/2}
++ {19*period+10n} {0.6+u18/2} {19*period+10.1n} {0.6+u19/2}
++ {20*period+10n} {0.6+u19/2} {20*period+10.1n} {0.6+u20/2})
+Vin in_src 0 PWL(0 {0.6-u1/2} {2*period+10n} {0.6-u1/2} {2*period+10.1n} {0.6-u2/2}
++ {3*period+10n} {0.6-u2/2} {3*period+10.1n} {0.6-u3/2}
++ {4*period+10n} {0.6-u3/2} {4*period+10.1n} {0.6-u4/2}
++ {5*period+10n} {0.6-u4/2} {5*period+10.1n} {0.6-u5/2}
++ {6*period+10n} {0.6-u5/2} {6*period+10.1n} {0.6-u6/2}
++ {7*period+10n} {0.6-u6/2} {7*period+10.1n} {0.6-u7/2}
++ {8*period+10n} {0.6-u7/2} {8*period+10.1n} {0.6-u8/2}
++ {9*period+10n} {0.6-u8/2} {9*period+10.1n} {0.6-u9/2}
++ {10*period+10n} {0.6-u9/2} {10*period+10.1n} {0.6-u10/2}
++ {11*period+10n} {0.6-u10/2} {11*period+10.1n} {0.6-u11/2}
++ {12*period+10n} {0.6-u11/2} {12*period+10.1n} {0.6-u12/2}
++ {13*period+10n} {0.6-u12/2} {13*period+10.1n} {0.6-u13/2}
++ {14*period+10n} {0.6-u13/2} {14*period+10.1n} {0.6-u14/2}
++ {15*period+10n} {0.6-u14/2} {15*period+10.1n} {0.6-u15/2}
++ {16*period+10n} {0.6-u15/2} {16*period+10.1n} {0.6-u16/2}
++ {17*period+10n} {0.6-u16/2} {17*period+10.1n} {0.6-u17/2}
++ {18*period+10n} {0.6-u17/2} {18*period+10.1n} {0.6-u18/2}
++ {19*period+10n} {0.6-u18/2} {19*period+10.1n} {0.6-u19/2}
++ {20*period+10n} {0.6-u19/2} {20*period+10.1n} {0.6-u20/2})
 Rip ip_src intp 1k
 Rin in_src intn 1k
 Xc2p intp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -40,7 +75,8 @@ Xc2n intn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * tap crossings moved by up to 0.2 level from window to window
 .options reltol=1e-4
 .tran 50p {t_stop}
-.save v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) i(Vdd_core)
+.save v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4)
++ v(vbp) v(xgm.csp) v(xgm.tp) i(Vdd_core)
 
 .control
 run
@@ -48,17 +84,18 @@ rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata window_wave.txt v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4)
+wrdata window_wave.txt v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(vbp) v(xgm.csp) v(xgm.tp)
 echo "period $&period" > window_points.txt
 echo "window_start $&window_start" >> window_points.txt
 echo "levels $&levels" >> window_points.txt
+echo "windows $&windows" >> window_points.txt
 echo "supply $&supply" >> window_points.txt
 
-* power of the gm stage and rings, in the last idle and the last window
-let t_idle = levels*period+20n
-let t_idle_end = levels*period+window_start-5n
-let t_window = (levels-1)*period+window_start+20n
-let t_window_end = levels*period-2n
+* power of the gm stage and rings, in the last idle and the last whole window
+let t_idle = windows*period+20n
+let t_idle_end = windows*period+window_start-5n
+let t_window = (windows-1)*period+window_start+20n
+let t_window_end = windows*period-2n
 meas tran i_idle avg i(Vdd_core) from=$&t_idle to=$&t_idle_end
 meas tran i_window avg i(Vdd_core) from=$&t_window to=$&t_window_end
 let p_idle = i_idle*supply*1e6

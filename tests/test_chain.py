@@ -455,20 +455,30 @@ def test_run_deck_known_answer_and_failure(tmp_path):
 
 # WINDOW RUN
 
-def write_window_run(folder, window_p, window_n, idle_p, idle_n, vint, step=10e-12):
-    """window_wave.txt and window_points.txt of the window deck for rings of known frequencies."""
-    period, start, levels = PERIOD, chain.T_WINDOW_START, len(vint)
-    time = np.arange(0, (levels + 1) * period + start - 10e-9, step)
-    conversion = (time // period).astype(int)
-    opened = (conversion >= 1) & (conversion <= levels) & (time - conversion * period >= start)
-    columns = {"time": time}
-    level_of = np.clip(conversion - 1, 0, levels - 1)
-    for ring, window, idle, first in (("p", window_p, idle_p, 2.2), ("n", window_n, idle_n, 6.1)):
-        rate = np.where(opened, np.asarray(window)[level_of], idle)
-        phase = first + chain.LEVELS * np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+ORDER = [2, 0, 4, 1, 3, 3, 1, 0, 2, 4]     # two windows at each of five levels, mixed
+
+
+def write_window_run(folder, window_p, window_n, idle_p, idle_n, vint, order=ORDER, error_p=None,
+                     first=(2.2, 6.1), step=20e-12):
+    """window_wave.txt and window_points.txt of the window deck for rings of known frequencies at each
+    level, window k at level ORDER[k]; ERROR_P adds that many levels to ring p's advance in window k.
+    Returns each ring's phase at each window's opening, in levels."""
+    period, start, windows, levels = PERIOD, chain.T_WINDOW_START, len(order), len(vint)
+    time = np.arange(0, (windows + 1) * period + start - 10e-9, step)
+    # Vint moves 10 ns into each conversion, as in the deck
+    level_of = np.asarray(order)[np.clip(((time - 10e-9) // period).astype(int) - 1, 0, windows - 1)]
+    extra = np.zeros(windows) if error_p is None else np.asarray(error_p) / (chain.LEVELS * chain.T_WINDOW)
+    columns, openings = {"time": time}, {}
+    for ring, window, idle, phase0 in (("p", window_p, idle_p, first[0]), ("n", window_n, idle_n, first[1])):
+        # exact: the idle rate throughout, and each window's excess over the part of it before t
+        phase = phase0 + chain.LEVELS * idle * time
+        for k in range(windows):
+            excess = np.asarray(window)[order[k]] + (extra[k] if ring == "p" else 0) - idle
+            phase += chain.LEVELS * excess * np.clip(time - (k + 1) * period - start, 0, chain.T_WINDOW)
         for tap, voltage in enumerate(tap_voltages(phase)):
             columns[f"v(p{ring}{tap})"] = voltage
         columns[f"v(r{ring})"] = np.full_like(time, SWING)
+        openings[ring] = np.interp([k * period + start for k in range(1, windows + 1)], time, phase)
     held = np.asarray(vint)[level_of]
     columns["v(intp)"] = 0.6 + held / 2
     columns["v(intn)"] = 0.6 - held / 2
@@ -477,36 +487,108 @@ def write_window_run(folder, window_p, window_n, idle_p, idle_n, vint, step=10e-
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.12g")
     (folder / "window_points.txt").write_text(
-        f"period {period:g}\nwindow_start {start:g}\nlevels {levels}\nsupply 1.8\n")
+        f"period {period:g}\nwindow_start {start:g}\nlevels {levels}\nwindows {windows}\nsupply 1.8\n")
+    return openings
+
+
+VINT = np.linspace(-0.03, 0.03, 5)
 
 
 def test_window_figures_known_answer(tmp_path):
-    vint = np.linspace(-0.03, 0.03, 7)
-    window_p = 189e6 + 330e6 * vint + 2e9 * vint ** 2
-    window_n = 189.5e6 - 320e6 * vint
-    write_window_run(tmp_path, window_p, window_n, 33.2e6, 33.0e6, vint)
+    window_p = 189e6 + 330e6 * VINT + 2e9 * VINT ** 2
+    window_n = 189.5e6 - 320e6 * VINT
+    openings = write_window_run(tmp_path, window_p, window_n, 33.2e6, 33.0e6, VINT)
     figures = chain.window_figures(tmp_path)
     assert figures["f_idle_p"] == pytest.approx(33.2e6, rel=1e-4)
     assert figures["f_idle_n"] == pytest.approx(33.0e6, rel=1e-4)
     assert figures["f_p"] == pytest.approx(window_p, rel=2e-4)
     assert figures["f_n"] == pytest.approx(window_n, rel=2e-4)
-    assert figures["vint"] == pytest.approx(vint, abs=1e-5)
+    assert figures["vint"] == pytest.approx(VINT, abs=1e-5)
+    # K: 10 T_w (330 + 320) MHz/V = 487.5 levels/V
+    assert figures["vco_gain"] == pytest.approx(487.5, rel=2e-3)
+    assert figures["w"] < 0.005 and figures["scatter"] == figures["w"]
+    table = np.array(figures["table"])
+    assert table[:, 0] == pytest.approx(VINT[ORDER], abs=1e-5)
+    assert table[:, 1] == pytest.approx(np.mod(openings["p"], chain.LEVELS), abs=0.02)
+    assert table[:, 2] == pytest.approx(np.mod(openings["n"], chain.LEVELS), abs=0.02)
 
 
-def test_window_figures_see_a_swapped_pair(tmp_path):
-    vint = np.linspace(-0.03, 0.03, 7)
-    write_window_run(tmp_path, 189e6 - 330e6 * vint, 189e6 + 330e6 * vint, 33.1e6, 33.1e6, vint)
+def test_window_figures_known_window_error(tmp_path):
+    # +0.2 and -0.2 level in the two windows of each level, ring p only: the level means keep the
+    # curve, w is 0.2 level over 10 - 3 degrees of freedom
+    error = 0.2 * np.array([1, -1, 1, 1, -1, -1, 1, -1, -1, 1])
+    write_window_run(tmp_path, 189e6 + 330e6 * VINT, 189e6 - 330e6 * VINT, 33.1e6, 33.1e6, VINT, error_p=error)
     figures = chain.window_figures(tmp_path)
-    assert np.polyfit(figures["vint"], figures["f_p"] - figures["f_n"], 1)[0] == pytest.approx(-660e6, rel=1e-3)
+    table = np.array(figures["table"])
+    residue = error - np.polyval(np.polyfit(VINT[ORDER], error, 2), VINT[ORDER])
+    assert table[:, 3] == pytest.approx(residue, abs=0.01)
+    assert figures["w"] == pytest.approx(np.sqrt(np.sum(residue ** 2) / 7), rel=0.03)
+    assert figures["w"] == pytest.approx(0.2 * np.sqrt(10 / 7), rel=0.05)
+
+
+def test_window_figures_see_a_swapped_pair_and_swapped_phases(tmp_path):
+    openings = write_window_run(tmp_path, 189e6 - 330e6 * VINT, 189e6 + 330e6 * VINT, 33.1e6, 33.1e6, VINT,
+                                first=(7.3, 1.4))
+    figures = chain.window_figures(tmp_path)
+    assert figures["vco_gain"] == pytest.approx(-495, rel=2e-3)
+    table = np.array(figures["table"])
+    assert table[:, 1] == pytest.approx(np.mod(openings["p"], chain.LEVELS), abs=0.02)
+    assert table[:, 2] == pytest.approx(np.mod(openings["n"], chain.LEVELS), abs=0.02)
 
 
 def test_window_figures_fail_on_a_missing_column(tmp_path):
-    vint = np.linspace(-0.03, 0.03, 3)
-    write_window_run(tmp_path, 189e6 + 0 * vint, 189e6 + 0 * vint, 33e6, 33e6, vint, step=50e-12)
+    write_window_run(tmp_path, 189e6 + 0 * VINT, 189e6 + 0 * VINT, 33e6, 33e6, VINT, step=50e-12)
     text = (tmp_path / "window_wave.txt").read_text().replace("v(pn4)", "v(pn5)", 1)
     (tmp_path / "window_wave.txt").write_text(text)
     with pytest.raises(chain.ChainError, match="pn4"):
         chain.window_figures(tmp_path)
+
+
+def test_window_figures_fail_on_windows_that_do_not_make_the_levels(tmp_path):
+    write_window_run(tmp_path, 189e6 + 0 * VINT, 189e6 + 0 * VINT, 33e6, 33e6, VINT, step=50e-12)
+    points = tmp_path / "window_points.txt"
+    points.write_text(points.read_text().replace("levels 5", "levels 3"))
+    with pytest.raises(chain.ChainError, match="levels"):
+        chain.window_figures(tmp_path)
+    points.write_text(points.read_text().replace("levels 3", "").replace("windows 10", "windows 10.5"))
+    with pytest.raises(chain.ChainError, match="levels"):
+        chain.window_figures(tmp_path)
+
+
+def test_level_groups_known_answer_and_failures():
+    vint = np.array([0.01, -0.01, 0.0, 0.0101, -0.0099, 0.0001])
+    groups = chain.level_groups(vint, 3)
+    assert [list(group) for group in groups] == [[1, 4], [2, 5], [0, 3]]
+    with pytest.raises(chain.ChainError, match="not 2 each"):
+        chain.level_groups(np.array([0.01, 0.0099, 0.0101, -0.01, 0.0, 0.0001]), 3)
+    with pytest.raises(chain.ChainError, match="inside a level"):
+        chain.level_groups(np.array([0.01, -0.01, 0.0, 0.006, -0.0099, 0.0001]), 3)
+    with pytest.raises(chain.ChainError, match="equal"):
+        chain.level_groups(vint[:5], 3)
+
+
+def test_window_error_known_answer():
+    vint = np.linspace(-1, 1, 6)
+    error, rms = chain.window_error(vint, 3 + 2 * vint + np.array([0.1, -0.1, 0.1, -0.1, 0.1, -0.1]), degree=1)
+    expected = np.array([0.1, -0.1, 0.1, -0.1, 0.1, -0.1]) - np.polyval(
+        np.polyfit(vint, [0.1, -0.1, 0.1, -0.1, 0.1, -0.1], 1), vint)
+    assert error == pytest.approx(expected, abs=1e-12)
+    assert rms == pytest.approx(np.sqrt(np.sum(expected ** 2) / 4), rel=1e-9)
+    with pytest.raises(chain.ChainError):
+        chain.window_error(vint[:3], vint[:3])
+
+
+def test_log_value_known_answer_and_failures(tmp_path):
+    log = tmp_path / "window.log"
+    log.write_text("power_idle_uw_core = 5.5\npower_window_uw_core = 40.25\npower_idle_uw_core = 5.75\n"
+                   "bad_figure = nan\nword_figure = many\n")
+    assert chain.log_value(log, "power_window_uw_core") == 40.25
+    assert chain.log_value(log, "power_idle_uw_core") == 5.75
+    for name in ("missing_figure", "bad_figure", "word_figure"):
+        with pytest.raises(chain.ChainError, match=name):
+            chain.log_value(log, name)
+    with pytest.raises(chain.ChainError):
+        chain.log_value(tmp_path / "absent.log", "power_idle_uw_core")
 
 
 def test_project_includes_are_inlined(tmp_path, monkeypatch):
@@ -519,14 +601,32 @@ def test_project_includes_are_inlined(tmp_path, monkeypatch):
         chain.inline(".include $ROOT/benches/missing.inc\n")
 
 
-def test_window_scatter_known_answer(tmp_path):
-    # a window advance 0.2 level off, alternating in sign, on an otherwise quadratic curve
-    vint = np.linspace(-0.03, 0.03, 7)
-    offset = 0.2 * np.array([1, -1, 1, -1, 1, -1, 1]) / (chain.LEVELS * chain.T_WINDOW)
-    write_window_run(tmp_path, 189e6 + 330e6 * vint + offset, 189e6 - 330e6 * vint, 33.1e6, 33.1e6, vint)
-    figures = chain.window_figures(tmp_path)
-    residue = 0.2 * np.array([1, -1, 1, -1, 1, -1, 1], dtype=float)
-    residue -= np.polyval(np.polyfit(vint, residue, 2), vint)
-    assert figures["scatter"] == pytest.approx(np.sqrt(np.sum(residue ** 2) / 4), rel=0.02)
-    write_window_run(tmp_path, 189e6 + 330e6 * vint, 189e6 - 330e6 * vint, 33.1e6, 33.1e6, vint)
-    assert chain.window_figures(tmp_path)["scatter"] < 0.005
+def test_window_events_follow_the_supply_and_drop_a_carried_edge():
+    time = np.arange(0, 200e-9, 10e-12)
+    phase = 0.3 + chain.LEVELS * 50e6 * time
+    clean = tap_voltages(phase)
+    times, levels = chain.window_events(time, clean, np.full_like(time, SWING))
+    # the same ring on a supply that doubles at 100 ns, its taps scaled with it: the same crossings
+    supply = np.where(time < 100e-9, SWING, 2 * SWING)
+    scaled_times, scaled_levels = chain.window_events(time, [tap * supply / SWING for tap in clean], supply)
+    assert scaled_times == pytest.approx(times, abs=20e-12) and list(scaled_levels) == list(levels)
+    # tap 1 carried back under its threshold and over again just after its own crossing: the first
+    # two crossings are dropped, and the edge counts where it crosses for the last time
+    index = np.nonzero(levels == 6)[0][0]
+    glitched = [tap.copy() for tap in clean]
+    bump = (time > times[index] + 0.1e-9) & (time < times[index] + 0.3e-9)
+    glitched[1][bump] = 0.2 * SWING
+    glitch_times, glitch_levels = chain.window_events(time, glitched, np.full_like(time, SWING))
+    assert list(glitch_levels) == list(levels)
+    assert np.delete(glitch_times, index) == pytest.approx(np.delete(times, index), abs=1e-12)
+    assert times[index] + 0.29e-9 < glitch_times[index] < times[index] + 0.31e-9
+
+
+def test_window_events_fail_out_of_order():
+    time = np.arange(0, 200e-9, 10e-12)
+    taps = tap_voltages(0.3 + chain.LEVELS * 50e6 * time)
+    taps[2], taps[3] = taps[3], taps[2]
+    with pytest.raises(chain.ChainError, match="out of the ring's order"):
+        chain.window_events(time, taps, np.full_like(time, SWING))
+    with pytest.raises(chain.ChainError, match="4 taps"):
+        chain.window_events(time, taps[:4], np.full_like(time, SWING))

@@ -170,6 +170,25 @@ def read_points(path, required=()):
     return points
 
 
+def log_value(log, name):
+    """Last value of an `echo "name = value"` line of an ngspice log."""
+    log = Path(log)
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise ChainError(f"{log}: {error.strerror}") from error
+    found = re.findall(rf"^{re.escape(name)} = (\S+)", text, re.M)
+    if not found:
+        raise ChainError(f"{log}: no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ChainError(f"{log}: {name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise ChainError(f"{log}: {name} is not finite")
+    return value
+
+
 # TIMED RING PHASE
 # A five-stage ring steps one level at each tap crossing, in the order tap 0 rising, tap 1 falling,
 # tap 2 rising, ... tap 0 falling: the logic's tap state k after the crossing of level k.
@@ -435,58 +454,136 @@ def chain_figures(folder):
 # WINDOW RUN
 # Each ring's advance between instants late in consecutive idles, less its idle rate over the idle
 # part, gives the effective frequency over the 75 ns window: the window's opening and closing are in it.
+# Each Vint level is held in several windows, which open at different phases of the rings; w is each
+# window's advance of ring p less ring n about a quadratic in Vint through every window.
 
 WINDOW_DECK = ROOT / "benches" / "model_window.sp"
-IDLE_SETTLE = 20e-9           # after a window closes, before the idle rate is timed
+IDLE_SETTLE = 60e-9           # after a window closes, before the idle rate is timed: the ring supply settles
 READ_BEFORE = 15e-9           # reference instants this long before each window opens
+LEVEL_SEPARATION = 4          # the gap between two Vint levels over the spread inside one, at least
+
+
+def level_groups(vint, levels):
+    """Indices of the windows at each Vint level, lowest level first: the LEVELS - 1 widest gaps
+    between the sorted window means split them, into groups of equal size, each far narrower than
+    the gaps."""
+    vint = np.asarray(vint, dtype=float)
+    if levels < 3 or len(vint) % levels:
+        raise ChainError(f"{len(vint)} windows do not make {levels} equal Vint levels")
+    order = np.argsort(vint, kind="stable")
+    gaps = np.diff(vint[order])
+    cuts = np.sort(np.argsort(gaps, kind="stable")[len(gaps) - (levels - 1):]) + 1
+    groups = np.split(order, cuts)
+    size = len(vint) // levels
+    if any(len(group) != size for group in groups):
+        raise ChainError(f"Vint levels of {[len(group) for group in groups]} windows, not {size} each")
+    spread = max(np.ptp(vint[group]) for group in groups)
+    if spread * LEVEL_SEPARATION >= min(gaps[cuts - 1]):
+        raise ChainError(f"Vint spreads {spread * 1e3:.3f} mV inside a level, against "
+                         f"{min(gaps[cuts - 1]) * 1e3:.3f} mV between levels")
+    return [np.sort(group) for group in groups]
+
+
+def window_error(vint, difference, degree=2):
+    """Each window's advance less a polynomial in Vint through every window, and its rms with the
+    fit's degree + 1 parameters taken out of the degrees of freedom."""
+    vint = np.asarray(vint, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if len(difference) != len(vint) or len(difference) <= degree + 1:
+        raise ChainError(f"{len(difference)} windows leave no freedom to a degree-{degree} fit")
+    error = difference - np.polyval(np.polyfit(vint, difference, degree), vint)
+    return error, float(np.sqrt(np.sum(error ** 2) / (len(difference) - degree - 1)))
+
+
+def window_events(time, taps, supply):
+    """Tap crossings of one ring in order and the tap state each begins, each tap against half its
+    ring's supply at that instant. With one threshold for the idle and the window, a slow idle edge
+    still under way as the supply steps up read out of order. An edge that the supply's step carries
+    back over its threshold and on again reads as two crossings of the same tap with none between:
+    both are dropped. Any other crossing out of the ring's order fails."""
+    if len(taps) != TAPS:
+        raise ChainError(f"{len(taps)} taps where {TAPS} are due")
+    supply = np.asarray(supply, dtype=float)
+    found = []
+    for tap, signal in enumerate(taps):
+        relative = np.asarray(signal, dtype=float) - 0.5 * supply
+        for edge in ("rise", "fall"):
+            found += [(t, tap, crossing_level(tap, edge)) for t in readout.crossings(time, relative, 0.0, edge)]
+    found.sort()
+    kept = []
+    for event in found:
+        if kept and kept[-1][1] == event[1]:
+            kept.pop()
+        else:
+            kept.append(event)
+    if len(kept) < 2 * LEVELS:
+        raise ChainError(f"{len(kept)} tap crossings, fewer than two ring periods")
+    times = np.array([t for t, _, _ in kept])
+    levels = np.array([level for _, _, level in kept])
+    wrong = np.nonzero((levels[1:] - levels[:-1]) % LEVELS != 1)[0]
+    if len(wrong):
+        raise ChainError(f"tap crossing out of the ring's order at {times[wrong[0] + 1] * 1e9:.3f} ns")
+    return times, levels
 
 
 def window_figures(folder):
-    """Effective window frequency of each ring at each Vint level, idle frequencies (Hz), Vint (V)."""
+    """Effective window frequency of each ring at each Vint level (Hz, the mean of that level's
+    windows), idle frequencies (Hz), Vint of each level (V), K from a line through every window
+    (levels/V), w (level rms) and the table of windows: Vint, each ring's phase at the opening in
+    levels modulo 10, and the window's error in levels."""
     folder = Path(folder)
-    points = read_points(folder / "window_points.txt", ("period", "window_start", "levels", "supply"))
+    points = read_points(folder / "window_points.txt", ("period", "window_start", "levels", "windows", "supply"))
     try:
         wave = readout.read_columns(folder / "window_wave.txt")
         readout.require_columns(wave, [f"v(p{ring}{tap})" for ring in "pn" for tap in range(TAPS)]
                                 + ["v(rp)", "v(rn)", "v(intp)", "v(intn)"])
     except (OSError, readout.ReadoutError) as error:
         raise ChainError(str(error)) from None
-    period, start, levels = points["period"], points["window_start"], int(points["levels"])
-    if levels < 3 or levels != points["levels"]:
-        raise ChainError(f"{points['levels']:g} Vint levels")
+    period, start = points["period"], points["window_start"]
+    levels, windows = int(points["levels"]), int(points["windows"])
+    if levels < 3 or levels != points["levels"] or windows != points["windows"]:
+        raise ChainError(f"{points['levels']:g} Vint levels in {points['windows']:g} windows")
     time = wave["time"]
-    instants = [k * period + start - READ_BEFORE for k in range(1, levels + 2)]
+    instants = [k * period + start - READ_BEFORE for k in range(1, windows + 2)]
+    openings = [k * period + start for k in range(1, windows + 1)]
     if instants[-1] > time[-1]:
         raise ChainError(f"the run ends at {time[-1] * 1e9:.3f} ns, before {instants[-1] * 1e9:.3f} ns")
-    result = {}
+    per_window, result = {}, {}
     for ring in "pn":
-        threshold = phase_threshold(time, wave[f"v(r{ring})"], instants)
-        times, states = ring_events(time, [wave[f"v(p{ring}{tap})"] for tap in range(TAPS)], threshold)
+        # the first conversion is the rings' start-up
+        running = time >= period
+        times, states = window_events(time[running], [wave[f"v(p{ring}{tap})"][running] for tap in range(TAPS)],
+                                      wave[f"v(r{ring})"][running])
         phase = [ring_phase(times, states, at) for at in instants]
+        per_window["phase_" + ring] = np.mod([ring_phase(times, states, at) for at in openings], LEVELS)
         # idle rate from whole periods between tap 0's rising crossings inside each idle stretch
         anchors = times[states == 0]
         periods, duration = 0, 0.0
-        for k in range(2, levels + 2):
+        for k in range(2, windows + 2):
             inside = anchors[(anchors >= k * period + IDLE_SETTLE) & (anchors <= k * period + start)]
             if len(inside) >= 2:
                 periods += len(inside) - 1
                 duration += inside[-1] - inside[0]
-        if periods < levels:
-            raise ChainError(f"ring {ring}: {periods} whole idle periods, fewer than {levels}")
+        if periods < windows:
+            raise ChainError(f"ring {ring}: {periods} whole idle periods, fewer than {windows}")
         f_idle = periods / duration
         advance = np.diff(phase)
-        result["f_" + ring] = (advance - LEVELS * f_idle * (period - T_WINDOW)) / (LEVELS * T_WINDOW)
+        per_window["f_" + ring] = (advance - LEVELS * f_idle * (period - T_WINDOW)) / (LEVELS * T_WINDOW)
         result["f_idle_" + ring] = f_idle
     vint = wave["v(intp)"] - wave["v(intn)"]
-    windows = [k * period + start for k in range(1, levels + 1)]
-    result["vint"] = np.array([np.mean(vint[(time >= at) & (time <= at + T_WINDOW)]) for at in windows])
-    if np.any(np.diff(result["vint"]) <= 0):
-        raise ChainError("Vint does not rise from level to level")
+    per_window["vint"] = np.array([np.mean(vint[(time >= at) & (time <= at + T_WINDOW)]) for at in openings])
+    groups = level_groups(per_window["vint"], levels)
+    for name in ("vint", "f_p", "f_n"):
+        result[name] = np.array([np.mean(per_window[name][group]) for group in groups])
 
-    # each window's advance of ring p less ring n about a quadratic in Vint, in levels
-    difference = LEVELS * T_WINDOW * (result["f_p"] - result["f_n"])
-    residue = difference - np.polyval(np.polyfit(result["vint"], difference, 2), result["vint"])
-    result["scatter"] = float(np.sqrt(np.sum(residue ** 2) / (levels - 3))) if levels > 3 else 0.0
+    # each window's advance of ring p less ring n, in levels, about a quadratic in Vint
+    difference = LEVELS * T_WINDOW * (per_window["f_p"] - per_window["f_n"])
+    error, rms = window_error(per_window["vint"], difference)
+    result["w"] = rms
+    result["scatter"] = rms
+    result["vco_gain"] = float(np.polyfit(per_window["vint"], difference, 1)[0])
+    result["table"] = [(float(v), float(p), float(n), float(e)) for v, p, n, e in
+                       zip(per_window["vint"], per_window["phase_p"], per_window["phase_n"], error)]
     return result
 
 

@@ -12,7 +12,7 @@
 .param v1={-vint_max} v2={-vint_max/2} v3=0 v4={vint_max/2} v5={vint_max}
 .param u1={v3} u2={v1} u3={v5} u4={v2} u5={v4} u6={v4} u7={v2} u8={v1} u9={v3} u10={v5} u11={v5}
 + u12={v3} u13={v2} u14={v4} u15={v1} u16={v1} u17={v4} u18={v3} u19={v5} u20={v2}
-.param t_stop={(windows+1)*period+window_start-10n}
+.param t_stop={(windows+1)*period+window_start-2n}
 .csparam period={period}
 .csparam window_start={window_start}
 .csparam levels={levels}
@@ -76,7 +76,7 @@ Xc2n intn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .options reltol=1e-4
 .tran 50p {t_stop}
 .save v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4)
-+ v(vbp) v(xgm.csp) v(xgm.tp) i(Vdd_core)
++ v(vbp) i(Vdd_core) i(Vdd_ring) i(Vgp) i(Vgn)
 
 .control
 run
@@ -84,23 +84,39 @@ rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata window_wave.txt v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(vbp) v(xgm.csp) v(xgm.tp)
+wrdata window_wave.txt v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(vbp)
 echo "period $&period" > window_points.txt
 echo "window_start $&window_start" >> window_points.txt
 echo "levels $&levels" >> window_points.txt
 echo "windows $&windows" >> window_points.txt
 echo "supply $&supply" >> window_points.txt
 
-* power of the gm stage and rings, in the last idle and the last whole window
+* POWER
+* in the last idle and the last whole window. The rings burn their own idle tails and what the gm
+* stage steers into them; the stage runs through the idle into its dump. power_*_uw_core is the
+* rings' power, the figure that the model bench's ring-jitter estimate takes; power_*_uw_gm is the
+* rest of the stage's
 let t_idle = windows*period+20n
 let t_idle_end = windows*period+window_start-5n
 let t_window = (windows-1)*period+window_start+20n
 let t_window_end = windows*period-2n
-meas tran i_idle avg i(Vdd_core) from=$&t_idle to=$&t_idle_end
-meas tran i_window avg i(Vdd_core) from=$&t_window to=$&t_window_end
-let p_idle = i_idle*supply*1e6
-let p_window = i_window*supply*1e6
+let i_rings = i(Vdd_ring)+i(Vgp)+i(Vgn)
+let i_gm = i(Vdd_core)-i(Vgp)-i(Vgn)
+meas tran i_rings_idle avg i_rings from=$&t_idle to=$&t_idle_end
+meas tran i_rings_window avg i_rings from=$&t_window to=$&t_window_end
+meas tran i_gm_idle avg i_gm from=$&t_idle to=$&t_idle_end
+meas tran i_gm_window avg i_gm from=$&t_window to=$&t_window_end
+let p_idle = i_rings_idle*supply*1e6
+let p_window = i_rings_window*supply*1e6
+let p_gm_idle = i_gm_idle*supply*1e6
+let p_gm_window = i_gm_window*supply*1e6
+let i_ring_idle_ua = i_rings_idle*0.5e6
+let i_ring_window_ua = i_rings_window*0.5e6
 echo "power_idle_uw_core = $&p_idle"
 echo "power_window_uw_core = $&p_window"
+echo "power_idle_uw_gm = $&p_gm_idle"
+echo "power_window_uw_gm = $&p_gm_window"
+echo "ring_current_idle_ua = $&i_ring_idle_ua"
+echo "ring_current_window_ua = $&i_ring_window_ua"
 .endc
 .end

@@ -3,6 +3,7 @@ Vdd vdd 0 {vdd}
 * ammeters a block group
 Vdd_bias vdd vdd_bias 0
 Vdd_core vdd vdd_core 0
+Vdd_ring vdd vdd_ring 0
 Vdd_buf vdd vdd_buf 0
 Vdd_cnt vdd vdd_cnt 0
 Vref vref_src 0 {vref}
@@ -10,9 +11,14 @@ Rref vref_src vref 100
 
 * DEVICE UNDER TEST
 Xbias vref vcm vbp vbpi vbb 0 vdd_bias 0 bias
-Xgm intp intn en vbp rp rn vdd_core 0 gm_stage
-Xrp rp vbpi pp0 pp1 pp2 pp3 pp4 vdd_core 0 ring_vco
-Xrn rn vbpi pn0 pn1 pn2 pn3 pn4 vdd_core 0 ring_vco
+* the gm stage's current into each ring through an ammeter, the rings' own idle tails on vdd_ring:
+* the stage runs through the idle, its current steered to a dump, so the rings' power is their
+* own supply branch plus what the stage delivers to them
+Xgm intp intn en vbp rp_g rn_g vdd_core 0 gm_stage
+Vgp rp_g rp 0
+Vgn rn_g rn 0
+Xrp rp vbpi pp0 pp1 pp2 pp3 pp4 vdd_ring 0 ring_vco
+Xrn rn vbpi pn0 pn1 pn2 pn3 pn4 vdd_ring 0 ring_vco
 
 * a defined start: the rings leave their operating point in a few ns instead of 150 ns at ff_hot
 .ic v(pp0)=0 v(pn0)=0

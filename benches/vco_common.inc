@@ -45,7 +45,7 @@ Cs_trip trip_out 0 2f
 
 .options klu
 .tran 50p {t_stop}
-.save v(cp) v(cn) v(intp) v(intn) v(en) v(q0p) v(q1p) v(r0p) v(r1p) v(q0n) v(q1n) v(r0n) v(r1n) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(trip_in) v(trip_out) v(xgm.csn) v(xgm.tn) i(Vdd_bias) i(Vdd_core) i(Vdd_buf) i(Vdd_cnt) i(Vref)
+.save v(cp) v(cn) v(intp) v(intn) v(en) v(q0p) v(q1p) v(r0p) v(r1p) v(q0n) v(q1n) v(r0n) v(r1n) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(trip_in) v(trip_out) v(xgm.csn) v(xgm.xp) i(Vdd_bias) i(Vdd_core) i(Vdd_ring) i(Vgp) i(Vgn) i(Vdd_buf) i(Vdd_cnt) i(Vref)
 
 .control
 run
@@ -65,7 +65,7 @@ let t_on = t_enable+t_settle
 let t_off = t_enable-t_lead
 let total_idle = 0
 let total_on = 0
-foreach block bias core buf cnt
+foreach block bias core ring buf cnt
  meas tran i_idle avg i(Vdd_$block) from=$&t_idle to=$&t_off
  meas tran i_on avg i(Vdd_$block) from=$&t_on to=$&t_stop
  let p_idle = i_idle*supply*1e6
@@ -88,9 +88,9 @@ let t_mid = t_enable+3*t_step+t_settle
 let t_mid_end = t_enable+4*t_step
 meas tran v_sup avg v(rp) from=$&t_mid to=$&t_mid_end
 meas tran v_source avg v(xgm.csn) from=$&t_mid to=$&t_mid_end
-meas tran v_tail avg v(xgm.tn) from=$&t_mid to=$&t_mid_end
-let vsd_pair = v_source-v_sup
-let vsd_tail = supply-v_tail
+meas tran v_drain avg v(xgm.xp) from=$&t_mid to=$&t_mid_end
+let vsd_pair = v_source-v_drain
+let vsd_tail = supply-v_source
 echo "v_sup_window_v = $&v_sup"
 echo "vsd_pair_v = $&vsd_pair"
 echo "vsd_tail_v = $&vsd_tail"

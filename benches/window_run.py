@@ -27,8 +27,9 @@ def main():
     print("window   Vint_mV   phase_p   phase_n   error_levels")
     for number, (vint, phase_p, phase_n, error) in enumerate(figures["table"]):
         print(f"{number:6d} {vint * 1e3:+9.3f} {phase_p:9.3f} {phase_n:9.3f} {error:+12.4f}")
-    print(f"power_idle_uw_core = {chain.log_value(run.folder / 'window.log', 'power_idle_uw_core'):.3f}")
-    print(f"power_window_uw_core = {chain.log_value(run.folder / 'window.log', 'power_window_uw_core'):.3f}")
+    for name in ("power_idle_uw_core", "power_window_uw_core", "power_idle_uw_gm", "power_window_uw_gm",
+                 "ring_current_idle_ua", "ring_current_window_ua"):
+        print(f"{name} = {chain.log_value(run.folder / 'window.log', name):.3f}")
     print(f"cpu_window_s = {run.cpu_s:.1f}")
     return 0
 

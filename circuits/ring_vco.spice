@@ -27,6 +27,12 @@ Mn0 ph0 ph4 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 
 
 * WIRES
 Cw_sup sup vss 3f $ wire estimate
+* SUPPLY CAPACITOR
+* 150 fF MIM: the supply steps 0.28 V (tt) at the window's edges, and a step within one level left
+* each window's advance 0.13 level rms off its curve by where the ring stood in its cycle; at
+* 12 uA the supply now ramps over ~4 ns. 100 fF left 0.085 level, 300 fF a ring still slowing
+* 100 ns after the window closed
+Xcsup sup vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 Cw0 ph0 vss 2f $ wire estimate
 Cw1 ph1 vss 2f $ wire estimate
 Cw2 ph2 vss 2f $ wire estimate

@@ -464,7 +464,7 @@ def write_window_run(folder, window_p, window_n, idle_p, idle_n, vint, order=ORD
     level, window k at level ORDER[k]; ERROR_P adds that many levels to ring p's advance in window k.
     Returns each ring's phase at each window's opening, in levels."""
     period, start, windows, levels = PERIOD, chain.T_WINDOW_START, len(order), len(vint)
-    time = np.arange(0, (windows + 1) * period + start - 10e-9, step)
+    time = np.arange(0, (windows + 1) * period + start - 2e-9, step)
     # Vint moves 10 ns into each conversion, as in the deck
     level_of = np.asarray(order)[np.clip(((time - 10e-9) // period).astype(int) - 1, 0, windows - 1)]
     extra = np.zeros(windows) if error_p is None else np.asarray(error_p) / (chain.LEVELS * chain.T_WINDOW)

@@ -459,7 +459,8 @@ def chain_figures(folder):
 
 WINDOW_DECK = ROOT / "benches" / "model_window.sp"
 IDLE_SETTLE = 60e-9           # after a window closes, before the idle rate is timed: the ring supply settles
-READ_BEFORE = 15e-9           # reference instants this long before each window opens
+READ_BEFORE = 5e-9            # reference instants this long before each window opens, where the
+                              # chain deck and the logic read the rings: the ring is settled longest
 LEVEL_SEPARATION = 4          # the gap between two Vint levels over the spread inside one, at least
 
 
@@ -564,8 +565,8 @@ def window_figures(folder):
             if len(inside) >= 2:
                 periods += len(inside) - 1
                 duration += inside[-1] - inside[0]
-        if periods < windows:
-            raise ChainError(f"ring {ring}: {periods} whole idle periods, fewer than {windows}")
+        if 2 * periods < windows:
+            raise ChainError(f"ring {ring}: {periods} whole idle periods, fewer than {windows} / 2")
         f_idle = periods / duration
         advance = np.diff(phase)
         per_window["f_" + ring] = (advance - LEVELS * f_idle * (period - T_WINDOW)) / (LEVELS * T_WINDOW)

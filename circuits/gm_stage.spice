@@ -1,5 +1,5 @@
-* Headroom at ss_cold: Vcm + Vsg,lvt + Vsd,tail = 0.6 + 0.82 + 0.18 = 1.60 V; the ring supply (1.01 V
-* at the window centre) plus the ring switch's 0.02 V leaves the pair 0.4 V of Vsd.
+* Headroom at ss_cold (vco bench): Vcm + Vsg,lvt + Vsd,tail = 0.6 + 0.82 + 0.20 = 1.62 V; the ring
+* supply (1.02 V at the window centre) and the ring switch's 0.02 V leave the pair 0.39 V of Vsd.
 
 .subckt gm_stage intp intn en vbp rp rn vdd vss
 
@@ -30,15 +30,16 @@ Xrdeg csp csn vss sky130_fd_pr__res_high_po_0p35 l=16
 * drops ~20 mV at 12 uA
 Msrp xp enb rp vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Msrn xn enb rn vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* to the dump in the idle: lvt, W 2, so that at ss_cold (gate 1.62 V, source ~0.7 V) they still
+* to the dump in the idle: lvt, W 2, so that at ss_cold (gate 1.62 V, source ~0.86 V) they still
 * pass 12 uA with little drop. Regular W 1 switches into a regular diode left the pair's drains so
 * high at ss_cold that the tails fell to 5 uA in the idle and kicked again at the window's opening
 Mskp xp enb dump vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mskn xn enb dump vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dump diode: gm/Id ~14 at L 0.5 (nfet_01v8_lvt: 3 uA/um, Vgs 0.63 tt, 0.52 ff_hot, 0.71 ss_cold) for
-* both sides' 24 uA, near the idle ring supply (0.66, 0.53, 0.80 V), so that the pair's drains
-* move little when they change path
-Mdump dump dump vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* dump diode: gm/Id ~11 at L 0.5 (nfet_01v8: 6 uA/um, Vgs 0.78 tt, 0.68 ff_hot, 0.86 ss_cold) for
+* both sides' 24 uA, a little over the idle ring supply (0.66, 0.53, 0.80 V), so that the pair's
+* drains give the ring supply a little charge as they change path. An lvt diode (Vgs ~0.45 V at
+* ff_hot, under the supply) took charge from it instead: w 0.082 level at ff_hot against 0.058
+Mdump dump dump vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRES
 Cw_enb enb vss 2f $ wire estimate

@@ -311,3 +311,67 @@ is vcomash/model.py with parameters from that run's own decks, and G_t comes fro
   beyond the ring's fitted curvature, and the source of the second harmonic is not found.
 - **The sine deck's frequency lost digits.** ngspice's echo printed 117187.5 Hz as 117188, and the
   comparison refused the record as not coherent. Fix: the deck writes the periods and conversions.
+
+## Window transient
+
+Figures from `signoff sim benches/window.toml window --corner CORNER --out build/window/...` (the
+window deck alone: five Vint levels, four windows each in a mixed order, reltol 1e-4, schematic) and
+`signoff sim signoff/vco_mash.toml vco --corner CORNER [--at vdd=V]`, 2026-12-20, one ngspice
+thread a run. w is each window's advance of ring p less ring n about a quadratic in Vint through all
+20 windows, rms over 17 degrees of freedom; "split" reads the phase also 50 ns into the window, where
+the supply has settled, and takes w of the opening and of the closing apart.
+
+- **The seven-window deck hid the spread.** The earlier deck (one window a level) gave 0.136, 0.217
+  and 0.200 level at tt, ss_cold and ff_hot; the 20-window deck on the same circuit gives 0.193, 0.159
+  and 0.268 (K 486.8, 497.6, 371.8 levels/V; 196, 181 and 208 s of CPU). Each ring's phase at the
+  opening explains part of it (a first harmonic of the phase over 10 levels takes 0.180 to 0.116 at
+  tt); the previous window's Vint explains none (under 0.01 level).
+- **Crossings out of order at ff_hot.** At the window's opening a slow idle edge was still under way
+  when the supply stepped from 0.52 to 0.93 V, and one threshold (half the idle supply) read tap 2's
+  rise before tap 1's fall. Fix: each tap against half its own ring supply at that instant, and an
+  edge that the step carries back over that threshold and on again (two crossings of one tap with
+  none between) is dropped.
+- **Mechanism.** Outside the window each ring runs on its 1.6 uA idle tail at 0.66 V (tt); the
+  window adds 9.6 uA and the supply (3 fF of wire and the stages) steps to 0.94 V within 2 ns, with
+  a 0.07-0.12 V overshoot while vbp recovered from a 67 mV kick: the switched tails' drains fell from
+  vdd to 1.39 V as the window opened. The starved ring draws supply charge only on its rising levels
+  (every other one), so a step within a level lands on a rising or a falling one, part charged at
+  the idle supply: up to (1 - 0.66/0.94) = 0.3 level at each edge. Split at tt: opening 0.159,
+  closing 0.136 level.
+- **Idle current tripled (attempt 1).** Ring idle tails m=3: w 0.137 level at tt, idle 85.6 MHz,
+  rings' idle power 17.3 uW against 5.8. Not kept.
+- **Supply capacitor alone (attempts 2-4).** A MIM capacitor on each ring supply at tt: 150 fF gave
+  0.096 level (split: opening 0.094, closing 0.022), 300 fF 0.086 and 600 fF 0.149. From 300 fF up the
+  ring was still slowing 100 ns after the window closed: w read 25 and 35 ns before the opening was
+  0.36 and 0.57 level against 0.086 at 15 ns, so those figures are not w. 300 fF at ff_hot: 0.111.
+- **Phase read otherwise (measurement, not kept).** The phase taken linear in time between two rising
+  crossings, or from a line through the last ten crossings, moved by up to 0.2 level with the reading
+  instant on the unchanged circuit (whose tap-0 reading does not move at all): the levels are uneven
+  and each ring's tap 0 carries two buffers. The deck keeps the tap-0 reading, taken 5 ns before each
+  opening, where the logic reads.
+- **Pair at L 1 for K against supply.** K at ff_hot: 341.6 and 391.3 levels/V at 1.62 and 1.98 V
+  (14.5 %) against 315.9 and 378.8 (20 %) at L 0.5, the pair's Vsd 0.41-0.45 V against 0.27-0.30 V.
+  At ss_cold the sources rose 0.14 V, the tails lost their headroom and the window's ring ran at
+  130 MHz: the vco bench found 19 periods where it needs 20. Not kept.
+- **Tails and pair always on, current steered at the pair's drains (attempt 5, kept).** The pair's
+  drains go to the rings through lvt PMOS switches in the window and to a diode dump in the idle, so
+  the tails, their sources and vbp no longer move (vbp within 0.2 mV over an opening at ff_hot).
+  Without a supply capacitor: 0.129 level at tt (split: opening 0.081, closing 0.135). With 150 fF:
+  0.041 at tt (read 15 ns before the opening); 100 fF 0.085, 300 fF 0.186 with a ring still slowing
+  at the reading.
+- **The dump starved the tails at ss_cold.** Regular W 1 dump switches into a regular diode: at
+  ss_cold their gate drive (1.62 V against a source at ~0.86 V) was too small, the pair's drains
+  rose, the tails fell to 5 uA in the idle (gm stage 8.2 uW idle against 29 uW in the window) and
+  kicked again at each opening: w 0.071 at ss_cold. Fix: lvt W 2 switches (24.5 uW in both states).
+  An lvt dump diode as well (0.45 V at ff_hot, under the idle supply) gave 0.082 at ff_hot; the
+  regular diode is kept (0.077). lvt W 1 switches: 0.073 at ff_hot, and the tails at ss_cold fell
+  to 20.4 uW in the idle; not kept.
+- **w at ff_hot stays near the budget.** With the kept circuit w is 0.043 (tt), 0.041 (ss_cold) and
+  0.077 (ff_hot) level. Each figure is an rms over 17 degrees of freedom of one set of opening
+  phases, about +/-17 % (one sigma) by itself: the ff_hot figures of the dump variants above
+  (0.058 to 0.082; regular W 2 switches 0.082) are within two sigma of one another. The supply still steps by 41 % of its window
+  value at ff_hot (0.51 to 0.86 V) against 30 % at tt. Not fixed: a slower ramp at the opening alone
+  (a larger capacitor slows the ring's settling after the closing) is the next place to look.
+- **Power.** The stage now runs through the idle: gm stage and rings 40.4 uW at tt in both states
+  (rings 5.8 uW idle, 40.4 uW window; stage 34.6 uW idle into the dump) against 18.7 uW on average
+  before (5.8 idle, 40.3 window, 75 of 200 ns).

@@ -369,9 +369,27 @@ the supply has settled, and takes w of the opening and of the closing apart.
 - **w at ff_hot stays near the budget.** With the kept circuit w is 0.043 (tt), 0.041 (ss_cold) and
   0.077 (ff_hot) level. Each figure is an rms over 17 degrees of freedom of one set of opening
   phases, about +/-17 % (one sigma) by itself: the ff_hot figures of the dump variants above
-  (0.058 to 0.082; regular W 2 switches 0.082) are within two sigma of one another. The supply still steps by 41 % of its window
-  value at ff_hot (0.51 to 0.86 V) against 30 % at tt. Not fixed: a slower ramp at the opening alone
-  (a larger capacitor slows the ring's settling after the closing) is the next place to look.
+  (0.058 to 0.082; regular W 2 switches 0.082) are within two sigma of one another. The supply
+  still steps by 41 % of its window value at ff_hot (0.51 to 0.86 V) against 30 % at tt. Not fixed:
+  a slower ramp at the opening alone (a larger capacitor slows the ring's settling after the
+  closing) is the next place to look.
 - **Power.** The stage now runs through the idle: gm stage and rings 40.4 uW at tt in both states
   (rings 5.8 uW idle, 40.4 uW window; stage 34.6 uW idle into the dump) against 18.7 uW on average
   before (5.8 idle, 40.3 window, 75 of 200 ns).
+- **K against supply not mended.** K from the window deck on the kept circuit (levels/V):
+
+  | corner's process and temperature | 1.62 V | 1.80 V | 1.98 V | 1.62 to 1.98 V |
+  |---|---|---|---|---|
+  | tt, 27 C | 461.3 | 491.4 | 514.3 | +11.5 % |
+  | ss, -40 C | 504.4 | | 557.6 | +10.5 % |
+  | ff, 125 C | 306.4 | | 369.0 | +20.4 % |
+
+  The vco bench (window held on) gives 450.3 and 483.5 at tt (1.62, 1.80 V) and 291.1 and 354.9 at
+  ff_hot (1.62, 1.98 V). The centre frequency moves by under 2 % over the same range (213.7 and 217.5
+  MHz at ff_hot), so it is the slope, not the current, that moves. At ff_hot the pair's sources sit
+  44 mV lower at 1.62 V (1.122 against 1.166 V; the pair's n-well is on vdd, so its threshold falls
+  with vdd), which leaves the pair 0.25 V of Vsd against 0.28 V; that this sets the slope is not
+  shown; the pair at L 1 (above) gave more headroom and less movement but
+  no headroom to the tails at ss_cold. A run with the phase buffers alone at 1.98 V moved K from 342
+  to 262 at ff_hot, but their starving bias stayed on the 1.62 V bias block, so it separates nothing.
+  The 2 % goal is not met at any corner.

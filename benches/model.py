@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cap_array_post  # noqa: E402
-from vcomash import chain, design, model  # noqa: E402
+from vcomash import chain, design, model, readout, widths  # noqa: E402
 
 SCHEMATIC, EXTRACTED, ESTIMATE, KIT = "schematic", "extracted array", "estimate", "kit"
 BOLTZMANN = model.BOLTZMANN
@@ -36,6 +36,10 @@ WIRE_C2 = 2e-15
 # Solid-State Circuits, 1999), Section IV; eta and Vchar of a current-starved inverter
 ETA = 0.9
 V_CHAR = 0.3
+
+
+READOUT_FROM = 10e-9        # into each idle: ph_clk fires at 12.5 ns at the earliest (slot 1)
+SWEEP_SEEDS = range(1, 41)   # the datasheet's spread of DAC mismatch; the row holds MODEL_SEED
 
 
 class BenchError(RuntimeError):
@@ -120,15 +124,33 @@ def ntf_run(folder, header, netlist):
     return {"p": echoed(log, "zero"), "alpha": echoed(log, "alpha")}, run.cpu_s
 
 
-def tuning_run(folder, header, netlist):
-    """Each ring's effective window frequency at seven Vint levels, its idle frequency, and the
-    gm stage's and rings' power, from the window deck at this corner."""
-    run = chain.run_deck(folder / "window", "window", chain.WINDOW_DECK, header, netlist)
+def tuning_run(folder, header, netlist, common_mode):
+    """Each ring's effective window frequency at each Vint level, its idle frequency, the window
+    transient of every window, the readout's level widths in the idle, and the rings' power and
+    currents, from the window deck at this corner with Vint about C2's common mode in the chain."""
+    run = chain.run_deck(folder / "window", "window", chain.WINDOW_DECK, header, netlist,
+                         params={"vint_cm": common_mode})
     curve = chain.window_figures(run.folder)
     log = run.folder / "window.log"
     curve["power_window"] = echoed(log, "power_window_uw_core") * 1e-6
     curve["power_idle"] = echoed(log, "power_idle_uw_core") * 1e-6
+    for name in ("ring_current_idle_ua", "ring_current_window_ua", "power_idle_uw_gm", "power_window_uw_gm"):
+        curve[name] = echoed(log, name)
+    curve["widths"] = readout_widths(run.folder)
     return curve, run.cpu_s
+
+
+def readout_widths(folder):
+    """Each ring's ten level widths at the buffer outputs against the samplers' vcm, over the readout
+    slots of every idle after a window (10 ns after the window closes to the next opening)."""
+    points = chain.read_points(folder / "window_points.txt", ("period", "window_start", "windows"))
+    try:
+        wave = readout.read_columns(folder / "window_wave.txt")
+        spans = widths.idle_spans(points["period"], points["window_start"], points["windows"],
+                                  start=READOUT_FROM)
+        return widths.ring_widths(wave, spans)
+    except (OSError, readout.ReadoutError, widths.WidthsError) as error:
+        raise BenchError(f"readout widths: {error}") from None
 
 
 # NOISE ESTIMATES
@@ -153,11 +175,24 @@ def main():
     # TRANSISTOR RUNS
     array, cpu["caps"] = array_capacitances(folder, header, netlist)
     ntf, cpu["ntf"] = ntf_run(folder, header, netlist)
-    curve, cpu["window"] = tuning_run(folder, header, netlist)
     measured = chain.measure(folder / "chain", header, netlist)
+    curve, cpu["window"] = tuning_run(folder, header, netlist, measured["c2_common_v"][0])
     for name in [name for name in measured if name.startswith("cpu_")]:
         cpu[name[4:-2]] = measured.pop(name)[0]
-    gain_t = measured["gain_t"][0]
+
+    # TRANSISTOR GAIN
+    # K from a line through every window of the window deck, each Vint level at several opening
+    # phases of the rings, times b = (1 - p) s from the chain deck's Vint steps on the extracted
+    # array. The chain's own K rests on three windows, which the window transient leaves a few %
+    # uncertain; its G_t is printed beside for the record
+    k_window, k_sigma = curve["vco_gain"], curve["vco_gain_sigma"]
+    gain_t = k_window * measured["sharing_t"][0]
+    gain_t_chain = measured.pop("gain_t")[0]
+
+    # WINDOW TRANSIENT
+    # one kick against each ring's opening phase, fitted over the windows; what it leaves is noise
+    table = np.array(curve["table"], dtype=float)
+    kick, w_left = model.fit_kick(table[:, 1], table[:, 2], table[:, 3])
 
     # ESTIMATES FROM THE KIT
     mim = kit_coefficient(header, "sw_mm_cmim")
@@ -169,7 +204,8 @@ def main():
 
     k_tuning = model.tuning_gain(curve["vint"], curve["f_p"], curve["f_n"])
     ring_variance = ring_phase_noise(curve, corner)
-    vco_variance = ring_variance + (k_tuning * gm_window) ** 2 + curve["scatter"] ** 2
+    vco_variance = ring_variance + (k_tuning * gm_window) ** 2
+    readout_width = curve["widths"]
 
     params = model.Params(
         temp_c=corner["temp"], vref=corner["vref"],
@@ -179,14 +215,19 @@ def main():
         vint=tuple(curve["vint"]), f_p=tuple(curve["f_p"]), f_n=tuple(curve["f_n"]),
         f_idle_p=curve["f_idle_p"], f_idle_n=curve["f_idle_n"], vco_noise=math.sqrt(vco_variance),
         unit_sigma=unit_sigma, cmp_offset_sigma=cmp_sigma, pair_offset_sigma=pair_sigma, ring_sigma=0.0017,
+        widths_p=tuple(float(w) for w in readout_width["widths"]["p"]),
+        widths_n=tuple(float(w) for w in readout_width["widths"]["n"]), kick=kick, w_noise=w_left,
         sources={"bit_caps": EXTRACTED, "c_unit": KIT, "c1": EXTRACTED, "c2": EXTRACTED, "alpha": EXTRACTED,
                  "s": EXTRACTED, "p": EXTRACTED, "g": SCHEMATIC, "cmp_noise": ESTIMATE, "tuning": SCHEMATIC,
                  "vco_noise": ESTIMATE + " and " + SCHEMATIC, "unit_sigma": KIT, "cmp_offset_sigma": ESTIMATE,
-                 "pair_offset_sigma": ESTIMATE, "ring_sigma": ESTIMATE})
+                 "pair_offset_sigma": ESTIMATE, "ring_sigma": ESTIMATE, "widths": SCHEMATIC, "kick": SCHEMATIC,
+                 "w_noise": SCHEMATIC})
     (folder / "params.json").write_text(params.to_json())
 
     # MODEL
     figures = model.evaluate(params, gain_t, seed=MODEL_SEED, phase_seed=PHASE_SEED)
+    split = model.split_by_term(params, figures["gain_estimate"], seed=MODEL_SEED)
+    seeds = model.seed_sweep(params, SWEEP_SEEDS, phase_seed=PHASE_SEED)
     model_cpu = time.process_time() - start
 
     # PARAMETERS
@@ -205,9 +246,22 @@ def main():
     print(f"f_idle_p_mhz = {params.f_idle_p / 1e6:.3f}   ({SCHEMATIC})")
     print(f"f_idle_n_mhz = {params.f_idle_n / 1e6:.3f}   ({SCHEMATIC})")
     print(f"ring_jitter_levels_estimate = {math.sqrt(ring_variance):.4f}   ({ESTIMATE}: both rings, a conversion)")
-    print(f"window_scatter_levels = {curve['scatter']:.4f}   ({SCHEMATIC}, window deck: each window's advance "
-          "about the fitted curve, taken as noise)")
-    print(f"vco_noise_levels = {params.vco_noise:.4f}   (ring jitter and gm-stage .noise, estimates; window scatter)")
+    print(f"vco_noise_levels = {params.vco_noise:.4f}   (ring jitter and gm-stage .noise, estimates)")
+    print(f"window_w_levels = {curve['w']:.4f}   ({SCHEMATIC}, window deck: each window's advance of ring p less "
+          f"ring n about a quadratic in Vint, {len(curve['table'])} windows, rms)")
+    print("window_kick_levels = " + " ".join(f"{c:+.4f}" for c in kick) + "   (" + SCHEMATIC +
+          ", window deck: cos and sin of each harmonic of a ring's opening phase, fitted)")
+    print(f"window_w_left_levels = {w_left:.4f}   ({SCHEMATIC}: w that the kick leaves, taken as noise)")
+    for ring in "pn":
+        print(f"readout_widths_{ring} = " + " ".join(f"{w:.3f}" for w in readout_width["widths"][ring])
+              + f"   ({SCHEMATIC}, window deck: buffer outputs against vcm, readout slots of every idle)")
+    print(f"readout_width_deviation_pct = {readout_width['worst_pct']:.2f}   (worst level, ring "
+          f"{readout_width['worst_at'][0]} level {readout_width['worst_at'][1]})")
+    print(f"c2_common_mode_v = {measured['c2_common_v'][0]:.4f}   ({EXTRACTED} chain: the window deck's Vint common mode)")
+    print(f"ring_current_idle_ua = {curve['ring_current_idle_ua']:.3f}   ({SCHEMATIC}, a ring)")
+    print(f"ring_current_window_ua = {curve['ring_current_window_ua']:.3f}   ({SCHEMATIC}, a ring)")
+    print(f"power_gm_idle_uw = {curve['power_idle_uw_gm']:.3f}   ({SCHEMATIC}, gm stage outside the rings)")
+    print(f"power_gm_window_uw = {curve['power_window_uw_gm']:.3f}   ({SCHEMATIC})")
     print(f"unit_sigma_pct = {100 * params.unit_sigma:.4f}   ({KIT} mismatch coefficient)")
     print(f"gm_pair_offset_sigma_mv_estimate = {1e3 * pair_sigma:.3f}   ({ESTIMATE}, kit coefficient)")
     print(f"comparator_offset_sigma_mv_estimate = {1e3 * cmp_sigma:.3f}   ({ESTIMATE}, kit coefficient)")
@@ -215,7 +269,10 @@ def main():
         print(f"chain_{name} = {value:.6g}   ({source})")
 
     # FIGURES
-    print(f"gain_t = {gain_t:.4f}   (levels per volt of residue, {EXTRACTED} chain)")
+    print(f"k_window = {k_window:.3f}   ({SCHEMATIC}, window deck: a line through every window, levels/V)")
+    print(f"gain_t = {gain_t:.4f}   (levels per volt of residue: window deck's K, {EXTRACTED} chain's b)")
+    print(f"gain_t_uncertainty_pct = {100 * k_sigma / abs(k_window):.3f}   (standard error of the window deck's K)")
+    print(f"gain_t_chain = {gain_t_chain:.4f}   ({EXTRACTED} chain: its own K over three windows, for the record)")
     print(f"gain_model = {figures['gain_model']:.4f}   (model: K (1 - p) s)")
     print(f"gain_estimate = {figures['gain_estimate']:.4f}   (model: zero-input calibration, 5000 conversions)")
     print(f"zero_input_upper_share = {figures['zero_upper_share']:.4f}   (model, calibration record)")
@@ -223,11 +280,18 @@ def main():
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"gain_estimate_error_pct = {figures['gain_estimate_error_pct']:.4f}")
     print(f"gain_agreement_pct = {figures['gain_agreement_pct']:.4f}")
+    for name, power in split.items():
+        print(f"inband_{name.replace(' ', '_').replace('/', '')}_v2 = {power:.4g}   (model, SNDR by term)")
+    print(f"sndr_seeds = {len(seeds)}   (model: DAC-mismatch and offset seeds {SWEEP_SEEDS[0]}-{SWEEP_SEEDS[-1]})")
+    print(f"sndr_seed_p10_db = {np.percentile(seeds, 10):.3f}")
+    print(f"sndr_seed_median_db = {np.median(seeds):.3f}")
+    print(f"sndr_seed_share_64db = {np.mean(seeds >= 64):.3f}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_model_s = {model_cpu:.1f}")
     (folder / "model.json").write_text(json.dumps(
-        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain_t": gain_t, **figures}, indent=1))
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain_t": gain_t, "gain_t_chain": gain_t_chain,
+         "split": split, "sndr_seeds": seeds.tolist(), **figures}, indent=1))
     return 0
 
 

@@ -150,6 +150,8 @@ while n < conversions
   echo "r_sampled$&n $&r_sampled" >> chain_points.txt
   echo "r$&n $&r" >> chain_points.txt
   echo "vint$&n $&vint" >> chain_points.txt
+  let c2_common = (c2p_v + c2n_v) / 2
+  echo "c2cm$&n $&c2_common" >> chain_points.txt
   foreach net php0 php1 php2 php3 php4 phn0 phn1 phn2 phn3 phn4 cntp0 cntp1 cntp2 cntp3 cntn0 cntn1 cntn2 cntn3
     meas tran bit find v($net) at=$&t_readout
     echo "$net$&n $&bit" >> chain_points.txt

@@ -8,6 +8,9 @@
 * first conversion lets the rings start; Vint moves early in each idle, 10 ns after the last window.
 * Five levels, each in four windows, in a mixed order: the rings' phases at the window's opening
 * differ from window to window (the deck records them), and each level follows several others
+* vint_cm: C2's common mode, from the chain run at the same corner; the pair's headroom, and with it
+* K, moves with it (-6.6 % for 40 mV at ff_hot)
+.param vint_cm=0.6
 .param period=200n window_start=125n vint_max=30m levels=5 windows=20
 .param v1={-vint_max} v2={-vint_max/2} v3=0 v4={vint_max/2} v5={vint_max}
 .param u1={v3} u2={v1} u3={v5} u4={v2} u5={v4} u6={v4} u7={v2} u8={v1} u9={v3} u10={v5} u11={v5}
@@ -28,44 +31,44 @@ Cwen en 0 5f
 
 * INTEGRATOR NODES
 * Vint = intp - intn around 0.6 V, each side through 1 kOhm onto a C2 stand-in (0.8 pF MIM)
-Vip ip_src 0 PWL(0 {0.6+u1/2} {2*period+10n} {0.6+u1/2} {2*period+10.1n} {0.6+u2/2}
-+ {3*period+10n} {0.6+u2/2} {3*period+10.1n} {0.6+u3/2}
-+ {4*period+10n} {0.6+u3/2} {4*period+10.1n} {0.6+u4/2}
-+ {5*period+10n} {0.6+u4/2} {5*period+10.1n} {0.6+u5/2}
-+ {6*period+10n} {0.6+u5/2} {6*period+10.1n} {0.6+u6/2}
-+ {7*period+10n} {0.6+u6/2} {7*period+10.1n} {0.6+u7/2}
-+ {8*period+10n} {0.6+u7/2} {8*period+10.1n} {0.6+u8/2}
-+ {9*period+10n} {0.6+u8/2} {9*period+10.1n} {0.6+u9/2}
-+ {10*period+10n} {0.6+u9/2} {10*period+10.1n} {0.6+u10/2}
-+ {11*period+10n} {0.6+u10/2} {11*period+10.1n} {0.6+u11/2}
-+ {12*period+10n} {0.6+u11/2} {12*period+10.1n} {0.6+u12/2}
-+ {13*period+10n} {0.6+u12/2} {13*period+10.1n} {0.6+u13/2}
-+ {14*period+10n} {0.6+u13/2} {14*period+10.1n} {0.6+u14/2}
-+ {15*period+10n} {0.6+u14/2} {15*period+10.1n} {0.6+u15/2}
-+ {16*period+10n} {0.6+u15/2} {16*period+10.1n} {0.6+u16/2}
-+ {17*period+10n} {0.6+u16/2} {17*period+10.1n} {0.6+u17/2}
-+ {18*period+10n} {0.6+u17/2} {18*period+10.1n} {0.6+u18/2}
-+ {19*period+10n} {0.6+u18/2} {19*period+10.1n} {0.6+u19/2}
-+ {20*period+10n} {0.6+u19/2} {20*period+10.1n} {0.6+u20/2})
-Vin in_src 0 PWL(0 {0.6-u1/2} {2*period+10n} {0.6-u1/2} {2*period+10.1n} {0.6-u2/2}
-+ {3*period+10n} {0.6-u2/2} {3*period+10.1n} {0.6-u3/2}
-+ {4*period+10n} {0.6-u3/2} {4*period+10.1n} {0.6-u4/2}
-+ {5*period+10n} {0.6-u4/2} {5*period+10.1n} {0.6-u5/2}
-+ {6*period+10n} {0.6-u5/2} {6*period+10.1n} {0.6-u6/2}
-+ {7*period+10n} {0.6-u6/2} {7*period+10.1n} {0.6-u7/2}
-+ {8*period+10n} {0.6-u7/2} {8*period+10.1n} {0.6-u8/2}
-+ {9*period+10n} {0.6-u8/2} {9*period+10.1n} {0.6-u9/2}
-+ {10*period+10n} {0.6-u9/2} {10*period+10.1n} {0.6-u10/2}
-+ {11*period+10n} {0.6-u10/2} {11*period+10.1n} {0.6-u11/2}
-+ {12*period+10n} {0.6-u11/2} {12*period+10.1n} {0.6-u12/2}
-+ {13*period+10n} {0.6-u12/2} {13*period+10.1n} {0.6-u13/2}
-+ {14*period+10n} {0.6-u13/2} {14*period+10.1n} {0.6-u14/2}
-+ {15*period+10n} {0.6-u14/2} {15*period+10.1n} {0.6-u15/2}
-+ {16*period+10n} {0.6-u15/2} {16*period+10.1n} {0.6-u16/2}
-+ {17*period+10n} {0.6-u16/2} {17*period+10.1n} {0.6-u17/2}
-+ {18*period+10n} {0.6-u17/2} {18*period+10.1n} {0.6-u18/2}
-+ {19*period+10n} {0.6-u18/2} {19*period+10.1n} {0.6-u19/2}
-+ {20*period+10n} {0.6-u19/2} {20*period+10.1n} {0.6-u20/2})
+Vip ip_src 0 PWL(0 {vint_cm+u1/2} {2*period+10n} {vint_cm+u1/2} {2*period+10.1n} {vint_cm+u2/2}
++ {3*period+10n} {vint_cm+u2/2} {3*period+10.1n} {vint_cm+u3/2}
++ {4*period+10n} {vint_cm+u3/2} {4*period+10.1n} {vint_cm+u4/2}
++ {5*period+10n} {vint_cm+u4/2} {5*period+10.1n} {vint_cm+u5/2}
++ {6*period+10n} {vint_cm+u5/2} {6*period+10.1n} {vint_cm+u6/2}
++ {7*period+10n} {vint_cm+u6/2} {7*period+10.1n} {vint_cm+u7/2}
++ {8*period+10n} {vint_cm+u7/2} {8*period+10.1n} {vint_cm+u8/2}
++ {9*period+10n} {vint_cm+u8/2} {9*period+10.1n} {vint_cm+u9/2}
++ {10*period+10n} {vint_cm+u9/2} {10*period+10.1n} {vint_cm+u10/2}
++ {11*period+10n} {vint_cm+u10/2} {11*period+10.1n} {vint_cm+u11/2}
++ {12*period+10n} {vint_cm+u11/2} {12*period+10.1n} {vint_cm+u12/2}
++ {13*period+10n} {vint_cm+u12/2} {13*period+10.1n} {vint_cm+u13/2}
++ {14*period+10n} {vint_cm+u13/2} {14*period+10.1n} {vint_cm+u14/2}
++ {15*period+10n} {vint_cm+u14/2} {15*period+10.1n} {vint_cm+u15/2}
++ {16*period+10n} {vint_cm+u15/2} {16*period+10.1n} {vint_cm+u16/2}
++ {17*period+10n} {vint_cm+u16/2} {17*period+10.1n} {vint_cm+u17/2}
++ {18*period+10n} {vint_cm+u17/2} {18*period+10.1n} {vint_cm+u18/2}
++ {19*period+10n} {vint_cm+u18/2} {19*period+10.1n} {vint_cm+u19/2}
++ {20*period+10n} {vint_cm+u19/2} {20*period+10.1n} {vint_cm+u20/2})
+Vin in_src 0 PWL(0 {vint_cm-u1/2} {2*period+10n} {vint_cm-u1/2} {2*period+10.1n} {vint_cm-u2/2}
++ {3*period+10n} {vint_cm-u2/2} {3*period+10.1n} {vint_cm-u3/2}
++ {4*period+10n} {vint_cm-u3/2} {4*period+10.1n} {vint_cm-u4/2}
++ {5*period+10n} {vint_cm-u4/2} {5*period+10.1n} {vint_cm-u5/2}
++ {6*period+10n} {vint_cm-u5/2} {6*period+10.1n} {vint_cm-u6/2}
++ {7*period+10n} {vint_cm-u6/2} {7*period+10.1n} {vint_cm-u7/2}
++ {8*period+10n} {vint_cm-u7/2} {8*period+10.1n} {vint_cm-u8/2}
++ {9*period+10n} {vint_cm-u8/2} {9*period+10.1n} {vint_cm-u9/2}
++ {10*period+10n} {vint_cm-u9/2} {10*period+10.1n} {vint_cm-u10/2}
++ {11*period+10n} {vint_cm-u10/2} {11*period+10.1n} {vint_cm-u11/2}
++ {12*period+10n} {vint_cm-u11/2} {12*period+10.1n} {vint_cm-u12/2}
++ {13*period+10n} {vint_cm-u12/2} {13*period+10.1n} {vint_cm-u13/2}
++ {14*period+10n} {vint_cm-u13/2} {14*period+10.1n} {vint_cm-u14/2}
++ {15*period+10n} {vint_cm-u14/2} {15*period+10.1n} {vint_cm-u15/2}
++ {16*period+10n} {vint_cm-u15/2} {16*period+10.1n} {vint_cm-u16/2}
++ {17*period+10n} {vint_cm-u16/2} {17*period+10.1n} {vint_cm-u17/2}
++ {18*period+10n} {vint_cm-u17/2} {18*period+10.1n} {vint_cm-u18/2}
++ {19*period+10n} {vint_cm-u18/2} {19*period+10.1n} {vint_cm-u19/2}
++ {20*period+10n} {vint_cm-u19/2} {20*period+10.1n} {vint_cm-u20/2})
 Rip ip_src intp 1k
 Rin in_src intn 1k
 Xc2p intp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -77,6 +80,7 @@ Xc2n intn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .tran 50p {t_stop}
 .save v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4)
 + v(vbp) i(Vdd_core) i(Vdd_ring) i(Vgp) i(Vgn)
++ v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4)
 
 .control
 run
@@ -84,7 +88,7 @@ rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata window_wave.txt v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(vbp)
+wrdata window_wave.txt v(intp) v(intn) v(en) v(rp) v(rn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(vbp) v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4)
 echo "period $&period" > window_points.txt
 echo "window_start $&window_start" >> window_points.txt
 echo "levels $&levels" >> window_points.txt

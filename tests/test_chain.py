@@ -393,9 +393,10 @@ def test_chain_figures_known_answer(tmp_path):
     points.update({"conversions": 4, "supply": 1.8})
     for n in range(4):
         points.update({f"vin{n}": residue[n] + 0.037, f"r_sampled{n}": residue[n], f"r{n}": residue[n],
-                       f"vint{n}": vint[n]})
+                       f"vint{n}": vint[n], f"c2cm{n}": 0.56 + 0.002 * n})
     (tmp_path / "chain_points.txt").write_text("".join(f"{name} {value:.12g}\n" for name, value in points.items()))
     figures = chain.chain_figures(tmp_path)
+    assert figures["c2_common"] == pytest.approx(0.563, abs=1e-9)
     assert figures["gain"] == pytest.approx(600 * 0.157, rel=2e-4)
     assert figures["gain_step"] == pytest.approx(600 * 0.157, rel=2e-4)
     assert figures["window_scatter"] < 2e-3

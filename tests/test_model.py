@@ -292,14 +292,16 @@ def test_kick_costs_in_band_as_its_size():
 # SPLIT BY TERM AND SEEDS
 
 def test_split_puts_kt_c_where_the_budget_does():
-    # kT/C alone: 2.76 kT / Cdac in band, within 30 % (a factor of 2 fails); the other terms off add nothing
-    params = nominal(cmp_noise=0.0, vco_noise=0.0, unit_sigma=0.0)
+    # kT/C as the only term besides a little ring noise: 2.76 kT / Cdac in band, within 30 % (a factor
+    # of 2 fails); terms that are off cost nothing
+    params = nominal(cmp_noise=0.0, vco_noise=0.03, unit_sigma=0.0)
     split = model.split_by_term(params, params.gain)
     cdac = sum(params.bit_caps_p) / params.alpha
     expected = 2.76 * model.BOLTZMANN * (params.temp_c + 273.15) / cdac
     assert split["kT/C"] == pytest.approx(expected, rel=0.3)
-    for name in ("DAC mismatch", "comparator", "VCO thermal", "window transient w", "readout widths"):
-        assert abs(split[name]) < 0.1 * expected
+    for name in ("DAC mismatch", "comparator", "window transient w", "readout widths", "gain error"):
+        assert split[name] == 0.0
+    assert split["total"] == pytest.approx(sum(value for name, value in split.items() if name != "total"))
 
 
 def test_seed_sweep_is_repeatable_and_seeds_differ():

@@ -413,7 +413,7 @@ def chain_figures(folder):
     conversions = int(points["conversions"])
     if conversions != points["conversions"] or conversions != STEP_CONVERSION + 2:
         raise ChainError(f"{points['conversions']:g} conversions where {STEP_CONVERSION + 2} are due")
-    names = [f"{quantity}{n}" for n in range(conversions) for quantity in ("vin", "r_sampled", "r", "vint")]
+    names = [f"{quantity}{n}" for n in range(conversions) for quantity in ("vin", "r_sampled", "r", "vint", "c2cm")]
     missing = [name for name in names if name not in points]
     if missing:
         raise ChainError(f"{folder / 'chain_points.txt'}: no {', '.join(missing)}")
@@ -448,6 +448,7 @@ def chain_figures(folder):
         "advance": advance, "decoded": decoded, "decoded_deviation": deviation,
         "vin": vin, "residue_sampled": sampled, "residue": residue, "vint": vint,
         "ring_supply": float(np.mean(supply)),
+        "c2_common": float(np.mean([points[f"c2cm{n}"] for n in range(conversions)])),
     }
 
 
@@ -582,7 +583,9 @@ def window_figures(folder):
     error, rms = window_error(per_window["vint"], difference)
     result["w"] = rms
     result["scatter"] = rms
-    result["vco_gain"] = float(np.polyfit(per_window["vint"], difference, 1)[0])
+    result["vco_gain"], _, line_rms = vco_fit(per_window["vint"], difference)
+    spread = np.sum((per_window["vint"] - np.mean(per_window["vint"])) ** 2)
+    result["vco_gain_sigma"] = line_rms / math.sqrt(spread)
     result["table"] = [(float(v), float(p), float(n), float(e)) for v, p, n, e in
                        zip(per_window["vint"], per_window["phase_p"], per_window["phase_n"], error)]
     return result
@@ -665,6 +668,7 @@ def measure(folder, header, netlist, reltol=None):
     results["window_scatter_levels"] = (chain["window_scatter"], EXTRACTED_ARRAY)
     results["sharing_t"] = (chain["sharing"], EXTRACTED_ARRAY)
     results["ring_supply_window_v"] = (chain["ring_supply"], EXTRACTED_ARRAY)
+    results["c2_common_v"] = (chain["c2_common"], EXTRACTED_ARRAY)
     results["decoded_deviation_levels"] = (chain["decoded_deviation"], EXTRACTED_ARRAY)
     for n, value in enumerate(chain["advance"]):
         results[f"advance_levels_{n}"] = (value, EXTRACTED_ARRAY)

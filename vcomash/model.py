@@ -488,45 +488,40 @@ def evaluate(params, gain_t, seed=1, phase_seed=1):
 
 
 # SNDR BY TERM
-# Each term is switched on alone over a model with no noise, no mismatch, even level widths and no
-# window transient, and its in-band power is what it adds there. What stays in that model is the
-# readout's quantization (with the offsets and the tuning curve's bend); the gain error is what the
-# calibrated G^ adds over the model's own G with every term on.
+# Each term's in-band power is what the model loses when that term alone is taken out of it, over
+# a few noise seeds with the DAC mismatch of the row's seed. Taken out one at a time, the terms
+# leave a remainder: the readout's quantization with the tuning curve's bend and what the terms do
+# together. The gain error is what the calibrated G^ adds over the model's own G.
 
 SIGNAL_POWER = (SINE_AMPLITUDE * design.FULL_SCALE) ** 2 / 2
-
-
-def without_errors(params):
-    return replace(params, temp_c=-273.15, cmp_noise=0.0, vco_noise=0.0, unit_sigma=0.0,
-                   widths_p=(1.0,) * design.LEVELS_PER_CYCLE, widths_n=(1.0,) * design.LEVELS_PER_CYCLE,
-                   kick=(0.0,) * (2 * KICK_HARMONICS), w_noise=0.0)
+SPLIT_SEEDS = (20, 21, 22, 23)
 
 
 def term_switches(params):
-    """Each term as the parameters that switch it on over the error-free model."""
+    """Each term as the parameters that take it out."""
+    even = (1.0,) * design.LEVELS_PER_CYCLE
     return {
-        "kT/C": dict(temp_c=params.temp_c),
-        "DAC mismatch": dict(unit_sigma=params.unit_sigma),
-        "comparator": dict(cmp_noise=params.cmp_noise),
-        "VCO thermal": dict(vco_noise=params.vco_noise),
-        "window transient w": dict(kick=params.kick, w_noise=params.w_noise),
-        "readout widths": dict(widths_p=params.widths_p, widths_n=params.widths_n),
+        "kT/C": dict(temp_c=-273.15),
+        "DAC mismatch": dict(unit_sigma=0.0),
+        "comparator": dict(cmp_noise=0.0),
+        "VCO thermal": dict(vco_noise=0.0),
+        "window transient w": dict(kick=(0.0,) * (2 * KICK_HARMONICS), w_noise=0.0),
+        "readout widths": dict(widths_p=even, widths_n=even),
     }
 
 
-def in_band_error(params, gain, seed=1):
-    """In-band noise and distortion power (V^2) of the -3 dBFS sine, from its SNDR."""
-    return SIGNAL_POWER / 10 ** (sndr(Converter(params, seed=seed), gain) / 10)
+def in_band_error(params, gain, seed=1, noise_seeds=SPLIT_SEEDS):
+    """In-band noise and distortion power (V^2) of the -3 dBFS sine, from its SNDR, over noise seeds."""
+    converter = Converter(params, seed=seed)
+    return float(np.mean([SIGNAL_POWER / 10 ** (sndr(converter, gain, seed=noise) / 10) for noise in noise_seeds]))
 
 
 def split_by_term(params, gain_hat, seed=1):
-    """In-band power of each term (V^2), with the quantization, gain error and total beside them."""
-    clean = without_errors(params)
-    base = in_band_error(clean, params.gain, seed)
-    split = {"quantization": base}
-    for name, switch in term_switches(params).items():
-        split[name] = in_band_error(replace(clean, **switch), params.gain, seed) - base
+    """In-band power of each term (V^2), the remainder, the gain error and the total."""
     every = in_band_error(params, params.gain, seed)
+    split = {name: every - in_band_error(replace(params, **switch), params.gain, seed)
+             for name, switch in term_switches(params).items()}
+    split["quantization and remainder"] = every - sum(split.values())
     split["total"] = in_band_error(params, gain_hat, seed)
     split["gain error"] = split["total"] - every
     return split

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below was shown with a failing case; the plan was fixed and no requirement was eased.
-A second review of the plan added R2-1 and R2-2, and a review of the first cut added R3-1 to R3-7.
+A second review of the plan added R2-1 and R2-2, a review of the first cut added R3-1 to R3-7, and a
+review of the built specification against the one transistor sine added R4-1 to R4-12.
 The last column names the test or run that covers each finding.
 
 .. list-table::
@@ -174,3 +175,86 @@ The last column names the test or run that covers each finding.
      - The crossing is measured once and recorded; a project row at ff_hot and 1.62 V holds the
        idle-swing margin with the measured res-high sensitivity added to its limit.
      - the crossed-corner record ("Crossed corners"); the project rows on the idle margin.
+   * - R4-1
+     - One 128-conversion transistor sine (6 in-band bins) read 59.0 dB, while the noiseless model
+       alone spreads 62.4 to 77.9 dB (5-95 %) over signal and ring phases on such a record.
+     - serious
+     - Segments side by side, each analysed on its error sequence, pooled, and held against the
+       model's band for the same segments.
+     - not built yet: the segmented transistor sine at tt and ff_hot (a make target outside CI).
+       Until then the piece of sixteen conversions splits the transistors' error by stage (note
+       "Stage errors inside the converter").
+   * - R4-2
+     - The sine run's excess needs about 0.6 level rms of ring phase error a conversion; the decks
+       run with device bypass and a 200 ps step, so the error may be the simulator's.
+     - serious
+     - Stage errors from a 16-conversion piece at the configuration's settings and at reltol 1e-4,
+       bypass off, 50 ps; a transistor SNDR only from settings that this supports.
+     - `make piece` and the piece at reltol 1e-5 and 20 ps, recorded in the note "Stage errors
+       inside the converter": at the configuration's settings w is mostly the solver's (each
+       window moves 0.49 level between the runs), so no SNDR is quoted from them.
+   * - R4-3
+     - No bench separates residue, integrator and VCO errors, whose in-band cost differs by 16 dB
+       for the same rms.
+     - serious
+     - e_r, e_i, w and the readout error per conversion with their in-band shares.
+     - vcomash/stage_errors.py (benches/stage_errors.py) and tests/test_stage_errors.py; the note
+       "Stage errors inside the converter".
+   * - R4-4
+     - btp falls 0.4 to 0.5 ns after smp while the bootstrap gate may need about 0.6 ns to discharge:
+       an even-order bow below what the DC rows resolve.
+     - minor
+     - Front-end deck at reltol 1e-5, nine DC inputs, with and without a longer btp delay.
+     - not built yet: the front-end deck. The piece's residue error (248 to 300 uV rms after its
+       gain and delay, 77.7 dB alone) bounds it for now.
+   * - R4-5
+     - The idle ring's crossings alternate 1.7 and 3.9 ns; the ns0-off record over-subtracts and G
+       errs by -1.8 % at tt and -3.0 % on average at G = 58.
+     - serious
+     - Level widths within +/-10 % at every corner or a code-density map in the decoder; the model
+       reads with the measured widths and its calibration test runs with them.
+     - the project row readout_widths at every corner (model bench); the model reads each ring's
+       measured widths; tests/test_model.py runs the 200-draw calibration with the corners'
+       widths. The row is open (signoff/pending, Design failures "Readout level widths").
+   * - R4-6
+     - Level widths, bubbles and sampler decisions counted as w would cost 3.6 dB at ff_hot and
+       make w <= 0.07 unreachable.
+     - serious
+     - w is the window transient alone, from tap crossings; the readout is its own line.
+     - the project row window_w (model bench's window deck, 20 windows at four opening phases a
+       level) and the model's kick against each ring's opening phase; the readout widths apart.
+   * - R4-7
+     - The monitor's threshold has no single value: supply moves K by 17 % while the idle frequency
+       hardly moves.
+     - serious
+     - Threshold from temperature and supply steps at each process corner; G within 2 % over the
+       supply range, or a timed recalibration recorded as a miss.
+     - the window deck at 1.62 and 1.98 V at each corner (Design failures "Window transient"):
+       K still moves 10 to 20 %, so the RTL monitor must add a timed recalibration; the monitor
+       and its logic bench case are not built yet.
+   * - R4-8
+     - At K = 370 y peaks at 32,789 codes inside the linear range, and the clamp reaches 33,437.
+     - serious
+     - y saturates at +/-32767 and sets ovr; the bench ramps to +/-1.05 FS.
+     - not built yet: the reconstruction in RTL and its logic bench ramp.
+   * - R4-9
+     - A 150 uW logic budget is below today's 282 uW, and the calibration adds about 450 flip-flops.
+     - serious
+     - Calibration and monitor behind their own clock gates; logic in conversion within 300 uW.
+     - not built yet: the flow's power figure of the logic with reconstruction and calibration.
+   * - R4-10
+     - kv within 3 % of G_t already fails in floating point at ss_cold and ff_hot.
+     - minor
+     - kv bit-exact to a fixed-point twin and within 0.1 % of the float estimate of the same records.
+     - not built yet: the logic bench against the fixed-point twin.
+   * - R4-11
+     - 8 segments of 128 conversions cost 18 to 54 core-hours a corner.
+     - minor
+     - 8 segments of 40 recorded conversions, 6 to 18 core-hours.
+     - not built yet: the segmented sine's recorded CPU.
+   * - R4-12
+     - The top plate already carries 14.1 fF (alpha 0.9798 at ff_hot), so a zero switch cannot be
+       added within 13 fF.
+     - minor
+     - alpha >= 0.975 at every corner, re-measured with the switch in place.
+     - not built yet: the zero switch and the ntf bench's alpha with it.

@@ -459,3 +459,41 @@ def test_comparison_stops_at_the_first_differing_code(base):
     _, changes = se.comparison(other, result)
     assert changes["same_code_conversions"] == 3
     assert changes["w_levels_same_codes_change_rms"] == pytest.approx(0.3 / math.sqrt(3))
+
+
+# START-UP
+
+def stalled(wave, until):
+    """The rings' taps held still before UNTIL, as a ring whose idle has not settled shows no whole
+    period there."""
+    held = dict(wave)
+    before = wave["time"] < until
+    for ring in "pn":
+        for tap in range(5):
+            name = f"v(xcore.tap{ring}{tap})"
+            held[name] = np.where(before, wave[name][np.argmax(~before)], wave[name])
+    return held
+
+
+def test_rows_whose_window_cannot_be_timed_are_left_out_from_the_front(monkeypatch):
+    # a longer piece, so that readouts are left to align after the start-up: the idle before the
+    # first recorded window has no whole period, that row goes and the rest stand
+    monkeypatch.setattr(sys.modules[__name__], "CONVERSIONS", 13)
+    monkeypatch.setattr(sys.modules[__name__], "ROWS", 9)
+    monkeypatch.setattr(sys.modules[__name__], "SLOTS", SLOTS + [7, 1, 4])
+    truth = planted()
+    wave, rows, _, _ = synthetic(truth)
+    whole = se.stage_errors(run_of(wave, rows))
+    held = se.stage_errors(run_of(stalled(wave, truth["take"][1] * PERIOD + 100e-9), rows))
+    assert whole["figures"]["rows_skipped"] == 0
+    assert held["figures"]["rows_skipped"] >= 1
+    kept = held["figures"]["conversions"]
+    assert kept == 9 - held["figures"]["rows_skipped"]
+    assert held["terms"]["e_r_uv"] == pytest.approx(whole["terms"]["e_r_uv"][-kept:], abs=0.05)
+
+
+def test_too_few_timed_rows_fail(base):
+    truth, wave, rows, _, _, _ = base
+    late = truth["take"][ROWS - 3]
+    with pytest.raises(se.StageError):
+        se.stage_errors(run_of(stalled(wave, late * PERIOD + 100e-9), rows))

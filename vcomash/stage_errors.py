@@ -193,7 +193,13 @@ def ring_phases(wave, ring, instants, stretches, threshold_instants):
         times, levels = chain.ring_events(time[running], [tap[running] for tap in taps], threshold)
     except chain.ChainError as error:
         raise StageError(f"ring {ring}: {error}") from None
-    return np.array([idle_phase(times, levels, at, stretch) for at, stretch in zip(instants, stretches)])
+    phases = []
+    for at, stretch in zip(instants, stretches):
+        try:
+            phases.append(idle_phase(times, levels, at, stretch))
+        except StageError:
+            phases.append(math.nan)
+    return np.array(phases)
 
 
 def stretch_of(at, stretches, conversions):
@@ -265,7 +271,8 @@ def align_codes(x, r, dsar):
 
 def align_readouts(advances, dvco):
     """Offset of the first dvco row among the readout advances."""
-    offsets = range(0, len(advances) - len(dvco) + 1)
+    offsets = [offset for offset in range(0, len(advances) - len(dvco) + 1)
+               if np.all(np.isfinite(advances[offset:offset + len(dvco)]))]
     return best_offset({offset: np.asarray(dvco) - advances[offset:offset + len(dvco)] for offset in offsets})
 
 
@@ -367,13 +374,21 @@ def stage_errors(run):
     if take[0] < 1:
         raise StageError("the first code row is the record's first conversion: e_i has no Vint before it")
 
-    # window advances, timed in the idle before each window
+    # window advances, timed in the idle before each window. The rings' idle settles over the first
+    # conversions after reset; leading rows whose window cannot be timed from a whole idle period are
+    # left out
     first = conversions[0]["t_open"] - FIRST_IDLE
     advance, stretches = window_advances(wave, conversions, first)
-    if np.any(~np.isfinite(advance[take])):
+    steady = [k for k in range(len(take)) if np.all(np.isfinite(advance[take[k:]]))]
+    if not steady:
         raise StageError("the run ends before the last recorded window's advance can be timed")
+    skipped = steady[0]
+    if len(take) - skipped < MIN_ROWS:
+        raise StageError(f"{len(take) - skipped} code rows with timed windows, fewer than {MIN_ROWS}")
+    rows, take, dsar, dvco = rows[skipped:], take[skipped:], dsar[skipped:], dvco[skipped:]
 
-    # readouts: dvco against the timed advance between consecutive ph_clk instants
+    # readouts: dvco against the timed advance between consecutive ph_clk instants; a readout in an
+    # idle with no whole ring period has no phase, and no offset may use it
     instants, readout_stretches = readout_instants(wave, supply, conversions, stretches)
     phi = ring_phases(wave, "p", instants, readout_stretches,
                       [c["t_open"] - READ_BEFORE for c in conversions]) - \
@@ -400,6 +415,7 @@ def stage_errors(run):
     figures = {
         "conversions": count,
         "first_conversion": int(take[0]),
+        "rows_skipped": skipped,
         "code_offset_rms_mv": code_spread[code_offset] * 1e3,
         "code_offset_next_rms_mv": sorted(code_spread.values())[1] * 1e3,
         "readout_offset_rms_levels": read_spread[read_offset],

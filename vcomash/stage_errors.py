@@ -394,7 +394,19 @@ def stage_errors(run):
                       [c["t_open"] - READ_BEFORE for c in conversions]) - \
         ring_phases(wave, "n", instants, readout_stretches, [c["t_open"] - READ_BEFORE for c in conversions])
     readout_advance = np.diff(phi)
-    read_offset, read_spread = align_readouts(readout_advance, dvco)
+    # the pairing follows from the code rows' conversions: the readouts either side of each window.
+    # Where the readouts leave spares, the smallest-error offset must agree with it
+    timed = int(np.searchsorted(instants, conversions[int(take[0])]["t_open"])) - 1
+    candidates = [offset for offset in range(0, len(readout_advance) - len(dvco) + 1)
+                  if np.all(np.isfinite(readout_advance[offset:offset + len(dvco)]))]
+    if timed not in candidates:
+        raise StageError("the readouts either side of the recorded windows have no phase")
+    if len(candidates) > 1:
+        read_offset, read_spread = align_readouts(readout_advance, dvco)
+        if read_offset != timed:
+            raise StageError(f"readout offset {read_offset} by the smallest error, {timed} by the windows' timing")
+    else:
+        read_offset, read_spread = timed, {timed: float(np.std(dvco - readout_advance[timed:timed + len(dvco)]))}
     pairs = np.arange(len(rows)) + read_offset
     # the window of each row's conversion must lie between the row's two readouts
     for row, (conversion, pair) in enumerate(zip(take, pairs)):
@@ -419,7 +431,7 @@ def stage_errors(run):
         "code_offset_rms_mv": code_spread[code_offset] * 1e3,
         "code_offset_next_rms_mv": sorted(code_spread.values())[1] * 1e3,
         "readout_offset_rms_levels": read_spread[read_offset],
-        "readout_offset_next_rms_levels": sorted(read_spread.values())[1],
+        "readout_offset_next_rms_levels": sorted(read_spread.values())[1] if len(read_spread) > 1 else math.nan,
         "k_levels_per_v": gain_k,
         "c_levels": offset_c,
         "g_levels_per_v": gain,

@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
 .PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded flow chain chain_tight \
-	sine datasheet piece
+	sine datasheet piece piece_tighter supply
 
 all: adc
 
@@ -121,9 +121,28 @@ piece: build
 	$(MAKE) $(addsuffix .log,$(PIECE_RUNS))
 	$(PYTHON) benches/stage_errors.py $(foreach run,$(PIECE_RUNS),$(run)/spec/$(notdir $(run))/tt)
 
+# the tighter settings checked once more, at reltol 1e-5, bypass off and a 20 ps step
+piece_tighter: build
+	$(MAKE) build/piece/piece_tight.log build/piece/piece_tighter.log
+	$(PYTHON) benches/stage_errors.py $(foreach run,piece_tight piece_tighter,build/piece/$(run)/spec/$(run)/tt)
+
 build/piece/%.log:
 	mkdir -p build/piece
 	-signoff sim benches/piece.toml $* --corner tt --samples 0 --out build/piece/$* > $@.part 2>&1
+	mv $@.part $@
+
+# K AGAINST SUPPLY
+# the window deck alone at 1.62 and 1.98 V at each locked corner's process and temperature
+SUPPLY_RUNS := $(foreach corner,$(LOCKED_CORNERS),$(corner)_vdd1p62 $(corner)_vdd1p98)
+
+supply: build
+	$(MAKE) $(addprefix build/supply/,$(addsuffix .log,$(SUPPLY_RUNS)))
+	@grep -H "^window " build/supply/*.log
+
+build/supply/%.log:
+	mkdir -p build/supply
+	-signoff sim benches/window.toml window --corner $(word 1,$(subst _vdd, ,$*)) \
+		--at vdd=$(subst p,.,$(word 2,$(subst _vdd, ,$*))) --out build/supply/$* > $@.part 2>&1
 	mv $@.part $@
 
 # the datasheet's plots from the model bench's runs of the last `make test` (matplotlib)

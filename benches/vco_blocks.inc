@@ -24,21 +24,22 @@ Xrn rn vbpi pn0 pn1 pn2 pn3 pn4 vdd_ring 0 ring_vco
 .ic v(pp0)=0 v(pn0)=0
 
 * PHASE BUFFERS
-* tap 0 of each ring has two: one to its sampler, one clocking its counter
+* one a tap, as in the core: each counter is clocked from its ring's tap-0 buffer
 Xbp0 pp0 bp0 vbb vdd_buf 0 phase_buffer
 Xbp1 pp1 bp1 vbb vdd_buf 0 phase_buffer
 Xbp2 pp2 bp2 vbb vdd_buf 0 phase_buffer
 Xbp3 pp3 bp3 vbb vdd_buf 0 phase_buffer
 Xbp4 pp4 bp4 vbb vdd_buf 0 phase_buffer
-Xbpc pp0 cp vbb vdd_buf 0 phase_buffer
 Xbn0 pn0 bn0 vbb vdd_buf 0 phase_buffer
 Xbn1 pn1 bn1 vbb vdd_buf 0 phase_buffer
 Xbn2 pn2 bn2 vbb vdd_buf 0 phase_buffer
 Xbn3 pn3 bn3 vbb vdd_buf 0 phase_buffer
 Xbn4 pn4 bn4 vbb vdd_buf 0 phase_buffer
-Xbnc pn0 cn vbb vdd_buf 0 phase_buffer
 
 * COUNTERS
+* clocked from the tap-0 buffers; cp and cn keep the names that the benches read
+Vcp bp0 cp 0
+Vcn bn0 cn 0
 Xcp cp q0p q1p r0p r1p vdd_cnt 0 ring_counter
 Xcn cn q0n q1n r0n r1n vdd_cnt 0 ring_counter
 

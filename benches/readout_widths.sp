@@ -1,6 +1,34 @@
 * readout widths: each ring's ten level widths at the phase samplers' inputs, in the idle after each window
 
-.include $ROOT/benches/vco_blocks.inc
+* BLOCKS
+* as benches/vco_blocks.inc, with the core's wiring of the counters: each counter is clocked from its
+* ring's tap-0 buffer, the one that feeds the tap-0 sampler, so that every tap carries one buffer
+Vdd vdd 0 {vdd}
+* ammeters a block group
+Vdd_bias vdd vdd_bias 0
+Vdd_core vdd vdd_core 0
+Vdd_buf vdd vdd_buf 0
+Vdd_cnt vdd vdd_cnt 0
+Vref vref_src 0 {vref}
+Rref vref_src vref 100
+Xbias vref vcm vbp vbpi vbb 0 vdd_bias 0 bias
+Xgm intp intn en vbp rp rn vdd_core 0 gm_stage
+Xrp rp vbpi pp0 pp1 pp2 pp3 pp4 vdd_core 0 ring_vco
+Xrn rn vbpi pn0 pn1 pn2 pn3 pn4 vdd_core 0 ring_vco
+* a defined start: the rings leave their operating point in a few ns instead of 150 ns at ff_hot
+.ic v(pp0)=0 v(pn0)=0
+Xbp0 pp0 bp0 vbb vdd_buf 0 phase_buffer
+Xbp1 pp1 bp1 vbb vdd_buf 0 phase_buffer
+Xbp2 pp2 bp2 vbb vdd_buf 0 phase_buffer
+Xbp3 pp3 bp3 vbb vdd_buf 0 phase_buffer
+Xbp4 pp4 bp4 vbb vdd_buf 0 phase_buffer
+Xbn0 pn0 bn0 vbb vdd_buf 0 phase_buffer
+Xbn1 pn1 bn1 vbb vdd_buf 0 phase_buffer
+Xbn2 pn2 bn2 vbb vdd_buf 0 phase_buffer
+Xbn3 pn3 bn3 vbb vdd_buf 0 phase_buffer
+Xbn4 pn4 bn4 vbb vdd_buf 0 phase_buffer
+Xcp bp0 q0p q1p r0p r1p vdd_cnt 0 ring_counter
+Xcn bn0 q0n q1n r0n r1n vdd_cnt 0 ring_counter
 
 * SCHEDULE
 * one conversion 200 ns: idle in cycles 0-9 (the readout slots), the window in cycles 10-15, as the
@@ -79,7 +107,7 @@ Xsnr1 r1n vcm ph_clk_d cntn3 vdd_smpl 0 phase_sampler
 
 .tran 50p {t_stop}
 .save v(en) v(rp) v(rn) v(vcm) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4)
-+ v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4) v(cp) v(cn)
++ v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4)
 + v(q0p) v(q1p) v(r0p) v(r1p) v(q0n) v(q1n) v(r0n) v(r1n) v(trip_in) v(trip_out)
 + i(Vdd_core) i(Vdd_buf) i(Vdd_cnt)
 .save v(ph_clk_d) v(sp0) v(sp1) v(sp2) v(sp3) v(sp4) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) i(Vdd_smpl)
@@ -90,7 +118,7 @@ rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata widths_wave.txt v(en) v(rp) v(rn) v(vcm) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4) v(cp) v(cn) v(q0p) v(q1p) v(r0p) v(r1p) v(q0n) v(q1n) v(r0n) v(r1n) v(trip_in) v(trip_out)
+wrdata widths_wave.txt v(en) v(rp) v(rn) v(vcm) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4) v(q0p) v(q1p) v(r0p) v(r1p) v(q0n) v(q1n) v(r0n) v(r1n) v(trip_in) v(trip_out)
 wrdata widths_samples.txt v(ph_clk_d) v(sp0) v(sp1) v(sp2) v(sp3) v(sp4) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4)
 echo "period $&period" > widths_points.txt
 echo "window_start $&window_start" >> widths_points.txt

@@ -297,9 +297,31 @@ def test_report_of_a_known_run():
         assert float(figures[f"delay_window_rise_ps_{ring}"]) == pytest.approx(200, abs=2)
         assert float(figures[f"delay_window_fall_ps_{ring}"]) == pytest.approx(400, abs=2)
     assert "# late ring p widths: 0.600 1.400" in done.stdout
+    # ten levels of 1.05 ns: 95.24 MHz; each counter steps once a period of its tap-0 buffer
+    for ring in "pn":
+        assert float(figures[f"idle_frequency_mhz_{ring}"]) == pytest.approx(95.24, abs=0.05)
+        assert figures[f"counter_errors_{ring}"] == "0"
 
 
-@pytest.mark.parametrize("broken", ["garbled_points", "no_samples", "short_wave"])
+@pytest.mark.parametrize("order", ["pn", "np"])
+def test_report_counts_a_miswired_counter_in_either_ring(order, tmp_path):
+    # q1 and q0 of one ring swapped: the count steps backwards, every step is wrong
+    ring = order[0]
+    folder = tmp_path / "swapped"
+    shutil.copytree(os.path.join(CASES, "known"), folder)
+    lines = (folder / widths.WAVE).read_text().splitlines()
+    names = lines[0].split()
+    a, b = names.index(f"v(q1{ring})"), names.index(f"v(q0{ring})")
+    names[a], names[b] = names[b], names[a]
+    (folder / widths.WAVE).write_text("\n".join([" ".join(names)] + lines[1:]) + "\n")
+    done = run_report(str(folder))
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if not line.startswith("#"))
+    assert int(figures[f"counter_errors_{ring}"]) > 20
+    assert figures[f"counter_errors_{order[1]}"] == "0"
+
+
+@pytest.mark.parametrize("broken", ["garbled_points", "no_samples", "short_wave", "no_counter"])
 def test_report_fails_on_a_broken_run(broken, tmp_path):
     folder = tmp_path / broken
     shutil.copytree(os.path.join(CASES, "known"), folder)
@@ -307,6 +329,10 @@ def test_report_fails_on_a_broken_run(broken, tmp_path):
         shutil.copy(os.path.join(CASES, "garbled_points.txt"), folder / widths.POINTS)
     elif broken == "no_samples":
         os.remove(folder / widths.SAMPLES)
+    elif broken == "no_counter":
+        lines = (folder / widths.WAVE).read_text().splitlines()
+        lines[0] = lines[0].replace("v(r0n)", "v(x0n)")
+        (folder / widths.WAVE).write_text("\n".join(lines) + "\n")
     else:
         lines = (folder / widths.WAVE).read_text().splitlines()
         (folder / widths.WAVE).write_text("\n".join(lines[: len(lines) // 2]) + "\n")

@@ -291,6 +291,19 @@ def report(folder):
             mean, largest = delays[edge]
             lines.append(f"delay_window_{edge}_ps_{ring} = {1e12 * mean:.1f}")
             lines.append(f"# ring {ring} window delay on {edge} taps: largest {1e12 * largest:.1f} ps")
+    # IDLE FREQUENCY AND COUNTERS
+    # each ring's tap 0 over the late idle spans; each counter clocked by its ring's tap-0 buffer,
+    # checked from the first idle after a window to the end of the run
+    for ring in "pn":
+        tap = wave[f"v(p{ring}0)"]
+        frequency = np.mean([readout.frequency(time, tap, first, last, min_periods=1) for first, last in late])
+        lines.append(f"idle_frequency_mhz_{ring} = {1e-6 * frequency:.3f}")
+    counter = [f"v({bit}{ring})" for ring in "pn" for bit in ("q1", "q0", "r1", "r0")]
+    readout.require_columns(wave, counter)
+    for ring in "pn":
+        errors = readout.counter_errors(time, wave[buffer_columns(ring)[0]], wave[f"v(q1{ring})"], wave[f"v(q0{ring})"],
+                                        wave[f"v(r1{ring})"], wave[f"v(r0{ring})"], 2 * period, time[-1])
+        lines.append(f"counter_errors_{ring} = {errors}")
     samples = read_wave(folder / SAMPLES)
     spans = idle_spans(period, start, conversions, start=EARLY[0])
     for ring in "pn":

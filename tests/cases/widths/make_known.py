@@ -2,7 +2,8 @@
 Ring p alternates states of 0.63 and 1.47 ns (widths 0.6 and 1.4), ring n holds 1.05 ns each; ideal
 samplers with 100 ps of aperture on both edges are strobed every 2.3 ns. The taps swing 0 to 0.7 V
 and cross the buffers' trip point (0.7/3 V, from a ramped replica) 200 ps before their buffer's rising
-output and 400 ps before its falling one. Only the corners of the piecewise-linear waves are written."""
+output and 400 ps before its falling one. Each ring's counter steps without error on its tap-0 buffer. Only the corners of the
+piecewise-linear waves are written."""
 
 import os
 import sys
@@ -39,6 +40,18 @@ def main(folder=os.path.join(HERE, "known")):
         early = times - np.where(rising, DELAY_RISE, DELAY_FALL)
         for tap, signal in enumerate(synth.tap_waves(time, early, levels)):
             wave[f"v(p{ring}{tap})"] = signal * TAP_HIGH / synth.SUPPLY
+    # COUNTERS
+    # q1q0 steps in Gray order on each rising edge of the tap-0 buffer, r1r0 takes it on the falling edge
+    for ring in "pn":
+        clock = wave[f"v(b{ring}0)"]
+        high = clock > 0.5 * synth.SUPPLY
+        steps = np.cumsum(np.concatenate([[0], high[1:] & ~high[:-1]]))
+        fell = np.nonzero(np.concatenate([[True], ~high[1:] & high[:-1]]))[0]
+        taken = steps[fell][np.searchsorted(fell, np.arange(len(time)), side="right") - 1]
+        for name, count in (("q", steps), ("r", taken)):
+            state = count % 4
+            wave[f"v({name}1{ring})"] = np.where((state == 2) | (state == 3), synth.SUPPLY, 0.0)
+            wave[f"v({name}0{ring})"] = np.where((state == 1) | (state == 2), synth.SUPPLY, 0.0)
     wave["v(trip_in)"] = 0.1 + 0.8 * time / STOP
     wave["v(trip_out)"] = np.interp(time, [0, (TAP_HIGH / 3 - 0.1) * STOP / 0.8 - 5e-12,
                                            (TAP_HIGH / 3 - 0.1) * STOP / 0.8 + 5e-12, STOP], [0, 0, synth.SUPPLY, synth.SUPPLY])

@@ -43,22 +43,22 @@ Xrp rp vbpi tapp0 tapp1 tapp2 tapp3 tapp4 vdd_vco vss ring_vco
 Xrn rn vbpi tapn0 tapn1 tapn2 tapn3 tapn4 vdd_vco vss ring_vco
 
 * PHASE BUFFERS
+* one a tap: each counter is clocked from its ring's tap-0 buffer, the one that feeds the tap-0
+* sampler, so that tap 0 carries no second buffer and its edges are as fast as the other taps'
 Xbp0 tapp0 bufp0 vbb vdd_buf vss phase_buffer
 Xbp1 tapp1 bufp1 vbb vdd_buf vss phase_buffer
 Xbp2 tapp2 bufp2 vbb vdd_buf vss phase_buffer
 Xbp3 tapp3 bufp3 vbb vdd_buf vss phase_buffer
 Xbp4 tapp4 bufp4 vbb vdd_buf vss phase_buffer
-Xbpc tapp0 clkp vbb vdd_buf vss phase_buffer
 Xbn0 tapn0 bufn0 vbb vdd_buf vss phase_buffer
 Xbn1 tapn1 bufn1 vbb vdd_buf vss phase_buffer
 Xbn2 tapn2 bufn2 vbb vdd_buf vss phase_buffer
 Xbn3 tapn3 bufn3 vbb vdd_buf vss phase_buffer
 Xbn4 tapn4 bufn4 vbb vdd_buf vss phase_buffer
-Xbnc tapn0 clkn vbb vdd_buf vss phase_buffer
 
 * CYCLE COUNTERS
-Xcntp clkp qp0 qp1 rp0 rp1 vdd_buf vss ring_counter
-Xcntn clkn qn0 qn1 rn0 rn1 vdd_buf vss ring_counter
+Xcntp bufp0 qp0 qp1 rp0 rp1 vdd_buf vss ring_counter
+Xcntn bufn0 qn0 qn1 rn0 rn1 vdd_buf vss ring_counter
 
 * PHASE SAMPLERS
 XSP0 bufp0 vcm ph_clk_d php0 vdd_smpl vss phase_sampler

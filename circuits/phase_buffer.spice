@@ -16,14 +16,14 @@ Mn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 * SKEW STAGE
 * The trip point sits 75-95 mV above the level where the taps' crossings are evenly spaced (0.65 of
 * the idle high level at tt and ff_hot); a falling tap must therefore reach the output later than a
-* rising one. A weak pull-down (L 0.5) and a strong pull-up put this stage's trip high on mid, which
+* rising one. A weak pull-down (L 0.35) and a strong pull-up put this stage's trip high on mid, which
 * the starved stage raises slowly: falling taps wait for mid to climb to it and then for the slow
 * fall of a, rising taps see a fast fall of mid and a fast rise of a. The trip scales with vdd, so
-* ff_hot (1.98 V) gets the most delay, which its smaller idle swing asks for. With L 1 the widths
-* came within 6-8 % at tt and ff_hot, but the counter lost counts in the window (its clock's low
-* half fell to about 1 ns)
+* ff_hot (1.98 V) gets the most delay, which its smaller idle swing asks for. The falling delay also
+* shortens the counter clock's low half in the window: with L 0.5 the counters took 2 wrong steps a
+* ring at ss_cold (2.6 ns falling delay), with L 1 about 100 at ff_hot
 Mpa a mid vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Mna a mid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mna a mid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT STAGES
 * restore fast edges for the tap-0 buffer's second load, the ring counter: driven from the skew

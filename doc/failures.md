@@ -398,9 +398,73 @@ slots 3-9) unless named; "early" is 5-25 ns (around slot 1, the only earlier slo
   levels that a rising tap begins, short at 3 uA, come out long at 2 uA. Between the two the tt
   widths would even out, but ff_hot asks for at least 3 uA: a pull-up current set from the bias
   does not follow the ring's edges over the corners. Not taken.
+- **Attempt 5: counters clocked from the tap-0 buffers, present buffer.** Core and deck: Xbpc and
+  Xbnc removed, each counter on its ring's bufp0/bufn0 (in the deck bp0/bn0). Scratch, ring p, late
+  slots: tt 0.67 1.27 0.73 1.27 0.77 1.22 0.73 1.27 0.73 1.33 (33 %), ff_hot 0.45 1.52 0.48 1.52 0.52
+  1.48 0.48 1.52 0.48 1.55 (55 %), ss_cold 0.87 1.07 0.93 1.07 0.97 1.03 0.93 1.07 0.93 1.13 (13 %);
+  ring n within 0.01. Tap 0's levels now match the others'. From the taps alone the widths are even at
+  0.65 of the idle high level at tt (451 mV) and ff_hot (349 mV) and at about 0.58 at ss_cold (472
+  mV), and stay within +/-10 % for a threshold within about +/-23 mV (tt), +/-15 mV (ff_hot) and
+  +/-34 mV (ss_cold) of it. The buffer trips 84, 74 and 97 mV above. Idle ring 36.7, 36.5 and 31.1
+  MHz; counters without error. Kept: the wiring goes into every attempt below.
+- **Attempt 6: PMOS pair against a self-biased replica.** A PMOS lvt pair (tail 3 uA from vbb) compares
+  the tap with vr from a shorted ratio inverter (regular PMOS diode W 0.42 L 8, lvt NMOS diode W 2), so
+  that the trip is vr and both edges move the output with the tail current. Scratch, tt: 0.09/1.88
+  (91 %), idle ring at 64.4 MHz (the pair's gate carries no Miller charge: the ring sees less load),
+  buffer power 137 uW. A deck of one buffer on shaped taps (0-0.69 V, 27 ns) showed the causes: the
+  tail node follows a low tap down and must be recharged by the tail current before the reference
+  side conducts (1.8 ns rising against 0.66 ns falling at tt), and the pair's output reaches only the
+  tail voltage (0.82 V at ff_hot), under the trip of a regular restoring inverter, which never switched
+  in the idle at ff_hot. A replica that follows the even level was found (regular PMOS diode W 0.42
+  L 4, lvt NMOS diode W 8, operating point: 450, 356 and 496 mV against 451, 349 and 472), but the
+  pair needs a restoring stage for a 0.8-1.0 V swing. Not carried further.
+- **Attempt 7: trip lowered through the input devices.** Series pull-up Mp1 at L 8 (dc trip 467, 345,
+  529 mV): tt 1.30 0.67 1.33 0.67 ... (36 %, now over-corrected) and its 3.4 um2 gate loads each tap.
+  Mp1 at L 2: tt 18 %, ff_hot 41 %, idle ring 29.0 MHz. Input NMOS at W 4: ff_hot 29 % (13 % with a
+  restoring stage of W 0.84 PMOS and W 0.42 NMOS), idle ring 28.9 MHz. Regular or hvt PMOS ratio
+  inverters (dc trip table, 30 sizes): hvt devices trip at 0.58-0.89 V, over the ring, and rise with
+  temperature. Cause: a trip 80 mV lower at the same gate area needs a current density ten times
+  lower, and the pull-up then sets a falling delay of several ns. Dropped: every variant moves the
+  idle frequency by about 21 %.
+- **Attempt 8: attempt 3 with the new wiring.** Scratch: tt 25 %, ff_hot 8 %, but the counters took
+  2-7 wrong steps in the window and the idle ring ran at 42.8 MHz (tt). Dropped.
+- **Attempt 9: delay skew from a stage after the starved one.** The trip stays where it is (84, 74, 97
+  mV above the even level) and the falling tap is made to reach the output later. A restoring stage
+  with a high trip on mid (strong PMOS, weak NMOS) adds delay only to falling taps, and more at ff_hot
+  (1.98 V) than at ss_cold. Scratch: PMOS W 1.26, NMOS W 0.42 as the output: tt 12 %, ff_hot 29 %,
+  buffer 54 uW at tt and 207 uW at ff_hot. NMOS at L 0.5 or L 1 as the output: ff_hot 18-19 %, but the
+  counters took 7-14 wrong steps and tap 0's levels (which also drive the counter) moved to 1.19/0.81.
+  The skew stage (PMOS W 0.84, NMOS W 0.42 L 0.5) followed by two restoring inverters: tt 0.86 1.12
+  0.88 1.12 0.89 1.11 0.88 1.12 0.88 1.14 (14 %), ff_hot 0.77 1.22 0.78 1.22 0.79 1.21 0.78 1.22 0.78
+  1.23 (23 %), counters without error, idle ring unchanged (36.6 and 36.6 MHz), buffers 81 uW at tt.
+  Deck with the real samplers: late slots tt 14 %, ff_hot 24 %, ss_cold 8.1 % (1.05-1.08/0.92-0.95;
+  early 18 %), ff_hot at 1.62 V 7.8 %; but at ss_cold each counter took 2 wrong steps (falling delay
+  2.6 ns in the window). With the skew NMOS at L 1 the widths came to 5.8 % (tt) and 7.6 % (ff_hot,
+  scratch), but the counters took 3-6 wrong steps at tt and about 100 at ff_hot: the falling delay,
+  2.1 ns in the window, leaves the counter's clock about 1 ns low. Cause: one delay serves both the
+  readout in the idle and the counter clock in the window; the counter needs it short.
+- **Attempt 10: skew NMOS at L 0.35 (taken).** Scratch, ss_cold: 1.01 0.97 1.03 0.97 1.04 0.96 1.03
+  0.97 1.03 0.99 (3.8 %; early 7.1 %), counters without error, falling delay 2.4 ns in the window.
+- **Attempt 10 in the deck with the real samplers (2026-12-20).** `signoff sim benches/widths.toml
+  widths --corner C`, schematic. Ring p, late slots: tt 0.82 1.17 0.84 1.17 0.85 1.15 0.84 1.16 0.84
+  1.18 (17.8 %; early 17.2 %), ss_cold 1.01 0.97 1.03 0.97 1.04 0.96 1.03 0.97 1.03 0.99 (3.7 %; early
+  9.3 %), ff_hot 0.68 1.31 0.69 1.31 0.70 1.30 0.69 1.31 0.69 1.32 (32.1 %; early 31.9 %), ff_hot at
+  1.62 V 2.4 % (early 6.1 %); ring n within 0.01. Trip 529, 568, 401 and 385 mV; idle margin 164.8,
+  248.8, 134.2 and 146.7 mV; counters and samplers without error; no output out of the ring's order.
+  Idle ring 36.60, 30.97, 36.51 and 39.39 MHz (before: 33.10 MHz at tt with the second tap-0 buffer,
+  the present buffer and the real samplers; the rise is the wiring's, the buffer's input is unchanged).
+  Buffers 80.0 uW average at tt (35.2 idle, 154.7 window; before 50.5), 43.0 at ss_cold, 217.5 at
+  ff_hot; counters 29.4 uW at tt. CPU 545, 582, 468 and 495 s. Unmet: tt and ff_hot at 1.98 V. Cause:
+  the skew grows with vdd but not with the ring's swing, and the trip stays 75-95 mV high; the
+  counter's clock bounds the skew (attempt 9).
 - **What would reach +/-10 %.** Equal loads on the five taps (the counter clocked from tap 0's
   buffered output, or a dummy buffer input on taps 1-4) and a trip point held at 0.65 of the ring's
   idle high level within about 15 mV, with a buffer delay that is the same for both edges. A
   threshold that follows the ring so closely needs a reference from the ring's own supply (its tail
   node, which the buffer does not reach); the alternative named in the architecture, a code-density
-  map of the ten states in the decoder, needs no analog change.
+  map of the ten states in the decoder, needs no analog change. Two leads from attempts 6-10, not
+  yet run: the skew of attempt 9 at L 1 (5.8 % at tt, 7.6 % at ff_hot) with the counter clocked from
+  a second, fast output of the tap-0 buffer (mid through a plain inverter), a sixth port on every
+  buffer so that the taps keep equal loads; or the pair of attempt 6 on its replica with a restoring
+  stage made for a 0.8-1.0 V swing. Neither has been simulated; mismatch has not been run for any
+  attempt.

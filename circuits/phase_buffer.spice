@@ -1,4 +1,4 @@
-* Headroom at ss_cold: the starved stage trips where Id,n(lvt) meets its 3 uA limit, ~0.55 V,
+* Headroom at ss_cold: the starved stage trips where Id,n(lvt) meets its 3 uA limit, ~0.57 V,
 * inside the ring's swing of 0 to 0.82 V (idle) or 1.01 V (window); the later stages are rail to rail.
 
 .subckt phase_buffer in out vbp vdd vss
@@ -9,7 +9,7 @@ Ms st vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=3 ad=0.145 as=0.145 pd=1.5
 * long L: nearly off with its gate at the ring's high level (Vsg 0.9-1.1 V), so little static current
 Mp1 mid in st vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * lvt, wide: trips low, under the ring's idle high level at ff_hot (0.54 V). At W 0.84 the trip point
-* was 0.51 V there and the buffer missed the idle ring; W 2 trips at 0.39 V (0.53 V at tt, 0.55 V ss_cold).
+* was 0.51 V there and the buffer missed the idle ring; W 2 trips at 0.40 V (0.53 V at tt, 0.57 V ss_cold).
 * Its gate and Mp1's are the ring's load: with W 4 the idle ring fell from 36.7 to 28.9 MHz
 Mn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

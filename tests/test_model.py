@@ -136,11 +136,35 @@ def test_zero_input_pattern_matches_the_adc_bench(corner):
 
 # CALIBRATION OVER RING PHASES (DR4)
 
-def test_calibration_holds_over_200_ring_phase_draws():
+# Each ring's level widths through buffer and sampler, from the model bench's window deck (schematic)
+# at tt and ff_hot, `signoff sim signoff/vco_mash.toml model`, 2026-12-20: ring p, then ring n
+WIDTHS = {
+    "tt": ((0.892, 1.103, 0.904, 1.085, 0.919, 1.080, 0.905, 1.098, 0.906, 1.109),
+           (0.895, 1.092, 0.909, 1.107, 0.922, 1.090, 0.909, 1.075, 0.901, 1.101)),
+    "ff_hot": ((0.745, 1.234, 0.754, 1.236, 0.767, 1.232, 0.755, 1.264, 0.754, 1.259),
+               (0.741, 1.238, 0.751, 1.250, 0.763, 1.246, 0.751, 1.255, 0.751, 1.255)),
+}
+GAINS = {"tt": 494, "ff_hot": 351}        # K of the same runs, levels/V
+
+
+def measured(widths):
+    widths = np.asarray(widths, dtype=float)
+    return tuple(widths * 10 / widths.sum())
+
+
+@pytest.mark.parametrize("corner", [
+    "tt",
+    pytest.param("ff_hot", marks=pytest.mark.xfail(
+        reason="listed miss: ff_hot's widths (26 % from their mean) put 6 % of the draws beyond 3 %, "
+               "worst 4.1 %; the readout_widths row is open", strict=False))])
+def test_calibration_holds_over_200_ring_phase_draws(corner):
     # VCO-stage noise as large as the plan's review assumed (0.113 level^2 a conversion), gm pair and
-    # comparator offsets drawn: every draw of the rings' starting phases within 3 % of the model's G
-    params = nominal(vco_noise=math.sqrt(0.113), pair_offset_sigma=10e-3, cmp_offset_sigma=15e-3,
-                     ring_sigma=0.0017)
+    # comparator offsets drawn, the corner's K and measured level widths: every draw of the rings'
+    # starting phases within 3 % of the model's G
+    f_p, f_n = tuning(GAINS[corner], 2e9)
+    params = nominal(f_p=f_p, f_n=f_n, vco_noise=math.sqrt(0.113), pair_offset_sigma=10e-3,
+                     cmp_offset_sigma=15e-3, ring_sigma=0.0017, widths_p=measured(WIDTHS[corner][0]),
+                     widths_n=measured(WIDTHS[corner][1]))
     converter = model.Converter(params)
     errors = np.array([model.calibrate(converter, seed=10 + 3 * draw, phase_seed=draw)[0] / params.gain - 1
                        for draw in range(200)])

@@ -26,13 +26,13 @@ CPU with five other runs on the machine.
 | figure | reltol 1e-3, bypass, 200 ps | reltol 1e-4, no bypass, 50 ps |
 |---|---|---|
 | analysis CPU | 661 s | 2339 s |
-| K over the twelve windows (levels/V) | 474.9 | 458.4 |
+| K over the twelve windows (levels/V) | 475.0 | 458.4 |
 | e_r rms (uV), of it gain and delay | 720 (+0.14 %, 1.5 ns) | 800 (+0.17 %, 0.6 ns) |
 | e_r left after gain and delay (uV rms) | 248 | 300 |
 | e_i rms (uV), referred to y | 61, 387 | 56, 356 |
 | w (level rms, two degrees of freedom out) | 0.27 | 0.20 |
 | readout, a reading's own error (level rms) | 0.54 | 0.64 |
-| SNDR that each term alone allows: e_r, e_i, w, readout | 68.4, 73.8, 66.1, 73.8 dB | 67.5, 74.5, 68.4, 72.1 dB |
+| SNDR that each term alone allows: e_r, e_i, w, readout | 68.4, 73.8, 66.1, 73.9 dB | 67.5, 74.5, 68.4, 72.1 dB |
 | all four, white | 63.2 dB | 63.8 dB |
 | all four with e_r's gain and delay taken out | 64.6 dB | 65.7 dB |
 
@@ -58,7 +58,14 @@ So a transistor SNDR, or any figure that rests on w, cannot be quoted from the c
 settings (reltol 1e-3, device bypass, 200 ps): w moves by more than its own budget. The transfer
 rows, which average eight conversions of a DC input, are not affected (R3-5 and the Model chain
 note hold them). The piece at reltol 1e-5, bypass off and a 20 ps step checks the tighter settings:
-PIECE_TIGHTER_RESULT
+the same twelve conversions at reltol 1e-5, bypass off and a 20 ps step (5529 s of analysis CPU,
+`make piece_tighter`) take the same SAR code at every conversion as the reltol 1e-4 run; each
+window's timed advance moves by 0.055 level rms, Vint by 0.007 mV and r by 0.012 mV, e_r by 7 uV and
+e_i by 1.5 uV rms a conversion. w goes from 0.203 to 0.216 level, the readout from 0.640 to 0.655 level,
+K by -0.4 %, and the four terms together allow 63.77 and 63.50 dB (65.72 and 65.34 dB with the
+residue's gain and delay out). A transistor SNDR may therefore be quoted from reltol 1e-4, bypass off
+and a 50 ps step, with about 0.3 dB of uncertainty from the simulator; not from the configuration's
+settings.
 
 ## After the mend
 

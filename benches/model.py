@@ -59,16 +59,7 @@ def environment():
 
 def echoed(log, name):
     """Value of an `echo "name = value"` line of an ngspice log."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)", Path(log).read_text(errors="replace"), re.M)
-    if not found:
-        raise BenchError(f"{log}: no {name}")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise BenchError(f"{log}: {name} = {found[-1]} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{log}: {name} is not finite")
-    return value
+    return chain.log_value(log, name)
 
 
 # KIT MISMATCH COEFFICIENTS

@@ -90,6 +90,22 @@ def tuning_plot(all_params):
     figure.savefig(OUT / "vco_tuning.png", dpi=110)
 
 
+def widths_plot(all_params):
+    figure, axes = plt.subplots(figsize=(6, 3.0))
+    levels = np.arange(design.LEVELS_PER_CYCLE)
+    for index, (corner, params) in enumerate(all_params.items()):
+        axes.bar(levels + (index - 1) * 0.27, params.widths_p, width=0.27, label=f"{corner}")
+    axes.axhspan(0.9, 1.1, color="0.85", zorder=0, label="+/-10 %")
+    axes.set_ylim(0, 1.55)
+    axes.set_xticks(levels)
+    axes.set_xlabel("phase level of ring p (ring n within 0.03)")
+    axes.set_ylabel("width (levels)")
+    axes.set_title("Readout level widths in the idle (schematic, window deck of the model bench)", fontsize=9)
+    axes.legend(fontsize=7, ncol=4)
+    figure.tight_layout()
+    figure.savefig(OUT / "readout_widths.png", dpi=110)
+
+
 def dc_sweep(all_params):
     """Linear input range: no over-range flag and within 0.2 % FS of the line fitted over +/-0.5 FS."""
     inputs = np.round(np.arange(-1.05, 1.0501, 0.01), 4)
@@ -119,6 +135,7 @@ def main(argv=None):
     print(f"spectrum at {args.worst}: SNDR {sndr:.2f} dB")
     amplitude_plot(all_params)
     tuning_plot(all_params)
+    widths_plot(all_params)
     dc_sweep(all_params)
     return 0
 

@@ -311,6 +311,27 @@ is vcomash/model.py with parameters from that run's own decks, and G_t comes fro
   beyond the ring's fitted curvature, and the source of the second harmonic is not found.
 - **The sine deck's frequency lost digits.** ngspice's echo printed 117187.5 Hz as 117188, and the
   comparison refused the record as not coherent. Fix: the deck writes the periods and conversions.
+- **Gain estimate met after the VCO stage's mend (attempt 4).** With the gm stage steered and the ring
+  supplies decoupled (w 0.02 to 0.03 level, "Window transient") and the counters clocked from the
+  tap-0 buffers ("Readout level widths"), G_t is K from the window deck's 20 windows at several
+  opening phases times the chain's b, with a standard error of 0.08 to 0.24 %, and the chain's own
+  three-window G_t agrees within 0.2 %: gain_estimate 1.53, 0.41 and 0.18 % at tt, ss_cold and
+  ff_hot (`signoff sim signoff/vco_mash.toml model`, out build/model3, 2026-12-20).
+- **Window deck's K 6.6 % over the chain's at ff_hot.** With the steered gm stage the window deck
+  gave K = 369.0 levels/V at ff_hot against the chain's 346.0 (491.4 against 481.5 at tt), and
+  gain_agreement came to 7.5 %. Vint does not move inside the chain's window (2.038 mV before it,
+  2.035 mV on average in it), but C2's common mode sits at 0.566 V in the chain (0.580 V at tt)
+  against the deck's 0.6 V, and the pair's headroom over the ring supply moves K with it, as it does
+  with supply. Fix: the chain prints C2's common mode and the window deck takes it; K then agrees
+  with the chain's within 0.1 to 0.4 % at every corner. The sensitivity itself is not mended
+  ("Window transient", K against supply).
+- **Uneven widths in the model biased the calibration by -9 % at ff_hot.** With the first measured
+  widths (0.49 to 1.75 level, 76 % from the mean) the model's G^ came out 9.0 % under G_t and the
+  sndr row at ff_hot fell to 63.5 dB. The ns0-off record sees the readout error of a difference
+  that moves by about a fixed step a conversion, the zero-input record one that moves with the
+  residue, and with uneven levels their variances differ. Fix: the widths' mend brought them to
+  26 % at ff_hot, G^ within 0.2 % and 67.5 dB; the 200-draw calibration test with ff_hot's widths
+  still puts 6 % of its draws beyond 3 % (a listed miss in tests/test_model.py).
 
 ## Stage errors
 

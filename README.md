@@ -13,8 +13,8 @@ vinp/vinn -> bootstrap switches -> tp/tn (DAC top plates, 32 units a side) -----
                                      | ns1                                       /
                                    c2p/c2n = Vint (C2, 32 units) --> integration pair (g = 5)
                                      |
-                                   gm stage (lvt PMOS pair, on in the window) -> ring p, ring n (5 stages)
-                                     -> phase buffers (12) -> phase samplers (18: 5 taps + 4 count bits a ring)
+                                   gm stage (lvt PMOS pair, steered into the rings in the window) -> ring p, ring n (5 stages)
+                                     -> phase buffers (10) -> phase samplers (18: 5 taps + 4 count bits a ring)
                                      -> logic: decode, difference, unwrap
 y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 ```
@@ -195,6 +195,8 @@ Records too long for CI are make targets whose results are kept in the notes of 
 | `make -j2 crossed`, `make -j2 crossed_adc`, `make -j2 vco_loaded` | comparator, vco and ntf at seven crossed corners, the whole converter at the worst crossing, the vco bench with the real samplers ("Crossed corners") |
 | `make chain`, `make chain_tight` | the model bench's chain, comparator and gm-noise decks at the three corners, and the chain at reltol 1e-5 ("Model chain") |
 | `make sine` | the whole converter on transistors and the model on one coherent -3 dBFS sine at tt, about an hour of one core (datasheet, "The model against the transistors") |
+| `make piece`, `make piece_tighter` | sixteen conversions of the sine deck at tt with the stage errors saved, at the configuration's settings and at reltol 1e-4 side by side, and the tighter check at reltol 1e-5 ("Stage errors inside the converter") |
+| `make supply` | the window deck alone at 1.62 and 1.98 V at each corner's process and temperature: K against supply |
 | `make datasheet` | the datasheet's plots from the model bench's parameter files of the last `make test` |
 
 `make sine` and `make datasheet` draw with matplotlib, which they need beside the packages below.
@@ -214,11 +216,11 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | rtl/ | conversion logic (SystemVerilog) and its d_cosim wrapper |
 | flow/ | the logic's stock-flow configuration, constraints, post-tree repair, OpenSTA script, activity testbench and the script that runs them |
 | benches/ | ngspice decks, one a row of the specification, their post-processing, and the crossed-corner configuration |
-| vcomash/ | Python product code: design constants, code combination, frequency and linearity measurement, the model (`model.py`), its spectrum measurement and the model bench's transistor runs (`chain.py`) |
+| vcomash/ | Python product code: design constants, code combination, frequency and linearity measurement, the model (`model.py`), its spectrum measurement, the model bench's transistor runs (`chain.py`), the readout level widths (`widths.py`) and the stage errors of a piece run (`stage_errors.py`) |
 | sizing/ | gm/Id, current-density, gain and inverter-delay tables from ngspice, and their generator |
 | signoff/ | the locked limits, the converter's and the array's configurations, and the pending list |
 | tests/ | pytest and Icarus tests; self-written inputs in tests/cases/; planted faults in tests/faults/ |
-| doc/ | the datasheet and its plots, design review table, design failures, crossed corners, the model chain and the logic's flow notes, the pictures of the array and the routed logic and their scripts |
+| doc/ | the datasheet and its plots, design review table, design failures, crossed corners, the model chain, the stage errors and the logic's flow notes, the pictures of the array and the routed logic and their scripts |
 
 ![drawn capacitor array](doc/cap_array.png)
 
@@ -235,3 +237,7 @@ The blocks keep the plan's ports except where a later finding or a simulation as
 | phase_sampler | `inb` tied to vcm | every decision sees at least 0.6 V, so one small pair serves |
 | core | supply pins `vdd_bias vdd_dac vdd_cmp vdd_vco vdd_buf vdd_smpl vdd_drv` in place of `vdd`, and `vref_bias` beside `vref` | one pin a block group, as an analog macro keeps quiet and noisy supplies apart; the adc bench feeds each through its own ammeter and prints each group's power |
 | logic | smp, bt and c1rst high and every d low while rst_n is low | with the sampling switches off in reset the top plates floated below ground (tn -0.64 V at tt) |
+| gm_stage | tails and pair on at every cycle; `en` steers the pair's drains into the rings in the window and into a dump diode outside it | the switched tails kicked vbp by 67 mV and the ring supplies stepped within 2 ns at each opening: w 0.14 to 0.27 level (Design failures, "Window transient") |
+| ring_vco | a 150 fF MIM capacitor on each ring's supply | spreads the window's current step over more than a level |
+| core | 10 phase buffers in place of 12: each counter is clocked from its ring's tap-0 buffer, the one that feeds the tap-0 sampler | a tap 0 with two buffers made its levels 1.3 and 0.9 against the others (Design failures, "Readout level widths") |
+| phase_buffer | a skew stage and two restoring inverters after the starved stage | delays falling taps against rising ones to even the level widths |

@@ -214,8 +214,9 @@ The last column names the test or run that covers each finding.
      - Level widths within +/-10 % at every corner or a code-density map in the decoder; the model
        reads with the measured widths and its calibration test runs with them.
      - the project row readout_widths at every corner (model bench); the model reads each ring's
-       measured widths; tests/test_model.py runs the 200-draw calibration with the corners'
-       widths. The row is open (signoff/pending, Design failures "Readout level widths").
+       measured widths; tests/test_model.py runs the 200-draw calibration with tt's and ff_hot's
+       measured widths (ff_hot a listed miss: 6 % of draws beyond 3 %); gain_estimate, met at every
+       corner. The widths row is open (signoff/pending, Design failures "Readout level widths").
    * - R4-6
      - Level widths, bubbles and sampler decisions counted as w would cost 3.6 dB at ff_hot and
        make w <= 0.07 unreachable.
@@ -229,8 +230,8 @@ The last column names the test or run that covers each finding.
      - serious
      - Threshold from temperature and supply steps at each process corner; G within 2 % over the
        supply range, or a timed recalibration recorded as a miss.
-     - the window deck at 1.62 and 1.98 V at each corner (Design failures "Window transient"):
-       K still moves 10 to 20 %, so the RTL monitor must add a timed recalibration; the monitor
+     - the window deck at 1.62 and 1.98 V at each corner (`make supply`, datasheet "VCO stage"):
+       K still moves 7.7 to 17.8 %, so the RTL monitor must add a timed recalibration; the monitor
        and its logic bench case are not built yet.
    * - R4-8
      - At K = 370 y peaks at 32,789 codes inside the linear range, and the clamp reaches 33,437.

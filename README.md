@@ -22,45 +22,54 @@ y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 ## Results
 
 Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit
-02498dc, 2026-12-20), unless its line names another run. The commits after it change README.md and
-doc/ (its notes and the script that draws the layout pictures), and one refactor of the model and its
-bench (K computed once, from the readout's line fit) that the unit tests ran and CI did not; it
-gives the tt parameter file of that CI run the same K, 486.22. The source column says what was
-simulated: "schematic" is every block as transistors from the kit with estimated wire loads;
-"extracted array" is the same with the drawn capacitor array as Magic extracts it (capacitance only)
-in place of its schematic, which signoff still labels "on the schematic" because the other blocks
-are not drawn; "extracted" is the drawn array alone; "model" is the numpy model with its parameters
-from the model bench's transistor runs at the same corner; "logic" and "routed logic" are the RTL in
-Icarus and the stock flow's routed block. The datasheet (doc/datasheet.md) gives the same figures
-with their plots.
+99025ec, 2026-12-20), unless its line names another run. The commits after it change README.md and
+doc/ only. The source column says what was simulated: "schematic" is every block as transistors from
+the kit with estimated wire loads; "extracted array" is the same with the drawn capacitor array as
+Magic extracts it (capacitance only) in place of its schematic, which signoff still labels "on the
+schematic" because the other blocks are not drawn; "extracted" is the drawn array alone; "model" is
+the numpy model with its parameters from the model bench's transistor runs at the same corner;
+"logic" and "routed logic" are the RTL in Icarus and the stock flow's routed block. The datasheet
+(doc/datasheet.md) gives the same figures with their plots.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| sndr: -3 dBFS sine, 250 kHz, after calibration | >= 64 dB | 68.5 dB | 66.9 dB | 64.4 dB | model | met (70 dB stretch missed) |
-| sndr_typical (project row, carries the gm-output fault) | >= 64 dB | 68.5 dB | | | model | met |
-| gain_estimate: G from 5000 zero-input conversions against G_t | <= 3 % | 1.10 % | 3.34 % | 3.93 % | model, G_t on the extracted array | open at ss_cold and ff_hot (signoff/pending) |
-| gain_agreement: K (1 - p) s against G_t | <= 5 % | 0.31 % | 4.18 % | 3.80 % | model, G_t on the extracted array | met |
-| transfer_typical: combined-code error at -0.5, 0, +0.5 FS, before trim | <= 1 % FS | 0.214 % | | | extracted array | met |
-| transfer: the same at every corner | <= 1 % FS | 0.214 % | 0.161 % | 0.421 % | extracted array | met |
-| power from vdd and vref (tt, 1.8 V, 27 C) | <= 500 uW | 164.6 uW | | | extracted array | met (also the 300 uW stretch) |
+| sndr: -3 dBFS sine, 250 kHz, after calibration | >= 64 dB | 70.3 dB | 71.2 dB | 67.5 dB | model | met (70 dB stretch missed at ff_hot) |
+| sndr_typical (project row, carries the gm-output fault) | >= 64 dB | 70.3 dB | | | model | met |
+| gain_estimate: G from 5000 zero-input conversions against G_t | <= 3 % | 1.53 % | 0.41 % | 0.18 % | model, G_t from the window deck's K and the extracted array's b | met |
+| gain_agreement: K (1 - p) s against G_t | <= 5 % | 0.57 % | 0.61 % | 0.82 % | model, as above | met |
+| transfer_typical: combined-code error at -0.5, 0, +0.5 FS, before trim | <= 1 % FS | 0.078 % | | | extracted array | met |
+| transfer: the same at every corner | <= 1 % FS | 0.078 % | 0.242 % | 0.342 % | extracted array | met |
+| power from vdd and vref (tt, 1.8 V, 27 C) | <= 500 uW | 214.8 uW | | | extracted array | met (also the 300 uW stretch) |
 | comparator_delay at 1 mV, worst polarity | <= 4 ns | 1.22 ns | 2.36 ns | 0.89 ns | schematic | met |
-| vco_nonlinearity over +/-30 mV | <= 1 % | 0.089 % | 0.113 % | 0.089 % | schematic | met |
-| ntf_zero, 8 fixed-seed mismatch samples a corner | 0.78-0.82 | 0.7997-0.8012 | 0.7995-0.8004 | 0.7992-0.8021 | extracted array | met |
-| logic_bench: the logic against its reference model (2585 results, 1,020,628 checks) and the reset test | 0 failed checks | 0 | | | logic | met |
+| vco_nonlinearity over +/-30 mV | <= 1 % | 0.164 % | 0.192 % | 0.314 % | schematic | met |
+| ntf_zero, 8 fixed-seed mismatch samples a corner | 0.78-0.82 | 0.8006-0.8010 | 0.8003-0.8012 | 0.8010-0.8015 | extracted array | met |
+| window_w: each window's advance about a quadratic in Vint, 20 windows (project row) | <= 0.07 level | 0.022 level | 0.016 level | 0.029 level | schematic | met |
+| readout_widths: widest level width from the mean (project row) | <= 10 % | 10.86 % | 16.16 % | 26.36 % | schematic | open (signoff/pending) |
+| logic_bench: the logic against its reference model (1,020,628 checks) and the reset test | 0 failed checks | 0 | | | logic | met |
 | logic_reset: output bits unknown on any clock edge of 49 resets | 0 | 0 | | | logic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack: worst of the slow and fast Liberty corners, 5 % derate | 0, >= 0 ns, >= 0 ns | 0, +0.073 ns, +0.117 ns | | | routed logic | met |
-| vco_idle_margin: idle ring's high level less the buffers' trip point (project row) | >= 68.6 mV | | | 103.9 mV | schematic | met |
-| vco_idle_margin_low_supply: the same at 1.62 V (project row) | >= 75.8 mV | | | 127.3 mV | schematic | met |
+| vco_idle_margin: idle ring's high level less the buffers' trip point (project row) | >= 68.6 mV | | | 130.9 mV | schematic | met |
+| vco_idle_margin_low_supply: the same at 1.62 V (project row) | >= 75.8 mV | | | 146.5 mV | schematic | met |
 | review_stale_count, review_mean_lock (project rows, logic in Icarus) | 0 failed checks | 0, 0 | | | logic | met |
 
-The gain_estimate row is the only one open. G_t, the transistor chain's gain, is a fit over three
-75 ns windows, and each window's phase advance departs from a smooth curve by 0.14 to 0.30 level,
-set by the ring's phase at the window's opening. That leaves G_t 1.5 to 4 % uncertain at ss_cold and
-ff_hot. Three attempts are recorded in the design failures ("Model bench: gain against the chain").
+The readout_widths row is the only one open. Each ring's ten phase levels, as the samplers see them
+through the phase buffers in the idle, are still 0.75 to 1.26 level wide at ff_hot: the buffer trips
+75-95 mV above the level where the starved ring's crossings are evenly spaced, and the skew stage that
+makes up for it follows vdd rather than the ring's swing. Ten attempts are recorded in the design
+failures ("Readout level widths"). The model reads with the measured widths, so the SNDR and gain
+rows carry them; the 200-draw calibration test with ff_hot's widths puts 6 % of its draws beyond
+3 % and stands as a listed miss in tests/test_model.py.
+
+Since the last CI record the VCO stage was mended (datasheet, "VCO stage"): the gm stage's tails and
+pair stay on and its current is steered into the rings or a dump, each ring supply carries 150 fF,
+each counter is clocked from its ring's tap-0 buffer, and each phase buffer has a skew stage. w fell
+from 0.14-0.30 to 0.016-0.029 level in the window deck, the widest level width from 76 % to 26 % at
+ff_hot, and gain_estimate, open at ss_cold and ff_hot before, is met at every corner.
 
 The planted faults are caught in the same run: the comparator's latch wired to the wrong side
-(comparator_delay), the gm stage's outputs swapped (sndr_typical: 43.7 dB, K = -486), dummy top
-plates left floating (LVS of the array) and the logic's count copies swapped (logic_bench).
+(comparator_delay), the gm stage's steering switches feeding the opposite rings (sndr_typical),
+dummy top plates left floating (LVS of the array) and the logic's count copies swapped
+(logic_bench).
 
 The array's own configuration, signoff/cap_array.toml, ends in SIGNOFF PASS in the same CI run: no
 errors in KLayout's or Magic's DRC, a netgen LVS match, and its planted fault (dummy top plates left
@@ -81,54 +90,62 @@ For the record, from the same CI run:
   its own bottom plate; s = 0.7866 and 0.7860 at tt; array-only alpha 0.9912 and 0.9906; static bit
   weight error of the drawn wiring 0.017 to 0.023 % FS at tt. The gradient check of the placement
   (1 % per 100 um) gives 0.0016 % FS and moves neither s nor p (`make`, layout/cap_array.py).
-- ntf bench on the extracted array: alpha from a one-unit DAC step 0.9817-0.9835 at tt (mean
-  0.9826), 0.9840-0.9858 at ss_cold and 0.9787-0.9806 at ff_hot. vcomash/design.py reconstructs with
-  alpha 0.983, p 0.8003 (the tt mean of the zero) and s 0.786 (the matrix bench), each citing its run.
-- Whole converter (adc bench): dsar 7-8, 15-16 and 23-24 at -0.5, 0 and +0.5 FS at every corner. At
-  zero input the share of codes at the upper value is 0.375 at every corner and the mean dvco is 2.75
-  (tt), 3.00 (ss_cold) and 2.50 (ff_hot) levels; dvco spans -2 to 6 levels over all nine points. Both
-  top plates stay within -0.018 to 1.010 V over every whole run from t = 0 (tt: 0.005 to 0.995 V); the
-  lowest points are DAC steps within a conversion.
+- ntf bench on the extracted array: alpha from a one-unit DAC step 0.9817-0.9835 at tt, 0.9840-0.9858
+  at ss_cold and 0.9787-0.9806 at ff_hot. vcomash/design.py reconstructs with alpha 0.983, p 0.8003
+  and s 0.786, each citing its run on the array as drawn.
+- Whole converter (adc bench): at zero input the share of SAR codes at the upper value is 0.375 at
+  every corner and the mean dvco is 2.25 (tt), 3.25 (ss_cold) and 2.50 (ff_hot) levels.
 - Power by block group at zero input (uW; the same CI runs):
 
   | group | tt | ss_cold | ff_hot |
   |---|---|---|---|
   | bias (vdd and its vref pin) | 9.4 | 7.6 | 11.8 |
-  | sampling switches, DAC drivers and vref, integrator switches | 14.1 | 14.0 | 15.7 |
+  | sampling switches, DAC drivers and vref, integrator switches | 13.2 | 15.0 | 15.7 |
   | comparator | 14.2 | 10.8 | 20.2 |
-  | gm stage and rings | 19.6 | 14.2 | 26.6 |
-  | phase buffers and counters | 75.4 | 42.8 | 194.7 |
-  | phase samplers | 6.7 | 5.0 | 10.9 |
+  | gm stage and rings | 40.5 | 28.8 | 54.7 |
+  | phase buffers and counters | 104.8 | 58.7 | 255.6 |
+  | phase samplers | 6.6 | 4.9 | 11.5 |
   | control drivers | 21.5 | 16.6 | 121.7 |
-  | total (power_uw) | 161.0 | 110.9 | 401.6 |
+  | total (power_uw) | 210.3 | 142.3 | 491.2 |
 
-  At ff_hot the phase buffers and the control drivers take 79 % of the power, 2.6 and 5.7 times
-  their tt figures. Only the tt figure is a row of the specification.
-- vco bench (schematic): K = +492 levels/V at tt, +499 at ss_cold and +378 at ff_hot (+315 at ff_hot
-  and 1.62 V); window centre 189 MHz and idle 33 MHz at tt; no counter errors. The comparator's
+  The gm stage now runs through the idle into its dump (34.7 uW at tt, window deck), and the phase
+  buffers' skew stage draws more at 1.98 V: ff_hot comes to 491 uW. Only the tt figure is a row of
+  the specification.
+- vco bench (schematic): K = +485 levels/V at tt, +498 at ss_cold and +357 at ff_hot (+299 at ff_hot
+  and 1.62 V); window centre 210 MHz and idle 36.7 MHz at tt; no counter errors. The comparator's
   integration-pair gain g is 5.04 at tt, 4.78 at ss_cold and 5.10 at ff_hot.
-- sampler bench (schematic, `signoff sim signoff/vco_mash.toml sampler`, 2026-12-20; CI does not run
-  it, because no row uses it): the logic's ph_clk pin to a phase sampler's output through its
-  ctrl_driver, 1.33 ns at ss_cold, 0.75 ns at tt and 0.54 ns at ff_hot. It sets the logic's input
-  budget for the sampled phases.
-- Routed logic (flow bench): 920 cells, 9,612 um^2 of cells in a 150 x 150 um block, 282 uW at tt
-  from the routed netlist's own activity, with ten of the kit's clock gates on the registers that load
-  once a conversion ("Conversion logic: layout and timing").
-- Model bench (its own transistor runs at each corner): K from the window deck +486, +500 and +370
-  levels/V at tt, ss_cold and ff_hot (the chain's fit +492, +482, +362); each window's advance
-  scatters about the fitted curve by 0.14, 0.22 and 0.20 level rms (schematic), which the model takes
-  as VCO-stage noise; G_t 76.8, 75.5 and 56.3 levels/V (chain deck, extracted array); p 0.7997,
-  0.8004 and 0.7988 and alpha 0.9828, 0.9850 and 0.9798 from its ntf run; g 5.03, 4.78 and 5.09.
-  Estimates: comparator noise 1.33, 0.86 and 1.84 mV rms (.noise weighted by the integration time),
-  gm-stage noise 95, 83 and 115 uV rms over a window, ring jitter 0.05 to 0.06 level a conversion,
-  gm-pair and comparator offsets 10.9 and 15.0 mV sigma from the kit's threshold coefficient (fixed
-  seed). The model's DC sweep is monotonic to +/-1.05 FS and flags over-range at both ends; its
-  linear range is -0.97 to +0.98 FS at tt.
+- sampler bench (schematic, `signoff sim signoff/vco_mash.toml sampler`, an earlier run of
+  2026-12-20 on the previous buffers; CI does not run it, because no row uses it): the logic's ph_clk
+  pin to a phase sampler's output through its ctrl_driver, 1.33 ns at ss_cold, 0.75 ns at tt and
+  0.54 ns at ff_hot.
+- Routed logic (flow bench): 9,612 um^2 of cells in a 150 x 150 um block, 282 uW at tt from the
+  routed netlist's own activity ("Conversion logic: layout and timing").
+- Model bench (its own transistor runs at each corner): K from the window deck +494, +517 and +351
+  levels/V at tt, ss_cold and ff_hot at the chain's C2 common mode (0.580, 0.587 and 0.566 V), the
+  chain's own three-window K within 0.2 %; G_t 76.95, 80.82 and 54.30 levels/V with a standard error
+  of 0.03 to 0.09 %; p 0.8008, 0.8005 and 0.8012 and alpha 0.9828, 0.9850 and 0.9798 from its ntf run;
+  g 5.03, 4.78 and 5.09. The window transient is a kick of each ring against its opening phase, what
+  it leaves 0.020, 0.015 and 0.026 level; the readout reads through each ring's measured widths.
+  Estimates: comparator noise 1.33, 0.86 and 1.84 mV rms, gm-stage noise 95, 85 and 119 uV rms over a
+  window, ring jitter 0.05 to 0.07 level a conversion, gm-pair and comparator offsets 10.9 and 15.0 mV
+  sigma (fixed seed). Over 40 DAC-mismatch seeds the 10th percentile of the SNDR is 67.3, 67.9 and
+  65.5 dB. The model's DC sweep flags over-range at both ends and is monotonic at tt and ss_cold; at
+  ff_hot it steps back by 0.02 % FS between +1.00 and +1.01 FS, beyond its linear range.
+- Stage errors inside the converter (`make piece`, tt, not in CI; note "Stage errors inside the
+  converter"): on the mended circuit at reltol 1e-4, bypass off and 50 ps, w 0.058 level, readout
+  0.45 level a reading, and the four stage errors together allow 65.8 dB, 69.6 dB with the residue's
+  gain and sampling delay out. At the configuration's settings w is mostly the solver's, so no
+  transistor SNDR is quoted from them; reltol 1e-5 and 20 ps hold the reltol 1e-4 figures within
+  0.3 dB.
+- K against supply (window deck alone, `make supply`): 463 to 522 levels/V at tt,
+  519 to 559 at ss_cold and 319 to 376 at ff_hot from 1.62 to 1.98 V (+12.7, +7.7 and +17.8 %) against
+  the plan's 2 %, open in signoff/pending; w stays at 0.013 to 0.041 level at both supplies.
 
 The crossed corners (ff at 1.62 V, ss at 1.98 V, passives crossed against transistors, sf and fs)
-were run once outside CI; the note "Crossed corners" in doc/ holds every figure. Nothing failed there. The
-smallest idle margin, 85.3 mV at ff, 125 C, 1.98 V with res and cap high, sets the project's two
-idle-margin rows above.
+were run once outside CI, before the VCO stage's mend; the note "Crossed corners" in doc/ holds every
+figure. Nothing failed there. The smallest idle margin, 85.3 mV at ff, 125 C, 1.98 V with res and cap
+high, sets the project's two idle-margin rows above. The crossings have not been run on the mended
+gm stage, rings and buffers.
 
 ## CPU
 
@@ -166,7 +183,8 @@ Checks that were reduced, with their reason:
 - The vco bench loads the 18 sampled nets with 2 fF each in place of the phase samplers, to keep it
   under one core-minute a corner. `make vco_loaded` runs it with the real samplers at the three
   corners: K within 0.2 % and nonlinearity within 0.02 points of the reduced bench
-  ("Crossed corners", loaded bench, 2026-12-20, schematic). The adc bench has the real samplers.
+  ("Crossed corners", loaded bench, 2026-12-20, schematic, on the gm stage and buffers before their
+  mend; not run again since). The adc bench has the real samplers.
 - The drawn array does not keep every top-plate wire away from other top plates. Point symmetry puts
   each net's halves on opposite sides of the centre, so some top-plate links must cross: tp (met4)
   under tn (met5) at the centre, and the c1 and c2 links round the array, with no layer between met4
@@ -175,8 +193,9 @@ Checks that were reduced, with their reason:
   coupling to a top plate would be a DAC weight error, are held to 0.093 fF. The top-to-top couplings
   are linear and fixed, so they are part of the extracted p and alpha that the ntf and adc benches
   measure.
-- The chain deck fits G_t over three windows, because each conversion costs about a core-minute; with
-  the window scatter that leaves G_t 1.5 to 4 % uncertain, and the gain_estimate row open.
+- The chain deck runs three windows, because each conversion costs about a core-minute. G_t takes K
+  from the window deck's 20 windows instead (standard error 0.03 to 0.09 %) and b from the chain; the
+  chain's own three-window K agrees within 0.2 % at every corner.
 - `make sine` compares 128 conversions, 6 bins in band: SNDR is measured there to a few dB only.
 
 ## Commands

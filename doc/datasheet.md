@@ -9,8 +9,8 @@ system into a 1-1 MASH output:
 
 alpha and p are design constants of the drawn array (0.983 and 0.8003 at tt), and G, the inter-stage
 gain in levels per volt of residue, is calibrated once from 5000 conversions at zero input. Over a
-250 kHz band (oversampling ratio 10) the model gives 64.4 to 68.5 dB SNDR for a -3 dBFS sine over
-the three corners. The analog core draws 164.6 uW at tt. It follows "OTA-Free 1-1 MASH ADC Using
+250 kHz band (oversampling ratio 10) the model gives 67.5 to 71.2 dB SNDR for a -3 dBFS sine over
+the three corners. The analog core draws 214.8 uW at tt. It follows "OTA-Free 1-1 MASH ADC Using
 Fully Passive Noise-Shaping SAR & VCO ADC" (IEEE Journal of Solid-State Circuits, Section II).
 
 ## Sources of the figures
@@ -66,35 +66,85 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) 
 
 | parameter | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, 250 kHz, after calibration | 68.5 dB | 66.9 dB | 64.4 dB | >= 64 dB | model |
-| peak SNDR (input amplitude) | 68.5 dB (-3 dBFS) | 66.9 dB (-3 dBFS) | 67.1 dB (0 dBFS) | | model |
-| gain estimate (5000 zero-input conversions) against G_t | 1.10 % | 3.34 % | 3.93 % | <= 3 % | model, G_t extracted |
-| model gain K(1-p)s against G_t | 0.31 % | 4.18 % | 3.80 % | <= 5 % | model, G_t extracted |
-| inter-stage gain G_t | 76.8 | 75.5 | 56.3 | levels/V | transistors (chain deck) |
-| linear input range | -0.97 to +0.98 FS | -0.97 to +0.99 FS | -0.98 to +0.99 FS | | model, DC sweep |
-| offset (fixed-seed gm-pair and comparator offsets) | -0.58 % FS | -0.57 % FS | -0.64 % FS | | model |
-| combined-code error at -0.5, 0, +0.5 FS, before trim | 0.214 % FS | 0.161 % FS | 0.421 % FS | <= 1 % FS | transistors |
-| NTF zero p, 8 mismatch samples | 0.7997-0.8012 | 0.7995-0.8004 | 0.7992-0.8021 | 0.78-0.82 | transistors |
+| SNDR, -3 dBFS, 250 kHz, after calibration | 70.3 dB | 71.2 dB | 67.5 dB | >= 64 dB | model |
+| peak SNDR (input amplitude) | 70.3 dB (-3 dBFS) | 71.2 dB (-3 dBFS) | 69.2 dB (0 dBFS) | | model |
+| SNDR over 40 DAC-mismatch seeds: 10th percentile, median | 67.3, 69.5 dB | 67.9, 70.7 dB | 65.5, 67.0 dB | | model |
+| seeds at 64 dB or more | 39 of 40 | 40 of 40 | 39 of 40 | | model |
+| gain estimate (5000 zero-input conversions) against G_t | 1.53 % | 0.41 % | 0.18 % | <= 3 % | model, G_t extracted |
+| model gain K(1-p)s against G_t | 0.57 % | 0.61 % | 0.82 % | <= 5 % | model, G_t extracted |
+| inter-stage gain G_t (window deck's K, chain's b), its standard error | 76.95, 0.05 % | 80.82, 0.03 % | 54.30, 0.09 % | levels/V | transistors (window and chain decks) |
+| linear input range | -0.97 to +0.98 FS | -0.97 to +0.98 FS | -0.98 to +0.99 FS | | model, DC sweep |
+| offset (fixed-seed gm-pair and comparator offsets) | -0.57 % FS | -0.56 % FS | -0.60 % FS | | model |
+| combined-code error at -0.5, 0, +0.5 FS, before trim | 0.078 % FS | 0.242 % FS | 0.342 % FS | <= 1 % FS | transistors |
+| NTF zero p, 8 mismatch samples | 0.8006-0.8010 | 0.8003-0.8012 | 0.8010-0.8015 | 0.78-0.82 | transistors |
 | comparator delay at 1 mV | 1.22 ns | 2.36 ns | 0.89 ns | <= 4 ns | transistors (schematic) |
-| VCO tuning nonlinearity over +/-30 mV | 0.089 % | 0.113 % | 0.089 % | <= 1 % | transistors (schematic) |
-| VCO gain K, window deck | 486 | 500 | 370 | levels/V | transistors (schematic) |
+| VCO tuning nonlinearity over +/-30 mV | 0.164 % | 0.192 % | 0.314 % | <= 1 % | transistors (schematic) |
+| VCO gain K, window deck at the chain's C2 common mode | 494 | 517 | 351 | levels/V | transistors (schematic) |
+| window transient w (project row) | 0.022 level | 0.016 level | 0.029 level | <= 0.07 level | transistors (schematic) |
+| widest readout level width from the mean (project row) | 10.9 % | 16.2 % | 26.4 % | <= 10 % | transistors (schematic) |
 | comparator noise | 1.33 mV | 0.86 mV | 1.84 mV | | estimate (.noise) |
-| power of the analog core, vdd and vref | 164.6 uW | 110.9 uW | 401.6 uW | <= 500 uW at tt | transistors |
+| power of the analog core, vdd and vref | 214.8 uW | 142.3 uW | 491.2 uW | <= 500 uW at tt | transistors |
 | power of the logic (routed, clock-gated, 80 MHz) | 282 uW | | | | routed logic, tt |
 | area of the drawn capacitor array | 8861 um2 | | | | extracted |
 | area of the routed logic (150 x 150 um) | 22,388 um2 | | | | routed logic |
 
-The power row of the specification is the analog core at tt, the largest of the three inputs (161.0
-uW at zero input). The ss_cold and ff_hot power figures come from the same adc runs at zero input, and the logic's power is listed apart, from its flow: at
-tt the converter with its logic draws about 447 uW, of which the logic's clock tree and registers
-take most (doc/logic_flow.md).
+The power row of the specification is the analog core at tt, the largest of the three inputs
+(210.3 uW at zero input). The ss_cold and ff_hot power figures come from the same adc runs at
+zero input, and the logic's power is listed apart, from its flow: at tt the converter with its logic
+draws about 497 uW. The gm stage now stays on through the idle and its current goes into a
+dump outside the window (34.7 uW at tt), and the phase buffers' skew stage adds to the buffers'
+power, most at ff_hot.
 
-Two rows miss their limit: the gain estimate at ss_cold and ff_hot. The transistor gain G_t is a fit
-over three windows of the chain deck, and each window's phase advance carries a circuit error of
-0.16 to 0.30 level rms that the ring's phase at the window's opening sets. The window deck, with
-seven windows, puts K 3.7 % above the chain's at ss_cold and 2.2 % above at ff_hot, and 1.2 % below
-at tt, which is about the chain's own uncertainty. Three attempts are recorded in the design failures
-("Model bench: gain against the chain"); the rows stay open with their best figures.
+One row misses its limit: the readout's level widths, 10.9 % (tt), 16.2 % (ss_cold) and 26.4 %
+(ff_hot) from their mean against 10 %. Ten attempts are recorded in the design failures ("Readout
+level widths"); the model reads with the measured widths, so the SNDR and gain rows above carry them.
+The window transient and the gain estimate, open before, are met at every corner since the VCO stage
+was mended ("VCO stage" below).
+
+## VCO stage
+
+The gm stage's tails and pair stay on at every cycle, and lvt switches at the pair's drains steer
+its current into the rings in the window (cycles 10-15) and into a dump diode outside it; the rings
+idle on their own tails in the SAR cycles. A 150 fF MIM capacitor on each ring's supply spreads the
+window's current step over more than one level. Each counter is clocked from its ring's tap-0 phase
+buffer, so every tap carries one buffer, and each buffer's skew stage delays falling taps against
+rising ones to even the level widths. The first two tables come from the model bench of the CI run
+named in the README.
+
+| parameter | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| window transient w, 20 windows at four opening phases a level | 0.022 level | 0.016 level | 0.029 level | <= 0.07 level (project row) | schematic, window deck |
+| w left after the fitted kick against the opening phase | 0.020 level | 0.015 level | 0.026 level | | schematic, window deck |
+| widest level width from the mean, both rings | 10.9 % | 16.2 % | 26.4 % | <= 10 % (project row, open) | schematic, window deck |
+| VCO gain K at the chain's C2 common mode | 494.1 | 517.0 | 351.3 | levels/V | schematic, window deck |
+| K of the chain deck (three windows) | 495.1 | 517.3 | 350.5 | levels/V | extracted array, chain deck |
+| C2 common mode in the chain | 0.580 V | 0.587 V | 0.566 V | | extracted array, chain deck |
+| ring idle frequency | 36.7 MHz | 31.5 MHz | 36.2 MHz | | schematic, window deck |
+| ring window frequency at Vint = 0 | 210.5 MHz | 173.1 MHz | 244.5 MHz | | schematic, window deck |
+| a ring's current, idle / window | 1.60 / 11.22 uA | 1.39 / 8.96 uA | 1.71 / 13.68 uA | | schematic, window deck |
+| gm stage's dump outside the window | 34.7 uW | 24.6 uW | 47.5 uW | | schematic, window deck |
+
+The level widths of each ring (ring p; ring n within 0.03), in the readout slots of the idle:
+
+| corner | widths of levels 0-9 |
+|---|---|
+| tt | 0.89 1.10 0.90 1.09 0.92 1.08 0.91 1.10 0.91 1.11 |
+| ss_cold | 1.12 0.86 1.14 0.87 1.15 0.85 1.14 0.86 1.14 0.88 |
+| ff_hot | 0.75 1.23 0.75 1.24 0.77 1.23 0.76 1.26 0.75 1.26 |
+
+K against supply, window deck alone at 0.6 V common mode (`make supply`):
+
+| process, temperature | K at 1.62 V | K at 1.98 V | change | w at 1.62 / 1.98 V |
+|---|---|---|---|---|
+| tt, 27 C | 463.4 | 522.3 | +12.7 % | 0.015 / 0.013 level |
+| ss, -40 C | 518.7 | 558.7 | +7.7 % | 0.022 / 0.017 level |
+| ff, 125 C | 319.1 | 375.9 | +17.8 % | 0.041 / 0.030 level |
+
+K, and with it G, moves 8 to 18 % over the supply range against the plan's 2 % (open in
+signoff/pending), while the rings' idle frequency moves 4 to 7 % the other way: the gm pair's
+headroom over the ring supply sets the slope. Until G holds within 2 %, a converter that must keep
+its calibration over supply is recalibrated when vdd moves. Figures: `make supply`, schematic, 2026-12-20, 368 to 492 s of
+CPU a run with six runs and CI on the machine.
 
 ## Plots
 
@@ -102,15 +152,21 @@ Output spectrum at -3 dBFS at ff_hot, the worst corner (model, 8192 conversions,
 
 ![spectrum](spectrum.png)
 
-SNDR against input amplitude (model): the fall at 0 dBFS is the over-range clamp, because the
-linear range ends near -0.2 dBFS.
+SNDR against input amplitude (model): at tt and ss_cold the peak is at -3 dBFS and the fall at 0
+dBFS is the over-range clamp, because the linear range ends near -0.2 dBFS; at ff_hot, whose K is
+lower, the peak is at 0 dBFS.
 
 ![SNDR against amplitude](sndr_amplitude.png)
 
-Effective frequency of each ring over the 75 ns window at seven levels of Vint (transistors,
-schematic, window deck of the model bench):
+Effective frequency of each ring over the 75 ns window at five levels of Vint, each the mean of four
+windows (transistors, schematic, window deck of the model bench):
 
 ![tuning](vco_tuning.png)
+
+Each ring's level widths in the readout slots of the idle (transistors, schematic, window deck of
+the model bench):
+
+![widths](readout_widths.png)
 
 The drawn capacitor array (extracted figures in the README):
 
@@ -150,6 +206,20 @@ The sine deck echoed its frequency to six digits (117188 Hz); the comparison tak
 the deck, 3 periods in 128 conversions, which the deck now writes. For this run they were read from
 its deck and appended to its sine.txt.
 
+### Stage errors on transistors
+
+A piece of sixteen conversions of the sine deck at tt splits the transistors' error by the stage
+where it enters (note "Stage errors inside the converter"). Before the VCO stage was mended the
+window transient w, 0.20 level rms at reltol 1e-4 and 0.22 level at 1e-5, allowed about 68 dB alone
+and the four terms together (white, without noise) 63.5 to 63.8 dB, which the 59.0 dB sine above
+fits. At the configuration's settings (reltol 1e-3, device bypass, 200 ps) w moved by 0.49 level a
+window between runs, so a transistor SNDR is quoted only from reltol 1e-4, bypass off and a 50 ps
+step, which the reltol 1e-5 run holds within about 0.3 dB. On the mended circuit the piece at reltol
+1e-4 gives w = 0.058 level and a readout error of 0.45 level (two rings truncated to a level give
+0.41), and the four terms allow 65.8 dB together, 69.6 dB with the residue's gain error and sampling
+delay taken out, which cost no SNDR on a sine. The segmented transistor sine against the model's band
+is not built yet.
+
 ## Noise and error budget in the model
 
 The model holds kT/C of sampling, of the reset of C1 and of both charge-sharing phases; DAC unit
@@ -157,10 +227,37 @@ mismatch from the kit's MIM coefficient (0.136 % a unit, fixed seed); the compar
 estimate) and offset; the integration gain g from the comparator deck; each ring's effective window
 frequency and idle frequency with their curvature; gm-pair and comparator offsets from the kit's
 threshold coefficient (10.9 and 15.0 mV sigma, fixed seed, estimates); the rings' thermal jitter
-(estimate) and gm-stage noise (.noise estimate); the window scatter of the window deck (0.14, 0.22
-and 0.20 level rms at tt, ss_cold and ff_hot) taken as noise; the readout at the logic's LFSR slot, 40
-states, unwrapping around the running mean and the over-range clamp. It does not hold the
-sampling switch's distortion or flicker noise.
+(estimate) and gm-stage noise (.noise estimate); the window transient as a kick of each ring against
+its phase at the window's opening (two harmonics, fitted over the window deck's 20 windows) with what
+the fit leaves taken as noise; the readout at the logic's LFSR slot through each ring's measured
+level widths, 40 states, unwrapping around the running mean and the over-range clamp. It does not
+hold the sampling switch's distortion or flicker noise.
 
-The window scatter costs most of the margin: without it the model gives 70.1, 71.3 and 68.2 dB at tt,
-ss_cold and ff_hot (the same parameter files with that term removed).
+SNDR by term at each corner (model, the model bench's runs of `signoff sim signoff/vco_mash.toml
+model`, 2026-12-20; in-band power in V^2, with the SNDR that the term alone would allow against the
+-3 dBFS sine's 0.361 V^2). Each term is what the model loses when that term alone is taken out, over
+four noise seeds with the row's DAC-mismatch seed; taking a term out also moves the quantization
+error's realization, so terms under about 2e-9 V^2 are within the split's own scatter, and a
+negative figure means that the term is not resolved. The remainder is the readout's quantization
+with the tuning curve's bend and the offsets.
+
+| term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| kT/C | 1.4e-8 (74.0 dB) | 9.4e-9 (75.9 dB) | 2.1e-8 (72.3 dB) |
+| DAC mismatch, seed 1 | -1.0e-9 | -7.6e-10 | -4.5e-9 |
+| comparator | -8.3e-10 | 3.2e-10 (90.6 dB) | -6.3e-10 |
+| VCO thermal (ring jitter, gm stage; estimates) | 4.7e-9 (78.9 dB) | 4.4e-9 (79.1 dB) | 1.3e-8 (74.5 dB) |
+| window transient w | -5.6e-10 | -1.6e-9 | 7.3e-10 (87.0 dB) |
+| readout level widths | 2.5e-10 (91.6 dB) | 1.2e-10 (94.8 dB) | 1.8e-9 (83.0 dB) |
+| quantization and remainder | 1.8e-8 (73.0 dB) | 1.6e-8 (73.6 dB) | 3.2e-8 (70.5 dB) |
+| gain error of the calibration | 1.3e-10 (94.3 dB) | 1.3e-10 (94.5 dB) | 9.8e-10 (85.6 dB) |
+| total | 3.5e-8 (70.1 dB) | 2.8e-8 (71.2 dB) | 6.5e-8 (67.5 dB) |
+
+The specification's row holds the fixed DAC-mismatch seed. Over 40 seeds (the same runs) the 10th
+percentile is 67.3, 67.9 and 65.5 dB at tt, ss_cold and ff_hot, and 39, 40 and 39 of the 40 seeds
+reach 64 dB: the fixed seed (70.3, 71.2 and 67.5 dB) sits near the median (69.5, 70.7 and 67.0 dB).
+The budget's aim of a 10th percentile of at least 64 dB is met at every corner.
+
+The model's DC sweep to +/-1.05 FS flags over-range at both ends at every corner and is monotonic
+at tt and ss_cold; at ff_hot it steps back by 0.02 % FS between +1.00 and +1.01 FS, beyond the linear
+range (+0.99 FS), with even level widths as with the measured ones.

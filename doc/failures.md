@@ -570,4 +570,6 @@ the supply has settled, and takes w of the opening and of the closing apart.
   shown; the pair at L 1 (above) gave more headroom and less movement but
   no headroom to the tails at ss_cold. A run with the phase buffers alone at 1.98 V moved K from 342
   to 262 at ff_hot, but their starving bias stayed on the 1.62 V bias block, so it separates nothing.
-  The 2 % goal is not met at any corner.
+  The 2 % goal is not met at any corner. On the circuit as kept, with the tap-0 buffers and the skew
+  stage, `make supply` gives +12.7 % (tt), +7.7 % (ss_cold) and +17.8 % (ff_hot) over 1.62-1.98 V,
+  the rings' idle frequency 4 to 7 % the other way (schematic, 2026-12-20).

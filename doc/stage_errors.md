@@ -69,4 +69,63 @@ settings.
 
 ## After the mend
 
-AFTER_MEND_RESULT
+The piece was run again at tt on the mended VCO stage (gm stage steered, ring supplies decoupled,
+counters clocked from the tap-0 buffers, buffers with their skew stage), at the configuration's
+settings (730 s of analysis CPU, `make piece`, out build/piece_mended). The rings' idle now settles
+over the first conversions after reset (their supplies carry 150 fF), so the first three recorded
+windows have no whole idle period to be timed from and nine conversions are analysed.
+
+| figure | before, reltol 1e-3 | after, reltol 1e-3 |
+|---|---|---|
+| K over the recorded windows (levels/V) | 475.0 | 499.1 |
+| e_r rms (uV), left after gain and delay | 720, 248 | 531, 271 |
+| e_i rms (uV), referred to y | 61, 387 | 82, 526 |
+| w (level rms) | 0.27 | 0.044 |
+| readout, a reading's own error (level rms) | 0.54 | 0.67 |
+| SNDR that each term alone allows: e_r, e_i, w, readout | 68.4, 73.8, 66.1, 73.9 dB | 71.1, 71.2, 82.4, 72.3 dB |
+| all four, white | 63.2 dB | 66.6 dB |
+| all four with e_r's gain and delay taken out | 64.6 dB | 67.9 dB |
+
+w inside the converter fell from 0.27 to 0.044 level at the same solver settings, close to the window
+deck's 0.022 level at tt: with the window's current step spread over more than a level, the solver's
+part has gone as well. The residue, the integrator and the readout are now the three terms of like
+size. The integrator error grew from 61 to 82 uV rms; at the configuration's settings half of it was
+the solver's before the mend, so it is not yet known how much of the growth is the circuit's.
+
+The same piece at reltol 1e-4, bypass off and a 50 ps step (6511 s of analysis CPU, with the machine
+shared; its operating point alone took about an hour) times all twelve recorded windows:
+
+| figure | before, reltol 1e-4 | after, reltol 1e-4 |
+|---|---|---|
+| K over the recorded windows (levels/V) | 458.4 | 481.7 |
+| e_r rms (uV), left after gain and delay | 800, 300 | 800, 299 |
+| e_i rms (uV), referred to y | 56, 356 | 64, 407 |
+| w (level rms) | 0.20 | 0.058 |
+| readout, a reading's own error (level rms) | 0.64 | 0.45 |
+| SNDR that each term alone allows: e_r, e_i, w, readout | 67.5, 74.5, 68.4, 72.1 dB | 67.5, 73.4, 79.7, 75.6 dB |
+| all four, white | 63.8 dB | 65.8 dB |
+| all four with e_r's gain and delay taken out | 65.7 dB | 69.6 dB |
+
+At these settings the mend takes w from 0.20 to 0.058 level and the readout from 0.64 to 0.45 level,
+near the 0.41 level of two rings truncated to a level; the residue error's gain and delay are now the
+largest term, and with them out the four terms allow 69.6 dB, against the noiseless model's 70 to
+75 dB. Over the six conversions where the two settings take the same SAR code, Vint moves by 0.054 mV
+rms, r by 0.030 mV, each window's advance by 0.08 level and e_i by 32 uV rms a conversion: e_i is
+still partly the solver's at the configuration's settings, which is why its 82 uV there stands
+against 64 uV here. The figures of record for the mended circuit are those at reltol 1e-4.
+
+Correlation of each term with x and with x^2 over the recorded conversions, reltol 1e-4 (x spans
+-0.64 to +0.33 FS over the piece, so x and x^2 are not independent; twelve conversions resolve a
+correlation to about +/-0.3):
+
+| term | before: with x, with x^2 | after: with x, with x^2 |
+|---|---|---|
+| e_r after its gain and delay | 0.00, 0.00 | 0.00, 0.00 |
+| e_i | 0.25, -0.10 | 0.24, -0.08 |
+| w | -0.50, 0.45 | -0.32, 0.28 |
+| readout | 0.15, -0.17 | 0.14, -0.36 |
+
+No term follows x or x^2 beyond what twelve conversions resolve, except w before the mend, whose
+error then moved with the opening phase that the input sets; a bow of the front end (an even-order
+term of e_r) does not show at this resolution, and the front-end deck that would measure it is not
+built yet.

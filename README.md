@@ -149,34 +149,29 @@ gm stage, rings and buffers.
 
 ## CPU
 
-Core-minutes of each bench in the CI run on commit 02498dc, on 8 cores with up to eight runs at
+Core-minutes of each bench in the CI run on commit 99025ec, on 8 cores with up to eight runs at
 once (`make cpu`, benches/cpu_table.py: ngspice's analysis time of each run, and the CPU that the
-model and flow benches print of their own runs), beside the CI run on commit 2a1169a of the day
-before the model, logic bench and flow came:
+model and flow benches print of their own runs), beside the CI run on commit 02498dc:
 
-| bench | runs | core-min | largest run | core-min (2a1169a) |
+| bench | runs | core-min | largest run | core-min (02498dc) |
 |---|---|---|---|---|
-| adc | 9 | 182.3 | 22.2 | 84.1 |
-| ntf | 24 | 21.5 | 1.13 | 13.3 |
-| model (caps, ntf, window, chain, comparator and gm-noise decks, numpy) | 3 | 23.5 | 8.26 | |
-| flow (stock OpenROAD flow, OpenSTA, gate-level activity) | 1 | 8.0 | 8.0 | |
-| vco | 4 | 6.4 | 1.71 | 3.4 |
-| comparator | 3 | 0.4 | 0.16 | 0.2 |
+| adc | 9 | 198.6 | 27.5 | 182.3 |
+| model (caps, ntf, chain, window, comparator and gm-noise decks, numpy) | 3 | 44.4 | 15.9 | 23.5 |
+| ntf | 24 | 17.2 | 0.85 | 21.5 |
+| vco | 4 | 6.6 | 1.73 | 6.4 |
+| flow (stock OpenROAD flow, OpenSTA, gate-level activity) | 1 | 5.8 | 5.8 | 8.0 |
+| comparator | 3 | 0.3 | 0.11 | 0.4 |
 | cap_array matrix | 3 | 0.0 | 0.00 | 0.0 |
-| planted faults: the model at tt (gm outputs), comparator (3 corners), logic bench, layout | | about 9 | 7.9 | |
+| planted faults (signoff's faults check, wall time) | | 807 s | | |
 
-The whole CI, every process that `.ci/run` started, used 254.6 core-minutes (252 min 59 s user,
-1 min 39 s system) and took 2870 s on 8 cores. That misses the plan's 150 core-minutes, and a
-2-core machine would need about 127 minutes, over CI's 120-minute stop.
-
-The decks that did not change took 1.6 to 2.2 times the CPU of the earlier CI run (ntf 21.5 against
-13.3, vco 6.4 against 3.4, comparator 0.4 against 0.2), and the comparator deck alone on the idle
-machine after this run took 7.8 s against about 4 s a run in the earlier one: the machine ran at
-about half its earlier speed. Scaled by that factor the run would be about 130 core-minutes; that
-figure is an estimate, not a measurement, and no run on a 2-core machine was made. Of the new parts
-the model bench takes 7.4 to 8.3 core-minutes a corner here against its share of 6, the chain deck
-4.6 to 5.4 of it, and the flow 8.0 against the plan's 5 for the logic and its flow together. The adc
-deck takes 18.1 to 22.2 core-minutes a point against its share of 6.
+The whole CI, every process that `.ci/run` started, used 271.5 core-minutes (269 min 33 s user,
+1 min 57 s system) and took 3569 s on 8 cores, with one other ngspice run on the machine for part of
+it. That misses the specification's 30 minutes and the plan's 200 core-minutes, and a 2-core machine
+would need about 136 minutes, over CI's 120-minute stop; cutting it is the next part's work. The
+yardstick, the comparator deck alone, took 5.4 s of analysis CPU with five other runs on the machine
+(2026-12-20, `signoff sim signoff/vco_mash.toml comparator --corner tt`); it was not run on an idle
+machine. The model bench takes 13.2 to 15.9 core-minutes a corner here against its 10: the window
+deck's 20 windows take 6.3 to 7.4 and the chain 5.0 to 6.9 of it.
 
 Checks that were reduced, with their reason:
 

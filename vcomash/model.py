@@ -497,17 +497,15 @@ SIGNAL_POWER = (SINE_AMPLITUDE * design.FULL_SCALE) ** 2 / 2
 SPLIT_SEEDS = (20, 21, 22, 23)
 
 
-def term_switches(params):
-    """Each term as the parameters that take it out."""
-    even = (1.0,) * design.LEVELS_PER_CYCLE
-    return {
-        "kT/C": dict(temp_c=-273.15),
-        "DAC mismatch": dict(unit_sigma=0.0),
-        "comparator": dict(cmp_noise=0.0),
-        "VCO thermal": dict(vco_noise=0.0),
-        "window transient w": dict(kick=(0.0,) * (2 * KICK_HARMONICS), w_noise=0.0),
-        "readout widths": dict(widths_p=even, widths_n=even),
-    }
+# each term as the parameters that take it out
+TERM_SWITCHES = {
+    "kT/C": dict(temp_c=-273.15),
+    "DAC mismatch": dict(unit_sigma=0.0),
+    "comparator": dict(cmp_noise=0.0),
+    "VCO thermal": dict(vco_noise=0.0),
+    "window transient w": dict(kick=(0.0,) * (2 * KICK_HARMONICS), w_noise=0.0),
+    "readout widths": dict(widths_p=(1.0,) * design.LEVELS_PER_CYCLE, widths_n=(1.0,) * design.LEVELS_PER_CYCLE),
+}
 
 
 def in_band_error(params, gain, seed=1, noise_seeds=SPLIT_SEEDS):
@@ -520,7 +518,7 @@ def split_by_term(params, gain_hat, seed=1):
     """In-band power of each term (V^2), the remainder, the gain error and the total."""
     every = in_band_error(params, params.gain, seed)
     split = {name: every - in_band_error(replace(params, **switch), params.gain, seed)
-             for name, switch in term_switches(params).items()}
+             for name, switch in TERM_SWITCHES.items()}
     split["quantization and remainder"] = every - sum(split.values())
     split["total"] = in_band_error(params, gain_hat, seed)
     split["gain error"] = split["total"] - every

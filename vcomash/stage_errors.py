@@ -269,10 +269,14 @@ def align_codes(x, r, dsar):
     return best_offset({offset: residue_errors(x, r, dsar, offset) for offset in offsets})
 
 
-def align_readouts(advances, dvco):
-    """Offset of the first dvco row among the readout advances."""
-    offsets = [offset for offset in range(0, len(advances) - len(dvco) + 1)
-               if np.all(np.isfinite(advances[offset:offset + len(dvco)]))]
+def readout_offsets(advances, dvco):
+    """Offsets of the first dvco row among the readout advances that hold a phase for every row."""
+    return [offset for offset in range(0, len(advances) - len(dvco) + 1)
+            if np.all(np.isfinite(advances[offset:offset + len(dvco)]))]
+
+
+def align_readouts(advances, dvco, offsets):
+    """Offset of the first dvco row among the readout advances, of the OFFSETS given."""
     return best_offset({offset: np.asarray(dvco) - advances[offset:offset + len(dvco)] for offset in offsets})
 
 
@@ -397,12 +401,11 @@ def stage_errors(run):
     # the pairing follows from the code rows' conversions: the readouts either side of each window.
     # Where the readouts leave spares, the smallest-error offset must agree with it
     timed = int(np.searchsorted(instants, conversions[int(take[0])]["t_open"])) - 1
-    candidates = [offset for offset in range(0, len(readout_advance) - len(dvco) + 1)
-                  if np.all(np.isfinite(readout_advance[offset:offset + len(dvco)]))]
+    candidates = readout_offsets(readout_advance, dvco)
     if timed not in candidates:
         raise StageError("the readouts either side of the recorded windows have no phase")
     if len(candidates) > 1:
-        read_offset, read_spread = align_readouts(readout_advance, dvco)
+        read_offset, read_spread = align_readouts(readout_advance, dvco, candidates)
         if read_offset != timed:
             raise StageError(f"readout offset {read_offset} by the smallest error, {timed} by the windows' timing")
     else:

@@ -22,8 +22,10 @@ y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 ## Results
 
 Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit
-99025ec, 2026-12-20), unless its line names another run. The commits after it change README.md and
-doc/ only. The source column says what was simulated: "schematic" is every block as transistors from
+99025ec, 2026-12-20), unless its line names another run. The commits after it change README.md,
+doc/ and a project key of signoff/pending, and one refactor (the SNDR split's terms as a table, the
+stage errors' readout offsets found once) that the unit tests ran and CI did not; it gives the same
+split at tt and the same stage errors of the mended piece, figure for figure. The source column says what was simulated: "schematic" is every block as transistors from
 the kit with estimated wire loads; "extracted array" is the same with the drawn capacitor array as
 Magic extracts it (capacitance only) in place of its schematic, which signoff still labels "on the
 schematic" because the other blocks are not drawn; "extracted" is the drawn array alone; "model" is

@@ -271,6 +271,8 @@ def main():
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"gain_estimate_error_pct = {figures['gain_estimate_error_pct']:.4f}")
     print(f"gain_agreement_pct = {figures['gain_agreement_pct']:.4f}")
+    print(f"gain_estimate_logic_error_pct = {figures['gain_estimate_logic_error_pct']:.4f}   (model: worst of "
+          f"{model.CALIBRATION_DRAWS} draws, 5000 zero-input conversions each as the logic takes them)")
     for name, power in split.items():
         print(f"inband_{name.replace(' ', '_').replace('/', '')}_v2 = {power:.4g}   (model, SNDR by term)")
     print(f"sndr_seeds = {len(seeds)}   (model: DAC-mismatch and offset seeds {SWEEP_SEEDS[0]}-{SWEEP_SEEDS[-1]})")

@@ -423,6 +423,7 @@ def estimate_gain(main, idle, alpha, p):
 
 CALIBRATION_SAMPLES = 5000
 IDLE_SAMPLES = 1000
+CALIBRATION_DRAWS = 8                     # starting phases of the rings and noise streams
 SINE_SAMPLES = 8192
 SINE_AMPLITUDE = 10 ** (-3 / 20)          # -3 dBFS
 BANDWIDTH = 250e3
@@ -435,6 +436,22 @@ def calibrate(converter, seed=10, phase_seed=None):
     main = converter.run(zero, seed=seed, phase_seed=phase_seed)
     idle = converter.run(np.zeros(IDLE_SAMPLES), seed=seed + 1, ns0=False, phase_seed=phase_seed)
     return estimate_gain(main, idle, converter.params.alpha, converter.params.p), main
+
+
+def logic_calibration(converter, seed=10, phase_seed=None):
+    """G^ from 5000 zero-input conversions as the logic takes them, ns0 in every one: no record
+    holds the VCO stage's own variance, so the ratio keeps it."""
+    main = converter.run(np.zeros(CALIBRATION_SAMPLES), seed=seed, phase_seed=phase_seed)
+    silent = replace(main, dvco=np.zeros_like(main.dvco))
+    return estimate_gain(main, silent, converter.params.alpha, converter.params.p)
+
+
+def calibration_draws(converter, gain_t, seed=10, phase_seed=1, draws=CALIBRATION_DRAWS):
+    """Worst error (%) of the logic's calibration against G_t over draws of the rings' starting
+    phases and of the noise."""
+    errors = [logic_calibration(converter, seed=seed + 3 * draw, phase_seed=phase_seed + draw) / gain_t - 1
+              for draw in range(draws)]
+    return 100 * max(abs(error) for error in errors)
 
 
 def sine(samples, amplitude, signal_bin, settle=64):
@@ -482,6 +499,7 @@ def evaluate(params, gain_t, seed=1, phase_seed=1):
         "gain_model": params.gain,
         "gain_estimate_error_pct": 100 * abs(gain_hat - gain_t) / abs(gain_t),
         "gain_agreement_pct": 100 * abs(params.gain - gain_t) / abs(gain_t),
+        "gain_estimate_logic_error_pct": calibration_draws(converter, gain_t, phase_seed=phase_seed),
         "zero_upper_share": float(upper[16] / len(main.dsar)),
         "zero_dvco_mean": float(np.mean(main.dvco)),
     }

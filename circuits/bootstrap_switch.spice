@@ -1,5 +1,5 @@
 * Headroom at ss_cold: the gate rides at vin + 0.9 vdd, so Vgs = 1.46 V against Vt 0.75 V (lvt, body effect
-* at vin = 1.2 V) leaves 0.7 V of overdrive; every oxide sees at most vdd.
+* at vin = 1.2 V) leaves 0.7 V of overdrive.
 .subckt bootstrap_switch in out smp vdd vss
 
 * CLOCK INVERTER

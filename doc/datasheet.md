@@ -8,10 +8,11 @@ system into a 1-1 MASH output:
     y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,    V(c) = 75 mV (c - 15.5)
 
 alpha and p are design constants of the drawn array (0.983 and 0.8003 at tt), and G, the inter-stage
-gain in levels per volt of residue, is calibrated once from 5000 conversions at zero input. Over a
-250 kHz band (oversampling ratio 10) the model gives 67.5 to 71.2 dB SNDR for a -3 dBFS sine over
-the three corners. The analog core draws 214.8 uW at tt. It follows "OTA-Free 1-1 MASH ADC Using
-Fully Passive Noise-Shaping SAR & VCO ADC" (IEEE Journal of Solid-State Circuits, Section II).
+gain in levels per volt of residue, is calibrated from 5000 conversions at zero input at the
+temperature and supply of use. Over a 250 kHz band (oversampling ratio 10) the model gives 67.5 to
+71.2 dB SNDR for a -3 dBFS sine over the three corners. The analog core draws 214.8 uW at tt. It
+follows "OTA-Free 1-1 MASH ADC Using Fully Passive Noise-Shaping SAR & VCO ADC" (IEEE Journal of
+Solid-State Circuits, Section II).
 
 ## Sources of the figures
 
@@ -141,10 +142,12 @@ K against supply, window deck alone at 0.6 V common mode (`make supply`):
 | ff, 125 C | 319.1 | 375.9 | +17.8 % | 0.041 / 0.030 level |
 
 K, and with it G, moves 8 to 18 % over the supply range against the plan's 2 % (open in
-signoff/pending), while the rings' idle frequency moves 4 to 7 % the other way: the gm pair's
-headroom over the ring supply sets the slope. Until G holds within 2 %, a converter that must keep
-its calibration over supply is recalibrated when vdd moves. Figures: `make supply`, schematic, 2026-12-20, 368 to 492 s of
-CPU a run with six runs and CI on the machine.
+signoff/pending), while the rings' idle frequency moves 4 to 7 % the other way: the gm pair's headroom
+over the ring supply sets the slope. Until G holds within 2 %, a converter that must keep its
+calibration over supply is recalibrated when vdd moves. G also moves with temperature (G_t
+76.95 levels/V at tt, 54.30 at ff_hot), so G is calibrated again whenever temperature or vdd moves; the
+SNDR rows hold with G calibrated at their corner. Figures: `make supply`, schematic, 2026-12-20, 368 to
+492 s of CPU a run with six runs and CI on the machine.
 
 ## Plots
 

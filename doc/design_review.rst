@@ -137,9 +137,10 @@ The last column names the test or run that covers each finding.
      - Subtracting only the readout variance biases the gain estimate by +3.3 % at tt and +5.5 % at
        ff_hot once the rings' thermal noise is present.
      - serious
-     - A second short record with ns0 held off measures the VCO stage's own variance.
-     - gain_estimate row at every corner (met at tt, open at ss_cold and ff_hot for another cause:
-       the chain's window scatter); tests/test_model.py shows the bias without the ns0-off record.
+     - The VCO stage's own variance is the part of var(d2) that the SAR codes do not explain, taken
+       from the same zero-input record (R6-1).
+     - gain_estimate and gain_estimate_logic rows at every corner; tests/test_model.py shows the bias
+       of the plain ratio and checks the own variance against a record with ns0 held off.
    * - R3-4
      - The first cut's CI used about 275 core-minutes with the later parts still to come, so a
        2-core machine would pass CI's 120-minute stop.
@@ -208,14 +209,14 @@ The last column names the test or run that covers each finding.
      - not built yet: the front-end deck. The piece's residue error (248 to 300 uV rms after its
        gain and delay, 77.7 dB alone) bounds it for now.
    * - R4-5
-     - The idle ring's crossings alternate 1.7 and 3.9 ns; the ns0-off record over-subtracts and G
-       errs by -1.8 % at tt and -3.0 % on average at G = 58.
+     - The idle ring's crossings alternate 1.7 and 3.9 ns; a record with ns0 held off over-subtracts
+       the readout's variance and G errs by -1.8 % at tt and -3.0 % on average at G = 58.
      - serious
      - Level widths within +/-10 % at every corner or a code-density map in the decoder; the model
        reads with the measured widths and its calibration test runs with them.
      - the project row readout_widths at every corner (model bench); the model reads each ring's
        measured widths; tests/test_model.py runs the 200-draw calibration with tt's and ff_hot's
-       measured widths (ff_hot a listed miss: 6 % of draws beyond 3 %); gain_estimate, met at every
+       measured widths (ff_hot a listed miss: 2 of 200 draws beyond 3 %); gain_estimate, met at every
        corner. The widths row is open (signoff/pending, Design failures "Readout level widths").
    * - R4-6
      - Level widths, bubbles and sampler decisions counted as w would cost 3.6 dB at ff_hot and
@@ -259,3 +260,9 @@ The last column names the test or run that covers each finding.
      - minor
      - alpha >= 0.975 at every corner, re-measured with the switch in place.
      - not built yet: the zero switch and the ntf bench's alpha with it.
+   * - R6-1
+     - The calibration needs an ns0-off record that the logic cannot take; 5000 plain zero-input
+       conversions read G 7-15 % high.
+     - serious
+     - G from the part of var(d2) that follows alpha V(dsar), in one record.
+     - gain_estimate_logic row, every corner.

@@ -1,4 +1,5 @@
 import dataclasses
+import inspect
 import json
 import math
 
@@ -155,8 +156,8 @@ def measured(widths):
 @pytest.mark.parametrize("corner", [
     "tt",
     pytest.param("ff_hot", marks=pytest.mark.xfail(
-        reason="listed miss: ff_hot's widths (26 % from their mean) put 6 % of the draws beyond 3 %, "
-               "worst 4.1 %; the readout_widths row is open", strict=False))])
+        reason="listed miss: ff_hot's widths (26 % from their mean) put 2 of the 200 draws beyond 3 %, "
+               "worst 3.15 %; the readout_widths row is open", strict=False))])
 def test_calibration_holds_over_200_ring_phase_draws(corner):
     # VCO-stage noise as large as the plan's review assumed (0.113 level^2 a conversion), gm pair and
     # comparator offsets drawn, the corner's K and measured level widths: every draw of the rings'
@@ -172,16 +173,84 @@ def test_calibration_holds_over_200_ring_phase_draws(corner):
     assert abs(np.mean(errors)) < 0.005
 
 
-def test_calibration_without_the_idle_record_is_biased():
-    # leaving out the ns0-off record keeps the VCO stage's own variance in G^ (R3-3)
+def test_calibration_takes_the_vco_stage_own_variance_out_of_its_record():
+    # the plain ratio var(d2) / var(alpha V(dsar)) keeps the VCO stage's own variance in G^ (R3-3); the
+    # part of var(d2) that the SAR codes do not explain is that variance, as a record with ns0 held off
+    # (which only the model can take) shows it alone
     params = nominal(vco_noise=math.sqrt(0.113))
     converter = model.Converter(params)
     main = converter.run(np.zeros(model.CALIBRATION_SAMPLES), seed=10, phase_seed=1)
-    idle = converter.run(np.zeros(model.IDLE_SAMPLES), seed=11, ns0=False, phase_seed=1)
-    silent = dataclasses.replace(idle, dvco=np.zeros_like(idle.dvco))
-    with_idle = model.estimate_gain(main, idle, params.alpha, params.p)
-    without = model.estimate_gain(main, silent, params.alpha, params.p)
-    assert abs(with_idle / params.gain - 1) < 0.02 < without / params.gain - 1
+    idle = converter.run(np.zeros(model.CALIBRATION_SAMPLES), seed=11, ns0=False, phase_seed=1)
+    gain, own = model.estimate_gain(main, params.alpha, params.p)
+    d2 = main.dvco[1:] - params.p * main.dvco[:-1]
+    plain = math.sqrt(np.var(d2) / np.var(params.alpha * design.sar_volts(main.dsar[1:].astype(float))))
+    assert abs(gain / params.gain - 1) < 0.015 < plain / params.gain - 1
+    assert own == pytest.approx(np.var(idle.dvco[1:] - params.p * idle.dvco[:-1]), rel=0.1)
+
+
+def test_calibration_takes_only_records_that_the_logic_can():
+    # the logic pulses ns0 in every conversion: 5000 zero-input conversions in all, none with ns0 off
+    calls = []
+
+    class Recording(model.Converter):
+        def run(self, vin, *args, **kwargs):
+            bound = inspect.signature(model.Converter.run).bind(self, vin, *args, **kwargs)
+            bound.apply_defaults()
+            calls.append((len(vin), bool(np.all(np.asarray(vin) == 0)), bound.arguments["ns0"]))
+            return super().run(vin, *args, **kwargs)
+
+    model.calibrate(Recording(nominal()), phase_seed=1)
+    assert sum(count for count, _, _ in calls) == model.CALIBRATION_SAMPLES
+    assert all(zero and ns0 for _, zero, ns0 in calls)
+
+
+def synthetic_record(gain, noise, count=5000, seed=3, sign=1):
+    """Zero-input codes: dsar 15 or 16 at random, d2 = -sign G alpha V(dsar) + white noise (levels)."""
+    draw = np.random.default_rng(seed)
+    dsar = np.where(draw.uniform(size=count) < 0.4, 16, 15)
+    alpha, p = 0.98, 0.8
+    d2 = -sign * gain * alpha * design.sar_volts(dsar.astype(float)) + noise * draw.standard_normal(count)
+    dvco = np.zeros(count)
+    for n in range(1, count):
+        dvco[n] = d2[n] + p * dvco[n - 1]
+    return model.Record(dsar, dvco, np.zeros(count, bool), np.zeros(count), np.zeros(count)), alpha, p
+
+
+def test_gain_estimate_known_answer():
+    # G = 60 levels/V under 0.5 level^2 of own noise: G within 1 % (a factor of 2 fails), the own
+    # variance within 10 %; the design's sign is kept, so a record of the other sign reads the same size
+    record, alpha, p = synthetic_record(60.0, math.sqrt(0.5))
+    gain, own = model.estimate_gain(record, alpha, p)
+    assert gain == pytest.approx(60.0, rel=0.01)
+    assert own == pytest.approx(0.5, rel=0.1)
+    doubled, _ = model.estimate_gain(synthetic_record(120.0, math.sqrt(0.5))[0], alpha, p)
+    assert doubled == pytest.approx(120.0, rel=0.01)
+    other_sign, _ = model.estimate_gain(synthetic_record(60.0, math.sqrt(0.5), sign=-1)[0], alpha, p)
+    assert other_sign == pytest.approx(gain, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["short", "unequal", "no_sar", "no_vco", "unrelated"])
+def test_gain_estimate_refuses_records_it_cannot_use(case):
+    record, alpha, p = synthetic_record(60.0, 0.7)
+    if case == "short":
+        record = dataclasses.replace(record, dsar=record.dsar[:99], dvco=record.dvco[:99])
+    elif case == "unequal":
+        record = dataclasses.replace(record, dvco=record.dvco[:-1])
+    elif case == "no_sar":
+        record = dataclasses.replace(record, dsar=np.full_like(record.dsar, 16))
+    elif case == "no_vco":
+        record = dataclasses.replace(record, dvco=np.full_like(record.dvco, 3.0))
+    else:
+        record = dataclasses.replace(record, dvco=np.random.default_rng(9).standard_normal(len(record.dvco)))
+    with pytest.raises(model.ParamsError):
+        model.estimate_gain(record, alpha, p)
+
+
+def test_worst_draw_is_the_largest_error_of_either_sign():
+    # two draws, one 2 % high and one 4 % low, in both orders: the worst is 4 %
+    for gains in ((102.0, 96.0), (96.0, 102.0)):
+        assert model.worst_error_pct(gains, 100.0) == pytest.approx(4.0)
+    assert model.worst_error_pct((101.0,), -100.0) == pytest.approx(201.0)
 
 
 # OVER-RANGE (DR7)
@@ -260,16 +329,17 @@ def test_uneven_widths_move_the_state_boundaries():
     assert model.state(0.61, swapped) == 0 and model.state(1.41, swapped) == 1
 
 
-def test_uneven_widths_bias_the_calibration():
-    # the review's case: widths of 0.6 and 1.4 level put G^ about 1.8 % low at tt; even widths do not
+def test_uneven_widths_leave_the_calibration_unbiased():
+    # widths of 0.6 and 1.4 level in turn: the readout's own variance is taken out of the same record,
+    # so G^ stays within 0.5 % of G on average, as with even widths
     params = nominal(vco_noise=0.1)
     errors = {}
     for widths in ((1.0,) * 10, (0.6, 1.4) * 5):
         converter = model.Converter(dataclasses.replace(params, widths_p=widths, widths_n=widths))
         errors[widths[0]] = np.mean([model.calibrate(converter, seed=10 + 3 * draw, phase_seed=draw)[0]
                                      / params.gain - 1 for draw in range(20)])
-    assert abs(errors[1.0]) < 0.003
-    assert -0.025 < errors[0.6] < -0.013
+    assert abs(errors[1.0]) < 0.005
+    assert abs(errors[0.6]) < 0.005
 
 
 # WINDOW TRANSIENT

@@ -286,7 +286,8 @@ class Converter:
         """Convert the differential inputs vin (V), one a conversion, from reset.
 
         seed draws the noise; phase_seed, if given, draws the rings' phases at the start, so that
-        calibration runs can vary the readout pattern alone. ns0 = False holds the residue off C1.
+        calibration runs can vary the readout pattern alone. ns0 = False holds the residue off C1, a
+        record that the logic cannot take, which shows the VCO stage's own variance alone.
         quiet = True leaves out every noise source, as a transient run of the transistors does; the
         window transient stays, because the transistors make it without noise.
         """
@@ -404,25 +405,34 @@ def combine(record, alpha, p, gain):
 
 
 # CALIBRATION
-# G^2 = (var(d2) - var(d2 with ns0 off)) / var(alpha V(dsar)), d2 = (1 - p z^-1) dvco; p is given.
+# The logic takes plain zero-input conversions, ns0 in every one. d2 = (1 - p z^-1) dvco holds G times
+# the residue, which follows alpha V(dsar), and the VCO stage's own error (the readout through the
+# level widths, the rings' noise), which no SAR code predicts. The own variance is what is left of
+# var(d2) once its part along alpha V(dsar) is taken out, so from one record
+#   G^2 = (var(d2) - var_own) / var(alpha V(dsar));  p is given, the design's sign is kept.
 
-def estimate_gain(main, idle, alpha, p):
-    """Inter-stage gain from a zero-input record and a record with ns0 held off."""
-    if len(main.dsar) < 100 or len(idle.dvco) < 100:
-        raise ParamsError("calibration records need at least 100 conversions each")
-    d2 = main.dvco[1:] - p * main.dvco[:-1]
-    d2_idle = idle.dvco[1:] - p * idle.dvco[:-1]
-    sar = alpha * design.sar_volts(main.dsar[1:].astype(float))
-    excess = np.var(d2) - np.var(d2_idle)
-    if np.var(sar) <= 0 or excess <= 0:
-        raise ParamsError("calibration records hold no SAR activity or no excess variance")
-    return math.sqrt(excess / np.var(sar))
+def estimate_gain(record, alpha, p):
+    """Inter-stage gain from a record of zero-input conversions, and the VCO stage's own variance
+    in d2 (levels^2)."""
+    if len(record.dsar) < 100 or len(record.dvco) != len(record.dsar):
+        raise ParamsError("a calibration record needs at least 100 conversions of both codes")
+    d2 = record.dvco[1:] - p * record.dvco[:-1]
+    sar = alpha * design.sar_volts(record.dsar[1:].astype(float))
+    d2, sar = d2 - d2.mean(), sar - sar.mean()
+    sar_power, d2_power = float(sar @ sar), float(d2 @ d2)
+    if sar_power <= 0 or d2_power <= 0:
+        raise ParamsError("the calibration record holds no SAR activity or no VCO activity")
+    along = float(d2 @ sar) ** 2 / sar_power
+    # a chance correlation of unrelated codes explains about 1/N of var(d2)
+    if along < 25 / len(d2) * d2_power:
+        raise ParamsError("no variance of dvco follows the SAR codes")
+    return math.sqrt(along / sar_power), (d2_power - along) / len(d2)
 
 
 # RECORDS
 
 CALIBRATION_SAMPLES = 5000
-IDLE_SAMPLES = 1000
+CALIBRATION_SEED = 10
 CALIBRATION_DRAWS = 8                     # starting phases of the rings and noise streams
 SINE_SAMPLES = 8192
 SINE_AMPLITUDE = 10 ** (-3 / 20)          # -3 dBFS
@@ -430,28 +440,16 @@ BANDWIDTH = 250e3
 SINE_TARGET = 60e3
 
 
-def calibrate(converter, seed=10, phase_seed=None):
-    """G^ from 5000 zero-input conversions, less the variance of a 1000-conversion ns0-off record."""
-    zero = np.zeros(CALIBRATION_SAMPLES)
-    main = converter.run(zero, seed=seed, phase_seed=phase_seed)
-    idle = converter.run(np.zeros(IDLE_SAMPLES), seed=seed + 1, ns0=False, phase_seed=phase_seed)
-    return estimate_gain(main, idle, converter.params.alpha, converter.params.p), main
+def calibrate(converter, seed=CALIBRATION_SEED, phase_seed=None):
+    """G^ from 5000 zero-input conversions as the logic takes them, and the record."""
+    record = converter.run(np.zeros(CALIBRATION_SAMPLES), seed=seed, phase_seed=phase_seed)
+    gain, _ = estimate_gain(record, converter.params.alpha, converter.params.p)
+    return gain, record
 
 
-def logic_calibration(converter, seed=10, phase_seed=None):
-    """G^ from 5000 zero-input conversions as the logic takes them, ns0 in every one: no record
-    holds the VCO stage's own variance, so the ratio keeps it."""
-    main = converter.run(np.zeros(CALIBRATION_SAMPLES), seed=seed, phase_seed=phase_seed)
-    silent = replace(main, dvco=np.zeros_like(main.dvco))
-    return estimate_gain(main, silent, converter.params.alpha, converter.params.p)
-
-
-def calibration_draws(converter, gain_t, seed=10, phase_seed=1, draws=CALIBRATION_DRAWS):
-    """Worst error (%) of the logic's calibration against G_t over draws of the rings' starting
-    phases and of the noise."""
-    errors = [logic_calibration(converter, seed=seed + 3 * draw, phase_seed=phase_seed + draw) / gain_t - 1
-              for draw in range(draws)]
-    return 100 * max(abs(error) for error in errors)
+def worst_error_pct(gains, gain_t):
+    """Largest error of the estimates against G_t, either sign, in %."""
+    return 100 * max(abs(gain - gain_t) for gain in gains) / abs(gain_t)
 
 
 def sine(samples, amplitude, signal_bin, settle=64):
@@ -493,13 +491,17 @@ def evaluate(params, gain_t, seed=1, phase_seed=1):
     converter = Converter(params, seed=seed)
     gain_hat, main = calibrate(converter, phase_seed=phase_seed)
     upper = np.bincount(main.dsar, minlength=2 ** design.BITS)
+
+    # the row's draw and more draws of the rings' starting phases and of the noise
+    draws = [gain_hat] + [calibrate(converter, seed=CALIBRATION_SEED + 3 * draw, phase_seed=phase_seed + draw)[0]
+                          for draw in range(1, CALIBRATION_DRAWS)]
     return {
         "sndr_db": sndr(converter, gain_hat),
         "gain_estimate": gain_hat,
         "gain_model": params.gain,
         "gain_estimate_error_pct": 100 * abs(gain_hat - gain_t) / abs(gain_t),
         "gain_agreement_pct": 100 * abs(params.gain - gain_t) / abs(gain_t),
-        "gain_estimate_logic_error_pct": calibration_draws(converter, gain_t, phase_seed=phase_seed),
+        "gain_estimate_logic_error_pct": worst_error_pct(draws, gain_t),
         "zero_upper_share": float(upper[16] / len(main.dsar)),
         "zero_dvco_mean": float(np.mean(main.dvco)),
     }

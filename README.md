@@ -35,9 +35,10 @@ the numpy model with its parameters from the model bench's transistor runs at th
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| sndr: -3 dBFS sine, 250 kHz, after calibration | >= 64 dB | 70.3 dB | 71.2 dB | 67.5 dB | model | met (70 dB stretch missed at ff_hot) |
+| sndr: -3 dBFS sine, 250 kHz, after calibration | >= 64 dB | 70.3 dB | 71.3 dB | 67.5 dB | model | met (70 dB stretch missed at ff_hot) |
 | sndr_typical (project row, carries the gm-output fault) | >= 64 dB | 70.3 dB | | | model | met |
-| gain_estimate: G from 5000 zero-input conversions against G_t | <= 3 % | 1.53 % | 0.41 % | 0.18 % | model, G_t from the window deck's K and the extracted array's b | met |
+| gain_estimate: G from 5000 zero-input conversions against G_t | <= 3 % | 2.05 % | 0.87 % | 0.60 % | model, G_t from the window deck's K and the extracted array's b | met |
+| gain_estimate_logic: the same as the logic takes it, worst of eight draws (project row) | <= 3 % | 2.05 % | 1.81 % | 2.86 % | model, as above | met |
 | gain_agreement: K (1 - p) s against G_t | <= 5 % | 0.57 % | 0.61 % | 0.82 % | model, as above | met |
 | transfer_typical: combined-code error at -0.5, 0, +0.5 FS, before trim | <= 1 % FS | 0.078 % | | | extracted array | met |
 | transfer: the same at every corner | <= 1 % FS | 0.078 % | 0.242 % | 0.342 % | extracted array | met |
@@ -59,7 +60,7 @@ through the phase buffers in the idle, are still 0.75 to 1.26 level wide at ff_h
 75-95 mV above the level where the starved ring's crossings are evenly spaced, and the skew stage that
 makes up for it follows vdd rather than the ring's swing. Ten attempts are recorded in the design
 failures ("Readout level widths"). The model reads with the measured widths, so the SNDR and gain
-rows carry them; the 200-draw calibration test with ff_hot's widths puts 6 % of its draws beyond
+rows carry them; the 200-draw calibration test with ff_hot's widths puts 2 of its draws beyond
 3 % and stands as a listed miss in tests/test_model.py.
 
 Since the last CI record the VCO stage was mended (datasheet, "VCO stage"): the gm stage's tails and
@@ -130,8 +131,8 @@ For the record, from the same CI run:
   it leaves 0.020, 0.015 and 0.026 level; the readout reads through each ring's measured widths.
   Estimates: comparator noise 1.33, 0.86 and 1.84 mV rms, gm-stage noise 95, 85 and 119 uV rms over a
   window, ring jitter 0.05 to 0.07 level a conversion, gm-pair and comparator offsets 10.9 and 15.0 mV
-  sigma (fixed seed). Over 40 DAC-mismatch seeds the 10th percentile of the SNDR is 67.3, 67.9 and
-  65.5 dB. The model's DC sweep flags over-range at both ends and is monotonic at tt and ss_cold; at
+  sigma (fixed seed). Over 40 DAC-mismatch seeds the 10th percentile of the SNDR is 67.4, 67.9 and
+  65.4 dB. The model's DC sweep flags over-range at both ends and is monotonic at tt and ss_cold; at
   ff_hot it steps back by 0.02 % FS between +1.00 and +1.01 FS, beyond its linear range.
 - Stage errors inside the converter (`make piece`, tt, not in CI; note "Stage errors inside the
   converter"): on the mended circuit at reltol 1e-4, bypass off and 50 ps, w 0.058 level, readout

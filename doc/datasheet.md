@@ -10,7 +10,7 @@ system into a 1-1 MASH output:
 alpha and p are design constants of the drawn array (0.983 and 0.8003 at tt), and G, the inter-stage
 gain in levels per volt of residue, is calibrated from 5000 conversions at zero input at the
 temperature and supply of use. Over a 250 kHz band (oversampling ratio 10) the model gives 67.5 to
-71.2 dB SNDR for a -3 dBFS sine over the three corners. The analog core draws 214.8 uW at tt. It
+71.3 dB SNDR for a -3 dBFS sine over the three corners. The analog core draws 214.8 uW at tt. It
 follows "OTA-Free 1-1 MASH ADC Using Fully Passive Noise-Shaping SAR & VCO ADC" (IEEE Journal of
 Solid-State Circuits, Section II).
 
@@ -67,11 +67,12 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) 
 
 | parameter | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, 250 kHz, after calibration | 70.3 dB | 71.2 dB | 67.5 dB | >= 64 dB | model |
-| peak SNDR (input amplitude) | 70.3 dB (-3 dBFS) | 71.2 dB (-3 dBFS) | 69.2 dB (0 dBFS) | | model |
-| SNDR over 40 DAC-mismatch seeds: 10th percentile, median | 67.3, 69.5 dB | 67.9, 70.7 dB | 65.5, 67.0 dB | | model |
+| SNDR, -3 dBFS, 250 kHz, after calibration | 70.3 dB | 71.3 dB | 67.5 dB | >= 64 dB | model |
+| peak SNDR (input amplitude) | 70.3 dB (-3 dBFS) | 71.3 dB (-3 dBFS) | 69.9 dB (0 dBFS) | | model |
+| SNDR over 40 DAC-mismatch seeds: 10th percentile, median | 67.4, 69.4 dB | 67.9, 70.8 dB | 65.4, 67.0 dB | | model |
 | seeds at 64 dB or more | 39 of 40 | 40 of 40 | 39 of 40 | | model |
-| gain estimate (5000 zero-input conversions) against G_t | 1.53 % | 0.41 % | 0.18 % | <= 3 % | model, G_t extracted |
+| gain estimate (5000 zero-input conversions) against G_t | 2.05 % | 0.87 % | 0.60 % | <= 3 % | model, G_t extracted |
+| the same, worst of eight draws of the rings' phases and noise (project row) | 2.05 % | 1.81 % | 2.86 % | <= 3 % | model, G_t extracted |
 | model gain K(1-p)s against G_t | 0.57 % | 0.61 % | 0.82 % | <= 5 % | model, G_t extracted |
 | inter-stage gain G_t (window deck's K, chain's b), its standard error | 76.95, 0.05 % | 80.82, 0.03 % | 54.30, 0.09 % | levels/V | transistors (window and chain decks) |
 | linear input range | -0.97 to +0.98 FS | -0.97 to +0.98 FS | -0.98 to +0.99 FS | | model, DC sweep |
@@ -101,6 +102,34 @@ One row misses its limit: the readout's level widths, 10.9 % (tt), 16.2 % (ss_co
 level widths"); the model reads with the measured widths, so the SNDR and gain rows above carry them.
 The window transient and the gain estimate, open before, are met at every corner since the VCO stage
 was mended ("VCO stage" below).
+
+## Calibration of G
+
+G is estimated in the system from the converter's own codes, with no pin of its own. The input is
+held at zero (vinp and vinn both at the 0.6 V common mode), rst_n is released after its power-up
+hold, and the 5000 conversions from the first with valid high are taken. Then:
+
+1. d2[n] = dvco[n] - p dvco[n-1] and v[n] = alpha V(dsar[n]), each less its mean over the record.
+2. G = |sum d2[n] v[n]| / sum v[n]^2.
+
+This is the variance ratio G^2 = (var(d2) - var_own) / var(v). d2 holds G times the residue, which
+follows v, and the VCO stage's own error (the readout through its level widths and the rings'
+noise), which no SAR code predicts, so var_own is the part of var(d2) that v does not explain and
+the same record gives it. The reconstruction keeps the design's sign of G. At zero input dsar runs a
+period-5 pattern of codes 15 and 16. A record in which d2 does not follow v (a correlation under
+5/sqrt(N)) fails the calibration, and G is not loaded. G is calibrated again whenever temperature or
+vdd moves ("VCO stage").
+
+| figure | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| G^, the row's draw | 78.53 | 81.52 | 54.63 | levels/V | model |
+| G^ against G_t | 2.05 % | 0.87 % | 0.60 % | <= 3 % | model, G_t extracted |
+| worst of eight draws of the rings' starting phases and noise | 2.05 % | 1.81 % | 2.86 % | <= 3 % (project row) | model, G_t extracted |
+| inter-stage gain G_t | 76.95 | 80.82 | 54.30 | levels/V | transistors (window and chain decks) |
+
+Over 200 draws with the noise of the plan's review (0.113 level^2 a conversion) and tt's or ff_hot's
+measured level widths, every draw at tt lies within 2.4 % of the model's own G and 2 draws at ff_hot
+lie beyond 3 % (worst 3.15 %), a listed miss of the unit tests.
 
 ## VCO stage
 
@@ -253,12 +282,12 @@ with the tuning curve's bend and the offsets.
 | window transient w | -5.6e-10 | -1.6e-9 | 7.3e-10 (87.0 dB) |
 | readout level widths | 2.5e-10 (91.6 dB) | 1.2e-10 (94.8 dB) | 1.8e-9 (83.0 dB) |
 | quantization and remainder | 1.8e-8 (73.0 dB) | 1.6e-8 (73.6 dB) | 3.2e-8 (70.5 dB) |
-| gain error of the calibration | 1.3e-10 (94.3 dB) | 1.3e-10 (94.5 dB) | 9.8e-10 (85.6 dB) |
-| total | 3.5e-8 (70.1 dB) | 2.8e-8 (71.2 dB) | 6.5e-8 (67.5 dB) |
+| gain error of the calibration | 4.8e-10 (88.7 dB) | -1.2e-10 | 3.0e-10 (90.8 dB) |
+| total | 3.5e-8 (70.1 dB) | 2.7e-8 (71.2 dB) | 6.4e-8 (67.5 dB) |
 
 The specification's row holds the fixed DAC-mismatch seed. Over 40 seeds (the same runs) the 10th
-percentile is 67.3, 67.9 and 65.5 dB at tt, ss_cold and ff_hot, and 39, 40 and 39 of the 40 seeds
-reach 64 dB: the fixed seed (70.3, 71.2 and 67.5 dB) sits near the median (69.5, 70.7 and 67.0 dB).
+percentile is 67.4, 67.9 and 65.4 dB at tt, ss_cold and ff_hot, and 39, 40 and 39 of the 40 seeds
+reach 64 dB: the fixed seed (70.3, 71.3 and 67.5 dB) sits near the median (69.4, 70.8 and 67.0 dB).
 The budget's aim of a 10th percentile of at least 64 dB is met at every corner.
 
 The model's DC sweep to +/-1.05 FS flags over-range at both ends at every corner and is monotonic

@@ -332,6 +332,20 @@ is vcomash/model.py with parameters from that run's own decks, and G_t comes fro
   residue, and with uneven levels their variances differ. Fix: the widths' mend brought them to
   26 % at ff_hot, G^ within 0.2 % and 67.5 dB; the 200-draw calibration test with ff_hot's widths
   still puts 6 % of its draws beyond 3 % (a listed miss in tests/test_model.py).
+- **The calibration needed a record that the logic cannot take.** G^2 was (var(d2) - var(d2 of a
+  second, 1000-conversion record with ns0 held off)) / var(alpha V(dsar)), 6000 conversions in all,
+  while the logic pulses ns0 in every conversion and has no input that holds it off. From 5000 plain
+  zero-input conversions the ratio keeps the VCO stage's own variance (the readout through uneven
+  level widths and the rings' noise, about a fifth of G^2 var(alpha V(dsar)) at ff_hot's G of 54):
+  the project row gain_estimate_logic, worst of eight draws of the rings' phases and noise, read
+  7.03 % (tt), 6.50 % (ss_cold) and 15.05 % (ff_hot) (`signoff sim signoff/vco_mash.toml model`,
+  commit a09287a, 2026-12-21). Fix: the own variance is the part of var(d2) that alpha V(dsar)
+  does not explain, taken from the same record, so the calibration needs plain conversions alone;
+  the row then reads 2.05, 1.81 and 2.86 %, and gain_estimate 2.05, 0.87 and 0.60 % (model, on the
+  parameter files of the same runs). Filtering both sequences toward low frequencies before the fit
+  was tried and not kept: the readout error depends on the rings' phase difference, which integrates
+  the residue, and the fit moved by up to 1.4 % with the filter. The 200-draw test with ff_hot's
+  widths now puts 2 of its draws beyond 3 % (worst 3.15 %), against 6 % before.
 
 ## Stage errors
 

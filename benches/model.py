@@ -1,8 +1,8 @@
 """Model bench: the corner's block runs on transistors, then the numpy model of the whole converter.
 
 Prints model.sndr_db, model.gain_estimate_error_pct, model.gain_estimate_logic_error_pct and
-model.gain_agreement_pct, and every
-parameter with its source. Writes params.json and model.json in the run's folder.
+model.gain_agreement_pct, and every parameter with its source. Writes params.json and model.json in
+the run's folder.
 """
 
 import json

@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
 .PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded flow chain chain_tight \
-	sine datasheet piece piece_tighter supply
+	sine datasheet piece piece_tighter supply powerup powerup_crossed
 
 all: adc
 
@@ -143,6 +143,27 @@ build/supply/%.log:
 	mkdir -p build/supply
 	-signoff sim benches/window.toml window --corner $(word 1,$(subst _vdd, ,$*)) \
 		--at vdd=$(subst p,.,$(word 2,$(subst _vdd, ,$*))) --out build/supply/$* > $@.part 2>&1
+	mv $@.part $@
+
+# POWER-UP
+# bias and VCO stage from 0 V supplies with rst_n low, once at each locked corner and each crossing;
+# at most three runs at a time: make -j3 powerup
+powerup: build
+	$(MAKE) $(foreach corner,$(LOCKED_CORNERS),build/powerup/$(corner).log)
+	@grep -H "^powerup" build/powerup/*.log
+
+powerup_crossed: build
+	$(MAKE) $(foreach corner,$(CROSSINGS),build/powerup_crossed/$(corner).log)
+	@grep -H "^powerup" build/powerup_crossed/*.log
+
+build/powerup/%.log:
+	mkdir -p build/powerup
+	-signoff sim benches/powerup.toml powerup --corner $* --out build/powerup/$* > $@.part 2>&1
+	mv $@.part $@
+
+build/powerup_crossed/%.log:
+	mkdir -p build/powerup_crossed
+	-signoff sim benches/crossed.toml powerup --corner $* --out build/powerup_crossed/$* > $@.part 2>&1
 	mv $@.part $@
 
 # the datasheet's plots from the model bench's runs of the last `make test` (matplotlib)

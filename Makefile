@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/vco_mash_ctrl.sv rtl/vco_mash_ctrl_cosim.sv
 
 .PHONY: all build rtl adc test unit signoff pending cpu sizing clean crossed crossed_adc vco_loaded flow chain chain_tight \
-	sine datasheet piece piece_tighter supply powerup powerup_crossed
+	sine datasheet piece piece_tighter supply powerup_crossed
 
 all: adc
 
@@ -146,20 +146,11 @@ build/supply/%.log:
 	mv $@.part $@
 
 # POWER-UP
-# bias and VCO stage from 0 V supplies with rst_n low, once at each locked corner and each crossing;
-# at most three runs at a time: make -j3 powerup
-powerup: build
-	$(MAKE) $(foreach corner,$(LOCKED_CORNERS),build/powerup/$(corner).log)
-	@grep -H "^powerup" build/powerup/*.log
-
+# the power-up deck once at each crossing (CI runs it at the locked corners); three runs at a time:
+# make -j3 powerup_crossed
 powerup_crossed: build
 	$(MAKE) $(foreach corner,$(CROSSINGS),build/powerup_crossed/$(corner).log)
 	@grep -H "^powerup" build/powerup_crossed/*.log
-
-build/powerup/%.log:
-	mkdir -p build/powerup
-	-signoff sim benches/powerup.toml powerup --corner $* --out build/powerup/$* > $@.part 2>&1
-	mv $@.part $@
 
 build/powerup_crossed/%.log:
 	mkdir -p build/powerup_crossed

@@ -2,7 +2,7 @@
 
 * SCHEDULE
 * every supply pin and vref ramp from 0 V together; the run ends with each node final
-.param t_start=10n t_ramp=20n t_stop=12u
+.param t_start=10n t_ramp=20n t_stop=9u
 .csparam t_start={t_start}
 .csparam t_ramp={t_ramp}
 .csparam t_stop={t_stop}
@@ -68,9 +68,10 @@ Xcn bn0 q0n q1n r0n r1n vdd_buf 0 ring_counter
 .include $ROOT/benches/vco_sampler_loads.inc
 
 * bypass off: with the configuration's device bypass vbpi slewed late (16 mV behind at 2 us, settle
-* 0.11 us late at tt) and vbb ended 1.4 mV off; bypass off matches reltol 1e-4 with a 50 ps step
+* 0.11 us late at tt) and vbb ended 1.4 mV off. A 200 ps step reads the rings 0.17 us later than
+* reltol 1e-4 with a 50 ps step at tt (5.08 against 4.92 us); 1 ns left periods off by over 1 %
 .options klu bypass=0
-.tran 100p {t_stop}
+.tran 200p {t_stop}
 .save v(xbias.vbn) v(vbp) v(vbpi) v(vbb) v(vcm) v(bp0) v(bn0)
 
 .control

@@ -266,3 +266,9 @@ The last column names the test or run that covers each finding.
      - serious
      - G from the part of var(d2) that follows alpha V(dsar), in one record.
      - gain_estimate_logic row, every corner.
+   * - R6-2
+     - Supplies up in 20 ns, rst_n released 200 ns later: a code 139 mV off while valid is
+       high; vbpi and vbb settle microseconds late.
+     - minor
+     - rst_n held 10 us after supplies are up.
+     - powerup_settle row, every corner.

@@ -42,6 +42,19 @@ named.
   0 V. Fix: a 2 x 22 kOhm divider that the bias switches in only while c2rst is high.
 - **vcm left the reset at 0.53 V.** Cause: the booster's lvt PMOS switch (4 kOhm) against its NMOS
   switch (0.5 kOhm) unbalanced the divider. Fix: a wider PMOS switch and a lower leg 1 um longer.
+- **Codes flagged valid before the bias had settled.** A whole-converter run with every supply and
+  vref ramped from 0 V in 20 ns and rst_n released 200 ns after the ramp read frozen phase samples
+  and conversions up to 139 mV off at tt while valid was high (a run outside the project's benches,
+  not repeated here). Cause: the bias has no start-up state. vbpi and vbb start at vdd on their 1 pF
+  decoupling and are pulled down by about 0.5 uA, so the rings' idle tails and the buffers'
+  pull-ups come up microseconds after the supplies, while the logic raises valid from the third
+  conversion after rst_n; no deck ramped a supply. Fix: the power-up deck and its row
+  powerup_settle, and a stated rst_n hold of 10 us after the supplies are up; the bias is unchanged.
+- **Power-up deck read late with device bypass.** With the configuration's bypass=1 vbpi slewed
+  late (16 mV behind at 2 us at tt), settle read 5.03 us against 4.92 us at reltol 1e-4, bypass off
+  and a 50 ps step, and vbb ended about 1.2 mV off (tt, ss_cold and ff_hot read 5.03, 5.87 and
+  4.39 us). Cause: the solver's device bypass. Fix: the deck sets bypass=0, at about 1.3 to 1.5
+  times the CPU, and then agrees with the tighter run within one ring period.
 
 ## Termination unit timing
 

@@ -35,22 +35,10 @@ def read_wave(path, columns):
 
 def read_schedule(path):
     """'name value' lines of the deck: t_start, t_ramp, t_stop, supply."""
-    schedule = {}
-    with open(path) as handle:
-        for line in handle:
-            if not line.strip():
-                continue
-            parts = line.split()
-            if len(parts) != 2:
-                raise PowerupError(f"{path}: bad line {line!r}")
-            try:
-                schedule[parts[0]] = float(parts[1])
-            except ValueError:
-                raise PowerupError(f"{path}: bad number in {line!r}") from None
-    for key in ("t_start", "t_ramp", "t_stop", "supply"):
-        if key not in schedule or not np.isfinite(schedule[key]):
-            raise PowerupError(f"{path}: no {key}")
-    return schedule
+    try:
+        return readout.read_schedule(path, ("t_start", "t_ramp", "t_stop", "supply"))
+    except readout.ReadoutError as error:
+        raise PowerupError(str(error)) from None
 
 
 # WINDOW MEANS

@@ -39,8 +39,11 @@ def require_columns(table, names):
         raise ReadoutError(f"no column {', '.join(missing)}")
 
 
-def read_schedule(path):
-    """'name value' lines written by the deck."""
+VCO_SCHEDULE = ("t_enable", "t_lead", "t_step", "t_settle", "points", "supply")
+
+
+def read_schedule(path, keys=VCO_SCHEDULE):
+    """'name value' lines written by the deck, with every one of keys."""
     schedule = {}
     with open(path) as handle:
         for line in handle:
@@ -53,8 +56,8 @@ def read_schedule(path):
                 schedule[parts[0]] = float(parts[1])
             except ValueError:
                 raise ReadoutError(f"{path}: bad number in {line!r}") from None
-    for key in ("t_enable", "t_lead", "t_step", "t_settle", "points", "supply"):
-        if key not in schedule:
+    for key in keys:
+        if key not in schedule or not np.isfinite(schedule[key]):
             raise ReadoutError(f"{path}: no {key}")
     return schedule
 

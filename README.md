@@ -21,17 +21,15 @@ y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 
 ## Results
 
-Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit
-99025ec, 2026-12-20), unless its line names another run. The commits after it change README.md,
-doc/ and a project key of signoff/pending, and one refactor (the SNDR split's terms as a table, the
-stage errors' readout offsets found once) that the unit tests ran and CI did not; it gives the same
-split at tt and the same stage errors of the mended piece, figure for figure. The source column says what was simulated: "schematic" is every block as transistors from
-the kit with estimated wire loads; "extracted array" is the same with the drawn capacitor array as
-Magic extracts it (capacitance only) in place of its schematic, which signoff still labels "on the
-schematic" because the other blocks are not drawn; "extracted" is the drawn array alone; "model" is
-the numpy model with its parameters from the model bench's transistor runs at the same corner;
-"logic" and "routed logic" are the RTL in Icarus and the stock flow's routed block. The datasheet
-(doc/datasheet.md) gives the same figures with their plots.
+Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit 8e00aaf,
+2026-12-21), unless its line names another run. The commit after it changes README.md and
+doc/datasheet.md alone. The source column says what was simulated: "schematic" is every block as
+transistors from the kit with estimated wire loads; "extracted array" is the same with the drawn
+capacitor array as Magic extracts it (capacitance only) in place of its schematic, which signoff still
+labels "on the schematic" because the other blocks are not drawn; "extracted" is the drawn array alone;
+"model" is the numpy model with its parameters from the model bench's transistor runs at the same
+corner; "logic" and "routed logic" are the RTL in Icarus and the stock flow's routed block. The
+datasheet (doc/datasheet.md) gives the same figures with their plots.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -51,6 +49,7 @@ the numpy model with its parameters from the model bench's transistor runs at th
 | logic_bench: the logic against its reference model (1,020,628 checks) and the reset test | 0 failed checks | 0 | | | logic | met |
 | logic_reset: output bits unknown on any clock edge of 49 resets | 0 | 0 | | | logic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack: worst of the slow and fast Liberty corners, 5 % derate | 0, >= 0 ns, >= 0 ns | 0, +0.073 ns, +0.117 ns | | | routed logic | met |
+| powerup_settle: bias nodes within 5 mV and ring periods within 1 % after a 20 ns supply ramp, rst_n low (project row) | <= 10 us | 5.08 us | 5.82 us | 4.37 us | schematic | met |
 | vco_idle_margin: idle ring's high level less the buffers' trip point (project row) | >= 68.6 mV | | | 130.9 mV | schematic | met |
 | vco_idle_margin_low_supply: the same at 1.62 V (project row) | >= 75.8 mV | | | 146.5 mV | schematic | met |
 | review_stale_count, review_mean_lock (project rows, logic in Icarus) | 0 failed checks | 0, 0 | | | logic | met |
@@ -63,11 +62,14 @@ failures ("Readout level widths"). The model reads with the measured widths, so 
 rows carry them; the 200-draw calibration test with ff_hot's widths puts 2 of its draws beyond
 3 % and stands as a listed miss in tests/test_model.py.
 
-Since the last CI record the VCO stage was mended (datasheet, "VCO stage"): the gm stage's tails and
-pair stay on and its current is steered into the rings or a dump, each ring supply carries 150 fF,
-each counter is clocked from its ring's tap-0 buffer, and each phase buffer has a skew stage. w fell
-from 0.14-0.30 to 0.016-0.029 level in the window deck, the widest level width from 76 % to 26 % at
-ff_hot, and gain_estimate, open at ss_cold and ff_hot before, is met at every corner.
+Since the CI record of 99025ec the calibration takes G from plain zero-input conversions, as the
+logic takes them, and finds the VCO stage's own variance in the same record (datasheet, "Calibration
+of G"); the record with ns0 held off that it needed before cannot be taken by the logic. The project
+row gain_estimate_logic holds the worst of eight such calibrations, which read 6.5 to 15.1 % high
+with the plain ratio. The power-up deck shows the bias and both rings settled within 4.4 to 5.8 us
+after the supplies at the three corners and 6.4 us at the worst crossing, and the datasheet asks
+for rst_n to be held 10 us (datasheet, "Power-up"). G is calibrated at the temperature and supply
+of use: held at tt's value, the model gives 60.1 dB at ff_hot.
 
 The planted faults are caught in the same run: the comparator's latch wired to the wrong side
 (comparator_delay), the gm stage's steering switches feeding the opposite rings (sndr_typical),
@@ -152,29 +154,33 @@ gm stage, rings and buffers.
 
 ## CPU
 
-Core-minutes of each bench in the CI run on commit 99025ec, on 8 cores with up to eight runs at
+Core-minutes of each bench in the CI run on commit 8e00aaf, on 8 cores with up to eight runs at
 once (`make cpu`, benches/cpu_table.py: ngspice's analysis time of each run, and the CPU that the
-model and flow benches print of their own runs), beside the CI run on commit 02498dc:
+model and flow benches print of their own runs), beside the CI run on commit 99025ec:
 
-| bench | runs | core-min | largest run | core-min (02498dc) |
+| bench | runs | core-min | largest run | core-min (99025ec) |
 |---|---|---|---|---|
-| adc | 9 | 198.6 | 27.5 | 182.3 |
-| model (caps, ntf, chain, window, comparator and gm-noise decks, numpy) | 3 | 44.4 | 15.9 | 23.5 |
-| ntf | 24 | 17.2 | 0.85 | 21.5 |
-| vco | 4 | 6.6 | 1.73 | 6.4 |
-| flow (stock OpenROAD flow, OpenSTA, gate-level activity) | 1 | 5.8 | 5.8 | 8.0 |
-| comparator | 3 | 0.3 | 0.11 | 0.4 |
+| adc | 9 | 307.4 | 40.3 | 198.6 |
+| model (caps, ntf, chain, window, comparator and gm-noise decks, numpy) | 3 | 69.9 | 25.1 | 44.4 |
+| ntf | 24 | 28.7 | 1.42 | 17.2 |
+| powerup | 3 | 14.7 | 5.53 | |
+| vco | 4 | 10.9 | 2.81 | 6.6 |
+| flow (stock OpenROAD flow, OpenSTA, gate-level activity) | 1 | 10.0 | 10.0 | 5.8 |
+| comparator | 3 | 0.6 | 0.21 | 0.3 |
 | cap_array matrix | 3 | 0.0 | 0.00 | 0.0 |
-| planted faults (signoff's faults check, wall time) | | 807 s | | |
+| planted faults (signoff's faults check, wall time) | | 1441 s | | 807 s |
 
-The whole CI, every process that `.ci/run` started, used 271.5 core-minutes (269 min 33 s user,
-1 min 57 s system) and took 3569 s on 8 cores, with one other ngspice run on the machine for part of
-it. That misses the specification's 30 minutes and the plan's 200 core-minutes, and a 2-core machine
-would need about 136 minutes, over CI's 120-minute stop; cutting it is the next part's work. The
-yardstick, the comparator deck alone, took 5.4 s of analysis CPU with five other runs on the machine
-(2026-12-20, `signoff sim signoff/vco_mash.toml comparator --corner tt`); it was not run on an idle
-machine. The model bench takes 13.2 to 15.9 core-minutes a corner here against its 10: the window
-deck's 20 windows take 6.3 to 7.4 and the chain 5.0 to 6.9 of it.
+The whole CI, every process that `.ci/run` started, used 463.8 core-minutes (461 min 15 s user, 2 min
+33 s system) and took 5731 s on 8 cores with nothing else on the machine. The yardstick, the comparator
+deck alone on the idle machine after the run, took 7.8 s of analysis CPU (2026-12-21, `signoff sim
+signoff/vco_mash.toml comparator --corner tt`), against 5.4 s with five other runs on the machine of
+the 99025ec record, and the same decks took 1.5 to 2.0 times their CPU of that record, so most of the
+rise is the machine's speed; the power-up deck adds 14.7 core-minutes, and the calibration's eight
+draws take under 4 s a corner (the model alone on the bench's parameter files). The run misses the
+specification's 30 minutes and the plan's 200 core-minutes, and at this machine's speed a 2-core
+machine would need about 230 minutes, over CI's 120-minute stop. The model bench takes 20.6 to 25.1
+core-minutes a corner against its 10: the window deck's 20 windows take 10.0 to 12.6 and the chain 7.9
+to 10.1 of it.
 
 Checks that were reduced, with their reason:
 
@@ -214,6 +220,7 @@ Records too long for CI are make targets whose results are kept in the notes of 
 | `make sine` | the whole converter on transistors and the model on one coherent -3 dBFS sine at tt, about an hour of one core (datasheet, "The model against the transistors") |
 | `make piece`, `make piece_tighter` | sixteen conversions of the sine deck at tt with the stage errors saved, at the configuration's settings and at reltol 1e-4 side by side, and the tighter check at reltol 1e-5 ("Stage errors inside the converter") |
 | `make supply` | the window deck alone at 1.62 and 1.98 V at each corner's process and temperature: K against supply |
+| `make -j3 powerup_crossed` | the power-up deck once at each crossed corner (datasheet, "Power-up") |
 | `make datasheet` | the datasheet's plots from the model bench's parameter files of the last `make test` |
 
 `make sine` and `make datasheet` draw with matplotlib, which they need beside the packages below.

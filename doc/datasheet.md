@@ -19,8 +19,9 @@ Solid-State Circuits, Section II).
 Each figure names where it comes from:
 
 - **model**: the numpy model of the whole converter (vcomash/model.py), with its parameters from the
-  model bench's transistor runs at the same corner (`signoff sim signoff/vco_mash.toml model --corner
-  CORNER`, 2026-12-20). The CI run named in the README repeats these runs and gives the same figures.
+  model bench's transistor runs at the same corner, in the CI run named in the README (2026-12-21).
+  The model bench run outside CI at ff_hot on the same day (`signoff sim signoff/vco_mash.toml model
+  --corner ff_hot`) gave the same figures.
 - **transistors**: ngspice with every analog block as kit transistors, and with the drawn capacitor
   array as Magic extracts it (capacitance only). The other blocks carry estimated junction areas
   and wire loads. These figures come from the CI run named in the README.
@@ -39,7 +40,7 @@ Noise figures from .noise and kT/C are estimates; ngspice's transistors are sile
 | vdd_bias, vdd_dac, vdd_cmp, vdd_vco, vdd_buf, vdd_smpl, vdd_drv | supply | 1.62-1.98 V, one pin a block group |
 | vss | ground | common |
 | clk | digital in | 80 MHz conversion clock, 16 cycles a conversion |
-| rst_n | digital in | active low; the input is tracked while it is low |
+| rst_n | digital in | active low; held low for at least 10 us after vdd and vref are up ("Power-up"); the input is tracked while it is low |
 | dsar[4:0] | digital out | SAR code of the conversion |
 | dvco[5:0] | digital out | signed VCO code, unwrapped around its running mean (levels) |
 | valid | digital out | one clock cycle a conversion, low for the first two conversions after reset |
@@ -178,6 +179,37 @@ calibration over supply is recalibrated when vdd moves. G also moves with temper
 SNDR rows hold with G calibrated at their corner. Figures: `make supply`, schematic, 2026-12-20, 368 to
 492 s of CPU a run with six runs and CI on the machine.
 
+## Power-up
+
+The bias has no start-up circuit. vbpi and vbb start at vdd on their 1 pF decoupling and are pulled
+down by the mirror's 0.5 uA, so the rings' idle tails and the phase buffers' pull-ups come up some
+microseconds after the supplies, and codes taken before then are wrong although valid is high.
+rst_n must therefore be held low for at least 10 us after vdd and vref have reached their range;
+valid then rises with the third conversion after its release.
+
+The power-up deck (benches/powerup.sp, schematic) ramps every supply pin and vref from 0 V in 20 ns
+with rst_n low, so that the logic holds c2rst high and vco_en low, and measures the time after the
+ramp until every bias node stays within 5 mV of its final value and each ring's idle period within
+1 % of its final one. The rings come last at every corner, 0.2 to 0.6 us after vbpi. The table
+comes from the CI run named in the README (reltol 1e-3 with bypass off, a 200 ps step, 9 us).
+
+| figure | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| power-up settle, the later of bias and rings | 5.08 us | 5.82 us | 4.37 us | <= 10 us (project row) | schematic, power-up deck |
+| last bias node (vbpi) within 5 mV | 4.55 us | 5.23 us | 3.96 us | | schematic, power-up deck |
+| vbb within 5 mV | 3.15 us | 3.81 us | 2.59 us | | schematic, power-up deck |
+| final vbpi, vbb | 0.399, 0.651 V | 0.169, 0.384 V | 0.680, 0.973 V | | schematic, power-up deck |
+| ring idle frequency at the end | 36.7 MHz | 31.4 MHz | 36.2 MHz | | schematic, power-up deck |
+
+The crossed corners come from one run each of the deck as first built, with a 100 ps step over
+12 us (commit fe2b740, 2026-12-21): ff at 125 C and 1.62 V 4.29 us, ss at -40 C and 1.98 V
+5.73 us, ff at 125 C with res and cap high 6.41 us, and the same at 1.62 V 6.44 us, the longest;
+ss at -40 C with res and cap low 3.57 us, sf 4.84 us and fs 5.00 us. A 1 us ramp at tt settles
+4.62 us after its end. The 10 us hold leaves 3.6 us over the longest. `make -j3 powerup_crossed`
+reruns the crossings with the deck's present 200 ps step, which reads 0.13 us (ss_cold) and
+0.09 us (ff_hot) later than the 100 ps step, and at tt 0.17 us later than reltol 1e-4 with bypass
+off and a 50 ps step (5.08 against 4.92 us). No mismatch sample was run.
+
 ## Plots
 
 Output spectrum at -3 dBFS at ff_hot, the worst corner (model, 8192 conversions, after calibration):
@@ -265,8 +297,8 @@ the fit leaves taken as noise; the readout at the logic's LFSR slot through each
 level widths, 40 states, unwrapping around the running mean and the over-range clamp. It does not
 hold the sampling switch's distortion or flicker noise.
 
-SNDR by term at each corner (model, the model bench's runs of `signoff sim signoff/vco_mash.toml
-model`, 2026-12-20; in-band power in V^2, with the SNDR that the term alone would allow against the
+SNDR by term at each corner (model, the model bench's runs in the CI run named in the README,
+2026-12-21; in-band power in V^2, with the SNDR that the term alone would allow against the
 -3 dBFS sine's 0.361 V^2). Each term is what the model loses when that term alone is taken out, over
 four noise seeds with the row's DAC-mismatch seed; taking a term out also moves the quantization
 error's realization, so terms under about 2e-9 V^2 are within the split's own scatter, and a
@@ -276,7 +308,7 @@ with the tuning curve's bend and the offsets.
 | term | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | kT/C | 1.4e-8 (74.0 dB) | 9.4e-9 (75.9 dB) | 2.1e-8 (72.3 dB) |
-| DAC mismatch, seed 1 | -1.0e-9 | -7.6e-10 | -4.5e-9 |
+| DAC mismatch, seed 1 | -9.6e-10 | -7.6e-10 | -4.5e-9 |
 | comparator | -8.3e-10 | 3.2e-10 (90.6 dB) | -6.3e-10 |
 | VCO thermal (ring jitter, gm stage; estimates) | 4.7e-9 (78.9 dB) | 4.4e-9 (79.1 dB) | 1.3e-8 (74.5 dB) |
 | window transient w | -5.6e-10 | -1.6e-9 | 7.3e-10 (87.0 dB) |

@@ -22,14 +22,14 @@ y[n] = alpha V(dsar[n]) + (dvco[n] - p dvco[n-1]) / G,   G = K (1 - p) s
 ## Results
 
 Every figure below comes from the `signoff run` of CI (`.ci/run` on a clean clone of commit 8e00aaf,
-2026-12-21), unless its line names another run. The commit after it changes README.md and
-doc/datasheet.md alone. The source column says what was simulated: "schematic" is every block as
-transistors from the kit with estimated wire loads; "extracted array" is the same with the drawn
-capacitor array as Magic extracts it (capacitance only) in place of its schematic, which signoff still
-labels "on the schematic" because the other blocks are not drawn; "extracted" is the drawn array alone;
-"model" is the numpy model with its parameters from the model bench's transistor runs at the same
-corner; "logic" and "routed logic" are the RTL in Icarus and the stock flow's routed block. The
-datasheet (doc/datasheet.md) gives the same figures with their plots.
+2026-12-21), unless its line names another run. The commits after it change README.md and doc/ alone.
+The source column says what was simulated: "schematic" is every block as transistors from the kit with
+estimated wire loads; "extracted array" is the same with the drawn capacitor array as Magic extracts it
+(capacitance only) in place of its schematic, which signoff still labels "on the schematic" because the
+other blocks are not drawn; "extracted" is the drawn array alone; "model" is the numpy model with its
+parameters from the model bench's transistor runs at the same corner; "logic" and "routed logic" are
+the RTL in Icarus and the stock flow's routed block. The datasheet (doc/datasheet.md) gives the same
+figures with their plots.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|

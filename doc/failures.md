@@ -54,7 +54,10 @@ named.
   late (16 mV behind at 2 us at tt), settle read 5.03 us against 4.92 us at reltol 1e-4, bypass off
   and a 50 ps step, and vbb ended about 1.2 mV off (tt, ss_cold and ff_hot read 5.03, 5.87 and
   4.39 us). Cause: the solver's device bypass. Fix: the deck sets bypass=0, at about 1.3 to 1.5
-  times the CPU, and then agrees with the tighter run within one ring period.
+  times the CPU, and then agrees with the tighter run within one ring period. For CI's CPU a 1 ns
+  step was tried and left ring periods off by more than 1 % at the run's end, so the post refused
+  the run; the deck takes 200 ps over 9 us (5.08 us at tt, 228 s) against 100 ps over 12 us
+  (4.94 us, about 550 s).
 
 ## Termination unit timing
 
